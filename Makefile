@@ -1,0 +1,50 @@
+# ------------------------------------------------------------------------------
+# Makefile  Jabrect build, benches and sign-off
+# ------------------------------------------------------------------------------
+SHELL       := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
+CONFIG := signoff/jabrect.toml
+LEAVES := jab_dickson jab_swnet jab_match jab_limiter jab_clamp jab_reservoir \
+          jab_divider jab_hold jab_comp jab_lshift
+TOP_NETS := rfin vout 0 vdd vref strobe hold ser0 ser1 ser2 par0 par1 par2 pg_raw up_raw
+STRESS_PAIRS := benches/common/stress_pairs.spice
+GEN_STRESS = python3 tools/gen_stress.py --root . --top circuits/jabrect.spice --cell jabrect \
+             --instance xdut --nets "$(TOP_NETS)" --leaves $(LEAVES:%=circuits/%.spice)
+
+.PHONY: all build test tool-tests signoff whole pending stress-pairs
+
+all: build
+
+# ---- build ---------------------------------------------------------------------
+
+build: rtl
+
+stress-pairs:
+	$(GEN_STRESS) --out $(STRESS_PAIRS)
+
+# ---- tests ---------------------------------------------------------------------
+
+# The committed device-pair list must match the circuits as they are now.
+tool-tests:
+	python3 -m unittest discover -s tests/tools -v
+	mkdir -p build
+	$(GEN_STRESS) --out build/stress_pairs.spice
+	cmp build/stress_pairs.spice $(STRESS_PAIRS) || \
+	  { echo "$(STRESS_PAIRS) is out of date: run make stress-pairs"; exit 1; }
+
+test: build tool-tests rtl-test signoff
+
+signoff:
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo; echo "==== signoff/pending ===="; cat signoff/pending; exit $$status
+
+pending:
+	cat signoff/pending
+
+# ---- main job ------------------------------------------------------------------
+
+whole: build
+	signoff sim $(CONFIG) whole --corner tt
+
+include $(sort $(wildcard mk/*.mk))

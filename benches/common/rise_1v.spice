@@ -1,0 +1,25 @@
+* ------------------------------------------------------------------------------
+* rise_1v.spice  time from rf on to Vout at 1.0 V
+* ------------------------------------------------------------------------------
+* For startup and coldstart: -5 dBm, 8x1, 20 pF with 100 kohm. The operating
+* point has the source at zero, so Vout and the array start at 0 V.
+
+.param pdbm = -5
+.param grp  = 0
+.param trf  = 0
+
+.include benches/common/rf_dut.spice
+.include benches/common/forced.spice
+
+Cload  vout  0  20p
+Rload  vout  0  100k
+
+.option method=gear reltol=1e-4
+
+.control
+stop when v(vout) > 1.05
+tran 50p 6u 0 50p
+meas tran t_1v when v(vout)=1.0 rise=1
+let t_1v_us = t_1v * 1e6
+print t_1v_us
+.endc

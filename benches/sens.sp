@@ -1,0 +1,40 @@
+* Jabrect sens: -10 dBm, forced 2x4, 1 Mohm with divider
+* ------------------------------------------------------------------------------
+* sens.sp  sensitivity at -10 dBm in 2x4
+* ------------------------------------------------------------------------------
+.param pdbm  = -10
+.param grp   = 2
+.param rail  = 1
+.param trf   = 0
+.param vinit = 1.1
+.param rload = 1Meg
+
+.include benches/common/rf_dut.spice
+.include benches/common/forced.spice
+
+Rload  vout  0  {rload}
+
+.option method=gear reltol=1e-4
+
+.control
+set groups = ( 2 )
+.endc
+
+.include benches/common/settle.spice
+
+.control
+if bestok = 1
+  let vout_v = vbest
+  print vout_v
+end
+
+* series gate drops, junctions 1 3 5 7
+foreach j 1 3 5 7
+  let up = $j + 1
+  let drop = v(xdut.xharv.xcore.hi$j) - v(xdut.xharv.xcore.lo$&up)
+  meas tran drop_mean avg drop from=3u to=4u
+  let drop_mv = drop_mean * 1e3
+  echo "series gate drop at junction $j $&drop_mv mV"
+end
+.endc
+.end

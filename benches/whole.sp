@@ -1,0 +1,110 @@
+* Jabrect whole: 10 us at 0 dBm, 20 pF with 100 kohm, controller in d_cosim
+* ------------------------------------------------------------------------------
+* whole.sp  whole circuit with the controller, from reset
+* ------------------------------------------------------------------------------
+.param pdbm = 0
+.param rail = 1
+.param trf  = 0
+
+.include benches/common/rf_dut.spice
+
+Cload  vout  0  20p
+Rload  vout  0  100k
+
+* clock, reset released at 0.2 us, static pins: no force, debounce depth 2
+Vclk     clk_src  0  pulse(0 {vdd} 49n 2n 2n 48n 100n)
+Vrst     rst_src  0  pwl(0 0 199n 0 201n {vdd})
+Vfen     fen_src  0  0
+Vfc1     fc1_src  0  0
+Vfc0     fc0_src  0  0
+Vdb1     db1_src  0  0
+Vdb0     db0_src  0  0
+Xb_clk   clk      clk_src  vdd 0  sg13g2_buf_1
+Xb_rst   rst_n    rst_src  vdd 0  sg13g2_buf_1
+
+* into the controller
+* One threshold, because a bridge output of x between two thresholds is a
+* posedge to the Verilog clock and would double every count.
+.model to_digital adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd}
++                            rise_delay=10p fall_delay=10p)
+.model to_analog  dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd}
++                            t_rise=200p t_fall=200p)
+Ain      [clk rst_n pg_buf up_buf fen_src fc1_src fc0_src db1_src db0_src]
++        [d_clk d_rst_n d_pg d_up d_fen d_fc1 d_fc0 d_db1 d_db0]  to_digital
+
+* controller, compiled by make build/jab_ctrl.vvp
+Actrl    [d_clk d_rst_n d_pg d_up d_fen d_fc1 d_fc0 d_db1 d_db0]
++        [d_strobe d_hold d_ser2 d_ser1 d_ser0 d_par2 d_par1 d_par0
++         d_pgood d_cfg1 d_cfg0 d_kept]  jab_ctrl_cosim
+.model jab_ctrl_cosim d_cosim(simulation="ivlng" delay=10p
++                             sim_args=["$ROOT/build/jab_ctrl.vvp"])
+
+* out of the controller
+Aout     [d_strobe d_hold d_ser2 d_ser1 d_ser0 d_par2 d_par1 d_par0
++         d_pgood d_cfg1 d_cfg0 d_kept]
++        [a_strobe a_hold a_ser2 a_ser1 a_ser0 a_par2 a_par1 a_par0
++         a_pgood a_cfg1 a_cfg0 a_kept]  to_analog
+Xo_str   strobe   a_strobe vdd 0  sg13g2_buf_1
+Xo_hold  hold     a_hold   vdd 0  sg13g2_buf_1
+Xo_ser2  ser2     a_ser2   vdd 0  sg13g2_buf_1
+Xo_ser1  ser1     a_ser1   vdd 0  sg13g2_buf_1
+Xo_ser0  ser0     a_ser0   vdd 0  sg13g2_buf_1
+Xo_par2  par2     a_par2   vdd 0  sg13g2_buf_1
+Xo_par1  par1     a_par1   vdd 0  sg13g2_buf_1
+Xo_par0  par0     a_par0   vdd 0  sg13g2_buf_1
+Xo_pg    pgood    a_pgood  vdd 0  sg13g2_buf_1
+Xo_kept  kept     a_kept   vdd 0  sg13g2_buf_1
+
+.option method=gear reltol=1e-4
+.csparam vdd = {vdd}
+
+.control
+save v(vout) v(pgood) v(kept) v(hold) v(ser0) v(ser1) v(ser2) v(par0) v(par1) v(par2)
++    v(xdut.xsense.h22)
+tran 50p 10u 0 50p
+let half = vdd / 2
+
+* power good
+meas tran t_pgood when v(pgood)=half rise=1
+let t_pgood_us = t_pgood * 1e6
+print t_pgood_us
+
+* kept steps
+let kept_level = v(kept) gt half
+let n_points   = length(kept_level)
+let kept_edges = kept_level[1,n_points-1] - kept_level[0,n_points-2]
+let kept_steps = mean(kept_edges gt 0.5) * length(kept_edges)
+print kept_steps
+
+* each probe: start, held tap as a Vout, end, and whether it was kept
+let hold_level = v(hold) gt half
+let hold_edges = hold_level[1,n_points-1] - hold_level[0,n_points-2]
+let probes     = mean(hold_edges gt 0.5) * length(hold_edges)
+let ends       = mean(hold_edges lt -0.5) * length(hold_edges)
+let k = 1
+while k <= probes
+  meas tran tp_on when v(hold)=half rise=$&k
+  let tsample = tp_on + 100n
+  meas tran held find v(xdut.xsense.h22) at=$&tsample
+  let held_vout = held / 0.22
+  let start_us = tp_on * 1e6
+  if k <= ends
+    meas tran tp_off when v(hold)=half fall=$&k
+    let end_us = tp_off * 1e6
+  else
+    let end_us = 10
+  end
+  echo "probe $&k from $&start_us us to $&end_us us, held tap $&held V (Vout $&held_vout V)"
+  let k = k + 1
+end
+let k = 1
+while k <= kept_steps
+  meas tran tk when v(kept)=half rise=$&k
+  let tk_us = tk * 1e6
+  echo "kept step $&k at $&tk_us us"
+  let k = k + 1
+end
+meas tran vout_end avg v(vout) from=9.5u to=10u
+echo "vout at 9.5 to 10 us $&vout_end V"
+.endc
+.end

@@ -1,0 +1,21 @@
+* ------------------------------------------------------------------------------
+* jab_harvest.spice  match, limiter, array and output rail
+* ------------------------------------------------------------------------------
+
+.include circuits/jab_core.spice
+
+.subckt jab_harvest rfin vout vss s4 sb4 s26 sb26 s1357 sb1357 p4 pb4 p26 pb26 p1357 pb1357
+
+* rf path
+Xmatch   rfin  rf    vss                 jab_match
+Xlimit   rf    vss                       jab_limiter
+Xcore    rf    vout  vss
++        s4    sb4   s26   sb26  s1357  sb1357
++        p4    pb4   p26   pb26  p1357  pb1357   jab_core
+
+* output rail
+Xres     vout  vss                       jab_reservoir
+Xclamp   vout  vss                       jab_clamp
+Xw_vout  vout  vss   cparasitic c=60f    $ rail across the core
+
+.ends jab_harvest

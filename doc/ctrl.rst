@@ -1,0 +1,335 @@
+.. ------------------------------------------------------------------------------
+.. ctrl.rst  controller and its co-simulation, first cut
+.. ------------------------------------------------------------------------------
+
+=========================================
+Jabrect controller (jab_ctrl), first cut
+=========================================
+
+1. Design
+=========
+
+jab_ctrl regroups the Dickson array by perturb and observe. A three-bit counter
+divides the 10 MHz clock by eight and its top bit is the comparator strobe, a
+1.25 MHz square wave. These three flip-flops and a two-stage reset synchroniser
+are the only ones on the free-running clock. Everything else runs from a gated
+clock made by a latch-based clock gate (``jab_ctrl_clock_gate``, enable latched
+while clk is low, ANDed with clk). The gate passes one clk edge in eight, the
+edge out of counter phase 7, which is the state clock's tick. During a split or
+join sequence, and on the first edge after reset, the gate passes every clk
+edge, so the dead time between a ser and a par line is two 10 MHz cycles
+(200 ns) and not two strobe periods. A sequence lasts three clk edges and never
+spans a tick.
+
+The strobe rises on the clk edge into phase 4. The comparator outputs are
+sampled on the fourth rising clk edge after that (400 ns later, the edge out of
+phase 7, where the strobe falls), which leaves the StrongARM and its latch four
+clk cycles.
+
+Both comparators pass through 16-bit shift registers that shift on every tick.
+dbn[1:0] selects how many of the newest samples count (00 = 2, 01 = 4, 10 = 8,
+11 = 16). pgood rises after that many consecutive high samples, falls after as
+many lows, and is reported in every mode, forced included. The climb register
+is cleared when a probe starts and during its settle wait, so only samples
+taken after the step can form a rise.
+
+1.1 Ports
+---------
+
+The ports follow the lead's interface. The bit order of ser and par is the
+controller's (bit 0 class 4, bit 1 class 26, bit 2 class 1357).
+
+=============== ====== ========================================================
+Port            Dir    Function
+=============== ====== ========================================================
+clk             in     10 MHz clock
+rst_n           in     asynchronous reset, active low, released through two flip-flops
+pg_raw          in     power-good comparator output, sampled once a strobe
+up_raw          in     climb comparator output, sampled once a strobe
+force_en        in     static, forces the grouping in force_cfg
+force_cfg[1:0]  in     static, 00 8x1, 01 4x2, 10 2x4, 11 1x8
+dbn[1:0]        in     static, debounce depth 2, 4, 8 or 16 strobes
+strobe          out    to both comparators, 1.25 MHz, high for 400 ns
+hold            out    high: hold switch open, held value frozen; low: tracking
+ser[2:0]        out    series lines, high opens the series gates
+par[2:0]        out    parallel lines, high closes the parallel switches
+pgood           out    debounced power good
+cfg[1:0]        out    kept grouping (the forced one while forced)
+kept            out    one state-clock cycle (800 ns) high on each kept step
+=============== ====== ========================================================
+
+1.2 Probe sequence
+------------------
+
+With rst_n low every output is low, which is 8x1 with the hold tracking and
+the strobe low. The first probe starts on the first clk edge after the
+synchronised reset, without waiting for a strobe, because at 0 dBm Vout reaches
+the clamp within about a microsecond. The probe opens the hold, and on the next
+clk edge starts the split (ser, two clk cycles, par) or the join (par, two clk
+cycles, ser). From 8x1 a probe can only go up (8x1 to 4x2 splits class 4, 4x2
+to 2x4 class 26, 2x4 to 1x8 class 1357), and from 1x8 only down.
+
+After the settle wait the probe window runs for the debounce depth plus four
+strobes. The step is kept as soon as the climb comparator has been high for a
+full debounce depth. A keep pulses kept, updates cfg and closes the hold, and
+the next probe continues in the same direction. If the window ends without a
+rise, the grouping is reverted through the opposite sequence, the hold closes
+when the revert ends, and the next probe goes the other way after a back-off.
+The back-off doubles with each revert and returns to its first value after a
+keep or on leaving force. The hold tracks throughout the back-off, so every
+later probe freezes a settled value.
+
+With force_en high no probe starts. An open probe is abandoned with the hold
+closed, and on each tick the grouping moves one step toward force_cfg through
+the same sequences, one grouping per strobe. cfg follows each forced step. When
+force_en falls the controller tracks for 32 strobes and then probes again.
+
+1.3 Timing
+----------
+
+The timing below holds at every debounce depth unless noted. The strobe counts
+are parameters of jab_ctrl (SETTLE_FIRST, SETTLE, WINDOW_EXTRA, TRACK,
+BACKOFF_BASE, BACKOFF_STEPS); the co-simulation uses the defaults shown.
+
+============================== =================================================
+Item                           Value
+============================== =================================================
+Strobe                         rises on the clk edge into phase 4, 800 ns period, 400 ns high
+Sample edge                    fourth rising clk edge after the strobe's rising edge (400 ns)
+First probe                    hold opens on the third clk edge after rst_n rises (0.45 us for rst_n at 0.2 us)
+Split and join                 first line one clk edge after the hold opens, second line 200 ns later
+Settle wait                    1 strobe after the first step, 16 strobes (12.8 us) after later steps
+Probe window                   depth + 4 strobes after the settle wait (4.8 us at depth 2)
+Tracking before a later probe  32 strobes (25.6 us) after a keep
+Back-off after a revert        32 strobes (25.6 us), doubling to 1024 strobes (819.2 us) from the sixth revert on
+Forced steps                   one grouping per strobe (800 ns apart)
+kept pulse                     one state-clock cycle (800 ns)
+============================== =================================================
+
+The 32 strobes of tracking are five time constants of 20 pF with 256 kohm.
+A slower output (a larger output resistance after a revert) needs a larger
+TRACK, or a held value taken on a rising Vout can be read as a gain.
+
+At depth 2 with rst_n released at 0.2 us and clk rising at 0.05 + k 0.1 us, the
+first probe holds Vout at 0.45 us, steps to 4x2 by 0.75 us, ignores the decision
+of the 0.75 us strobe, and uses the decisions of the strobes at 1.55, 2.35, 3.15,
+3.95, 4.75 and 5.55 us. The earliest keep is at 2.75 us and the last chance at
+5.95 us, inside the 8 us limit. The earliest power good is at 1.95 us, from the
+strobes at 0.75 and 1.55 us. The first keep needs Vout at 0.45 us to be more
+than 10% below the clamp, so the held value is what the whole-circuit run must
+watch.
+
+In steady state at depth 2 a probe comes every 16 + 6 + 1024 = 1046 strobes
+(837 us). Each such probe toggles the hold twice and one ser and one par line
+up and back down. The overhead bench can take its switching rate from this.
+
+2. Co-simulation
+================
+
+rtl/jab_ctrl_cosim.sv wraps jab_ctrl with one input vector and one output
+vector for d_cosim with Icarus (simulation "ivlng"). d_cosim maps the nodes of a
+vector onto the Verilog bits from the most significant down, so the node lists
+are written in the order of the next table.
+
+====== ================================================================================
+Vector Nodes, most significant first
+====== ================================================================================
+din    clk rst_n pg_raw up_raw force_en force_cfg[1] force_cfg[0] dbn[1] dbn[0]
+dout   strobe hold ser[2] ser[1] ser[0] par[2] par[1] par[0] pgood cfg[1] cfg[0] kept
+====== ================================================================================
+
+``make build/jab_ctrl.vvp`` compiles it with iverilog -g2012. At run time ivlng
+loads libvvp and ivlng.vpi from the ngspice library folder
+(/usr/local/lib/ngspice on this machine), which the make rule checks and never
+copies. signoff links the .vvp named as $ROOT/build/jab_ctrl.vvp into each run
+folder.
+
+Every signal reaches the analog side through a kit buffer on the logic rail.
+Controller outputs go through a dac_bridge and then sg13g2_buf_1, and comparator
+outputs and the clock go through sg13g2_buf_1 and then an adc_bridge. The static
+pins are bench sources at 0 V or {vdd} into the adc_bridge.
+
+The adc_bridge must have a single threshold (in_low equal to in_high). With two
+thresholds the bridge outputs x while an edge crosses the band, and Verilog
+counts 0 to x and x to 1 as two rising clock edges, which doubled every count
+in the first smoke run.
+
+2.1 Whole-circuit snippet
+-------------------------
+
+The lines below connect the controller to the jabrect instance. Static pins
+give the minimum debounce depth, not forced. The RF source and the Vout load
+come from the whole-circuit deck.
+
+.. code-block:: spice
+
+   * ---- controller through d_cosim ----------------------------------------------
+   * logic rail, if the deck has none yet
+   Vdd      vdd      0  {vdd}
+   Vclk     clk_src  0  pulse(0 {vdd} 49n 2n 2n 48n 100n)
+   Vrst     rst_src  0  pwl(0 0 199n 0 201n {vdd})
+   Vfen     fen_src  0  0
+   Vfc1     fc1_src  0  0
+   Vfc0     fc0_src  0  0
+   Vdb1     db1_src  0  0
+   Vdb0     db0_src  0  0
+
+   Xb_clk   clk      clk_src  vdd 0  sg13g2_buf_1
+   Xb_rst   rst_n    rst_src  vdd 0  sg13g2_buf_1
+   Xb_pg    pg_buf   pg_raw   vdd 0  sg13g2_buf_1
+   Xb_up    up_buf   up_raw   vdd 0  sg13g2_buf_1
+
+   .model to_digital adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd}
+   +                            rise_delay=10p fall_delay=10p)
+   .model to_analog  dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd}
+   +                            t_rise=200p t_fall=200p)
+   .model jab_ctrl_cosim d_cosim(simulation="ivlng" delay=10p
+   +                             sim_args=["$ROOT/build/jab_ctrl.vvp"])
+
+   Ain      [clk rst_n pg_buf up_buf fen_src fc1_src fc0_src db1_src db0_src]
+   +        [d_clk d_rst_n d_pg d_up d_fen d_fc1 d_fc0 d_db1 d_db0]  to_digital
+   Actrl    [d_clk d_rst_n d_pg d_up d_fen d_fc1 d_fc0 d_db1 d_db0]
+   +        [d_strobe d_hold d_ser2 d_ser1 d_ser0 d_par2 d_par1 d_par0
+   +         d_pgood d_cfg1 d_cfg0 d_kept]  jab_ctrl_cosim
+   Aout     [d_strobe d_hold d_ser2 d_ser1 d_ser0 d_par2 d_par1 d_par0
+   +         d_pgood d_cfg1 d_cfg0 d_kept]
+   +        [a_strobe a_hold a_ser2 a_ser1 a_ser0 a_par2 a_par1 a_par0
+   +         a_pgood a_cfg1 a_cfg0 a_kept]  to_analog
+
+   Xo_str   strobe   a_strobe vdd 0  sg13g2_buf_1
+   Xo_hold  hold     a_hold   vdd 0  sg13g2_buf_1
+   Xo_ser2  ser2     a_ser2   vdd 0  sg13g2_buf_1
+   Xo_ser1  ser1     a_ser1   vdd 0  sg13g2_buf_1
+   Xo_ser0  ser0     a_ser0   vdd 0  sg13g2_buf_1
+   Xo_par2  par2     a_par2   vdd 0  sg13g2_buf_1
+   Xo_par1  par1     a_par1   vdd 0  sg13g2_buf_1
+   Xo_par0  par0     a_par0   vdd 0  sg13g2_buf_1
+   Xo_pg    pgood    a_pgood  vdd 0  sg13g2_buf_1
+   Xo_cfg1  cfg1     a_cfg1   vdd 0  sg13g2_buf_1
+   Xo_cfg0  cfg0     a_cfg0   vdd 0  sg13g2_buf_1
+   Xo_kept  kept     a_kept   vdd 0  sg13g2_buf_1
+
+   Xdut     rfin vout 0 vdd vref strobe hold ser0 ser1 ser2 par0 par1 par2
+   +        pg_raw up_raw  jabrect
+
+   .csparam vdd = {vdd}
+
+The whole-circuit figures can be taken as in the smoke deck. A missing power
+good leaves t_pgood undefined, so its figure is missing and the row fails.
+
+.. code-block:: spice
+
+   .control
+   save v(vout) v(pgood) v(kept) v(hold) v(xdut.h22) v(cfg0) v(cfg1)
+   * tran ... 10u, as the whole-circuit deck needs for the RF
+   let half = vdd / 2
+   meas tran t_pgood when v(pgood)=half rise=1
+   meas tran t_kept  when v(kept)=half rise=1
+   meas tran held_v  find v(xdut.h22) at=0.6u
+   let t_pgood_us = t_pgood * 1e6
+   let t_kept_us  = t_kept * 1e6
+   let kept_level = v(kept) gt half
+   let n_points   = length(kept_level)
+   let kept_edges = kept_level[1,n_points-1] - kept_level[0,n_points-2]
+   let kept_steps = mean(kept_edges gt 0.5) * length(kept_edges)
+   echo "t_pgood_us = $&t_pgood_us"
+   echo "t_kept_us = $&t_kept_us"
+   echo "held_v = $&held_v"
+   echo "kept_steps = $&kept_steps"
+   .endc
+
+3. Verification
+===============
+
+3.1 Icarus testbench
+--------------------
+
+tests/rtl/jab_ctrl_tb.sv checks jab_ctrl alone with its default parameters. It
+models each comparator as deciding 20 ns after the strobe's rising edge and
+holding its output until the next one. Its last line is ``N passed, N failed``,
+and it exits non-zero on a failure. It also prints ``reset_unknowns`` and
+``failures``. The checks are the following.
+
+- Reset: 8x1, hold tracking and strobe low with rst_n low, and no x or z on any
+  output at any clk edge of the whole run.
+- Strobe: 800 ns period, 400 ns high, first strobe within 1 us of reset.
+- Debounce: power good at each depth, including an interrupted run, and the
+  climb comparator at each depth (runs one short of the depth never keep).
+- Sequencing: every split has ser 200 ns before par, every join par 200 ns
+  before ser, par never high with its ser low, and the lines only ever hold a
+  valid grouping reached one step at a time.
+- Keep: the first probe opens the hold 250 ns after rst_n, raises ser of class
+  4 first, keeps 4x2, and pulses kept for 800 ns.
+- Revert: from 4x2 with no rise the probes alternate between 2x4 and 8x1, the
+  back-off doubles from 25.6 us to 819.2 us and stays there, and cfg stays 4x2.
+- Edges: from 8x1 every probe goes up, from 1x8 every probe goes down.
+- Force: each of the 16 start and target pairs is reached in single steps at
+  least a strobe apart, with no probe.
+- Steady input: a first-order output model (Vout settling to a fixed value per
+  grouping with 2 us, or 5 us for a flat profile) runs for 5 ms per profile. No
+  kept step undoes the one before it (after the first probe), no keep comes
+  after 1 ms, and the grouping settles where expected.
+- Timeline: with Vout rising to 2.9 V with 0.4 us, power good and a keep come
+  by 8 us at depth 2.
+
+The result below was made by ``make rtl-test`` (Icarus Verilog 13.0) from the
+RTL.
+
+======================== ===============================
+Figure                   Value
+======================== ===============================
+Checks                   79 passed, 0 failed
+reset_unknowns           0
+Steady-input profiles    settled in 2x4, 8x1, 4x2, 1x8 and 4x2, as expected
+First keep in timeline   2.75 us
+======================== ===============================
+
+Shortening TRACK to 2 and SETTLE to 0 makes the steady-input check fail (the
+flat, slow profile climbs to 1x8 on its start-up ramp), and the testbench also
+fails on a one-cycle dead time, a lost direction reversal and a wrong depth
+mask. These mutants were run by hand and are not part of the target.
+
+3.2 d_cosim smoke run
+---------------------
+
+benches/design/ctrl_smoke.sp runs the compiled controller in d_cosim for 48 us
+at tt, with no RF and no analog block. Bench sources drive pg_raw (high from
+1.57 us) and up_raw (high from 0.77 to 10.37 us) through kit buffers, each
+changing 20 ns after a strobe's rising edge, so the first
+probe is kept and the second reverts. The figures below were made by
+``make ctrl-smoke``, which runs
+``signoff sim benches/design/ctrl.toml ctrl_smoke --corner tt`` and then checks
+seven of them. They come from the schematic of the kit buffers with the RTL in
+d_cosim, and the run took about 2.1 minutes on one thread.
+
+===================== =========== =============================================
+Figure                Value       Meaning
+===================== =========== =============================================
+reset_8x1             1           ser0, par0, hold and cfg0 low at 0.3 us
+strobe_period_ns      800         strobe period (1.25 MHz)
+t_first_probe_us      0.450       hold opens, rst_n released at 0.2 us
+hold_lead_ns          100         hold open to ser0 rising
+split_dead_ns         200         ser0 rising to par0 rising
+t_pgood_us            2.750       pgood rises
+t_kept_us             2.750       first kept pulse
+kept_width_ns         800         kept pulse width
+cfg_after_keep        1           cfg 01 (4x2) at 5 us
+tracking_us           25.6        keep to the next probe
+t_second_probe_us     28.350      hold opens for the probe to 2x4
+t_revert_us           46.050      par1 falls, revert to 4x2
+join_dead_ns          200         par1 falling to ser1 falling
+end_4x2               1           lines and cfg in 4x2 at 47.9 us
+kept_steps            1           kept pulses in the run
+===================== =========== =============================================
+
+4. Design failures met
+======================
+
+The first smoke run read a strobe period of 400 ns and a dead time of 100 ns.
+The adc_bridge had thresholds at 0.35 and 0.65 of vdd, so the bridged clock went
+through x on every edge and each edge counted twice. The bridge now has a single
+threshold at half the rail.
+
+In the testbench, $isunknown on a concatenation of nets returned 1 under Icarus
+13 with every bit known. The testbench reduces the outputs with XOR and compares
+the result with x instead.
