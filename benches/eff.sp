@@ -6,8 +6,9 @@
 .param grp   = 0
 .param rail  = 1
 .param trf   = 0
-.param vinit = 1.0
+.param vinit = 'grp == 0 ? 1.4 : grp == 1 ? 1.2 : grp == 2 ? 0.9 : 0.6'
 .param rload = 47k
+.param trun  = 4u
 .csparam pavail_uw = {1e3*pow(10, pdbm/10)}
 
 .include benches/common/rf_dut.spice
@@ -15,7 +16,7 @@
 
 Rload  vout  0  {rload}
 
-.option method=gear reltol=1e-4
+.option method=trap
 
 .control
 set groups = ( 0 1 2 3 )

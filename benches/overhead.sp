@@ -3,7 +3,8 @@
 * overhead.sp  power of divider, comparators, hold and shifters
 * ------------------------------------------------------------------------------
 * The top is built here from its three levels, as in jabrect, so that sense
-* sources can sit in the supply pins of the sensing and shifter levels.
+* sources can sit in the supply pins of the sensing and shifter levels. The
+* series shifters' draw from the boosted rail is counted with that from Vout.
 .param pdbm   = 0
 .param vinit  = 2.4
 .param tprobe = 837u
@@ -21,13 +22,14 @@ Vrf    src    0      sin(0 {vemf} {frf})
 Rsrc   src    rfin   50
 
 * the three levels of jabrect, supplies sensed
-Xharv  rfin vout 0 s4 sb4 s26 sb26 s1357 sb1357 p4 pb4 p26 pb26 p1357 pb1357   jab_harvest
+Xharv  rfin vout vboost 0 s4 sb4 s26 sb26 s1357 sb1357 p4 pb4 p26 pb26 p1357 pb1357   jab_harvest
 Vio_se vout   vout_se  0
 Vid_se vdd    vdd_se   0
 Xsense vout_se 0 vdd_se vref strobe hold pg_raw up_raw                        jab_sense
 Vio_sh vout   vout_sh  0
+Vib_sh vboost vbst_sh  0
 Vid_sh vdd    vdd_sh   0
-Xshift vdd_sh vout_sh 0 ser0 ser1 ser2 par0 par1 par2
+Xshift vdd_sh vout_sh vbst_sh 0 ser0 ser1 ser2 par0 par1 par2
 +      s4 sb4 s26 sb26 s1357 sb1357 p4 pb4 p26 pb26 p1357 pb1357              jab_shift
 
 * strobe driver, counted
@@ -50,14 +52,14 @@ Xbpg   pg_buf pg_raw vdd  0  sg13g2_buf_1
 Xbup   up_buf up_raw vdd  0  sg13g2_buf_1
 
 .ic v(vout)={vinit}
-.option method=gear reltol=1e-4
+.option method=trap
 
 * The probe rate is the controller's steady state at the default debounce
 * depth of two strobes: once the back-off has saturated, one probe every
 * 16 + 6 + 1024 strobes (837 us), each toggling hold and one ser and par pair.
 .control
-tran 50p 4.2u 0 50p
-let pwr = v(vout)*(i(vio_se) + i(vio_sh)) + v(vdd)*(i(vid_se) + i(vid_sh) + i(vid_st))
+tran 70p 4.2u 0 70p
+let pwr = v(vout)*(i(vio_se) + i(vio_sh)) + v(vboost)*i(vib_sh) + v(vdd)*(i(vid_se) + i(vid_sh) + i(vid_st))
 meas tran pstatic avg pwr from=1.0u to=2.6u
 meas tran eprobe integ pwr from=2.6u to=4.2u
 meas tran vout_mean avg v(vout) from=1.0u to=2.6u

@@ -8,13 +8,14 @@
 .param trf   = 0
 .param vinit = 1.1
 .param rload = 1Meg
+.param trun  = 6u
 
 .include benches/common/rf_dut.spice
 .include benches/common/forced.spice
 
 Rload  vout  0  {rload}
 
-.option method=gear reltol=1e-4
+.option method=trap
 
 .control
 set groups = ( 2 )
@@ -32,7 +33,7 @@ end
 foreach j 1 3 5 7
   let up = $j + 1
   let drop = v(xdut.xharv.xcore.hi$j) - v(xdut.xharv.xcore.lo$&up)
-  meas tran drop_mean avg drop from=3u to=4u
+  meas tran drop_mean avg drop from=5u to=6u
   let drop_mv = drop_mean * 1e3
   echo "series gate drop at junction $j $&drop_mv mV"
 end

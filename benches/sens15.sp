@@ -6,15 +6,16 @@
 .param grp   = 0
 .param rail  = 1
 .param trf   = 0
-.param vinit = 0.8
+.param vinit = 'grp == 0 ? 0.9 : grp == 1 ? 0.6 : grp == 2 ? 0.35 : 0.2'
 .param rload = 1Meg
+.param trun  = 6u
 
 .include benches/common/rf_dut.spice
 .include benches/common/forced.spice
 
 Rload  vout  0  {rload}
 
-.option method=gear reltol=1e-4
+.option method=trap
 
 .control
 set groups = ( 0 1 2 3 )

@@ -36,7 +36,7 @@ Xbp2   par2   in_p2  vdd  0  sg13g2_buf_1
 Xbst   strobe 0      vdd  0  sg13g2_buf_1
 Xbhd   hold   0      vdd  0  sg13g2_buf_1
 
-.option method=gear reltol=1e-4
+.option method=trap
 .csparam t1 = {t1}
 .csparam t2 = {t2}
 .csparam t3 = {t3}
@@ -46,7 +46,7 @@ Xbhd   hold   0      vdd  0  sg13g2_buf_1
 .csparam tend = {tend}
 
 .control
-tran 50p 8.4u 0 50p
+tran 70p 8.4u 0 70p
 meas tran vout_max_v max v(vout)
 print vout_max_v
 

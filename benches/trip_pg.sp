@@ -1,14 +1,21 @@
-* trip_pg  power-good trip error at the 0.40 tap
+* Jabrect trip_pg: power-good trip error at the 0.40 tap
+* ------------------------------------------------------------------------------
+* trip_pg.sp  power-good trip through the real divider
+* ------------------------------------------------------------------------------
 
-* strobe 1.25 MHz, rising at 0.4 us + k 0.8 us, through the kit buffer
-Vclk   csrc  0     pulse 0 {vdd} 0.4u 1n 1n 0.399u 0.8u
+* strobe 1.25 MHz, rising at 0.4 us + k 0.8 us, with logic-gate edges through the kit buffer
+* A 2 ns edge held the buffer's first stage mid-swing for a nanosecond, where a few samples stopped on
+* 'timestep too small'.
+Vclk   csrc  0     pulse 0 {vdd} 0.4u 0.1n 0.1n 0.3999u 0.8u
 Rclk   csrc  cin   1k
+Xw_cin cin   0     cparasitic c=2f
 Xbclk  strobe cin  vdd   0     sg13g2_buf_1
 Xw_str strobe 0    cparasitic c=8f
 Vdd    vdd   0     dc {vdd}
 
-* Vout through a 10 kohm source, 4 mV per strobe at the tap, 1 mV within 8 mV of the trip
-Vsrc   vsrc  0     pwl 0u 1.425 2u 1.425 6.4u 1.48 19.2u 1.52 23.6u 1.575
+* Vout through a 10 kohm source, from 12 mV below the trip at the tap 2.5 mV per strobe
+* The corners sit between strobe edges.
+Vsrc   vsrc  0     pwl 0u 1.47 1.4u 1.47 15u 1.57625
 Rsrc   vsrc  vout  10k
 Xw_out vout  0     cparasitic c=60f
 
@@ -27,8 +34,8 @@ Xhold  t22   h22   hld   vdd   0     jab_hold
 Xcpg   t40   vref  strobe pg   vdd   0     jab_comp
 Xbpg   pgbuf pg    vdd   0     sg13g2_buf_1
 * climb comparator, its input caps only
-XCup   t20   0     cap_cmim  w=16u  l=16u
-XCuh   h22   0     cap_cmim  w=16u  l=16u
+XCup   t20   0     cap_cmim  w=13u  l=13u
+XCuh   h22   0     cap_cmim  w=13u  l=13u
 Xw_t40 t40   0     cparasitic c=4f
 Xw_t22 t22   0     cparasitic c=4f
 Xw_t20 t20   0     cparasitic c=4f
@@ -36,15 +43,16 @@ Xw_h22 h22   0     cparasitic c=3f
 
 .csparam vdd_c = {vdd}
 .csparam vref_c = {vref}
+* Gear, because trap rings undamped from step to step on the latch's stiff nodes.
 .option method=gear reltol=1e-4
 .control
 save v(vout) v(t40) v(vref) v(pg) v(strobe)
-tran 100n 24u 0 20n
+tran 100n 15u 0 20n
 * kickback, peak deviation of both gates over one strobe with Vout still
-meas tran pmax max v(t40) from=1.2u to=2.0u
-meas tran pmin min v(t40) from=1.2u to=2.0u
-meas tran nmax max v(vref) from=1.2u to=2.0u
-meas tran nmin min v(vref) from=1.2u to=2.0u
+meas tran pmax max v(t40) from=0.395u to=1.195u
+meas tran pmin min v(t40) from=0.395u to=1.195u
+meas tran nmax max v(vref) from=0.395u to=1.195u
+meas tran nmin min v(vref) from=0.395u to=1.195u
 let kick_p = (pmax-pmin)*1e3
 let kick_n = (nmax-nmin)*1e3
 echo "kick_inp_mv = $&kick_p"
@@ -58,11 +66,11 @@ if vpre gt 0.5*vdd_c
   quit 1
 end
 let vhalf = 0.5*vdd_c
-meas tran tout when v(pg)=$&vhalf rise=1 from=2.0u
+meas tran tout when v(pg)=$&vhalf rise=1 from=1.9u
 let kedge = floor((tout-0.4u)/0.8u)
-let tedge = 0.4u + kedge*0.8u + 2n
+let tedge = 0.4u + kedge*0.8u + 0.1n
 * A trip on the first ramp strobe means the window was too narrow, so the run fails.
-if tedge lt 2.0u+0.8u
+if tedge lt 2.0u+0.4u
   echo "trip at the first strobe of the window, error out of range"
   quit 1
 end

@@ -55,13 +55,13 @@ Xo_par0  par0     a_par0   vdd 0  sg13g2_buf_1
 Xo_pg    pgood    a_pgood  vdd 0  sg13g2_buf_1
 Xo_kept  kept     a_kept   vdd 0  sg13g2_buf_1
 
-.option method=gear reltol=1e-4
+.option method=trap
 .csparam vdd = {vdd}
 
 .control
 save v(vout) v(pgood) v(kept) v(hold) v(ser0) v(ser1) v(ser2) v(par0) v(par1) v(par2)
 +    v(xdut.xsense.h22)
-tran 50p 10u 0 50p
+tran 70p 10u 0 70p
 let half = vdd / 2
 
 * power good

@@ -4,7 +4,7 @@
 .subckt jab_dickson rf lo hi vss
 
 * pump and hold
-XCp   rf   a    cap_cmim      w=20u   l=20u         $ 600 fF, 60x node a
+XCp   rf   a    cap_cmim      w=20u   l=20u         $ 600 fF, about 35x node a
 XCh   hi   lo   cap_cmim      w=10u   l=10u         $ ripple only, small for the reservoir ratio
 
 * rectifier diodes, well on gate and drain

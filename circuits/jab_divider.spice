@@ -5,7 +5,7 @@
 
 .subckt jab_divider vout vss t40 t22 t20
 
-* unit 200 kohm
+* unit 200 kohm, narrow to keep the tap lag short
 XR01  n01   vss   vss  rhigh  w=0.5u  l=67.6u
 XR02  n02   n01   vss  rhigh  w=0.5u  l=67.6u
 XR03  n03   n02   vss  rhigh  w=0.5u  l=67.6u

@@ -1,10 +1,11 @@
 * ------------------------------------------------------------------------------
-* jab_harvest.spice  match, limiter, array and output rail
+* jab_harvest.spice  match, limiter, array and output rails
 * ------------------------------------------------------------------------------
 
 .include circuits/jab_core.spice
 
-.subckt jab_harvest rfin vout vss s4 sb4 s26 sb26 s1357 sb1357 p4 pb4 p26 pb26 p1357 pb1357
+.subckt jab_harvest rfin vout vboost vss
++ s4 sb4 s26 sb26 s1357 sb1357 p4 pb4 p26 pb26 p1357 pb1357
 
 * rf path
 Xmatch   rfin  rf    vss                 jab_match
@@ -17,5 +18,18 @@ Xcore    rf    vout  vss
 Xres     vout  vss                       jab_reservoir
 Xclamp   vout  vss                       jab_clamp
 Xw_vout  vout  vss   cparasitic c=60f    $ rail across the core
+
+* series-line rail, two stages above Vout
+* A series gate in 2x4 sees one stage voltage of drive, and at W/L 500 it still
+* passes under 0.28 uA within 20 mV at ss_cold. Its NMOS gate therefore swings
+* to this rail, which carries only gate charge. Two stages, not one, so that
+* the series gates conduct while Vout is still near zero at start-up. The rail
+* is clamped to a diode above Vout, not to ground: a clamp to ground draws
+* the boost stages' whole current out of Vout and held it near 1.6 V at 0 dBm.
+Xboost1  rf    vout  vbmid  vss          jab_dickson
+Xboost2  rf    vbmid vboost vss          jab_dickson
+XMbd     vout  vout  vboost vboost sg13_hv_pmos w=20u l=0.45u ng=4   $ returns boost current to Vout
+XCbst    vboost vss  cap_cmim w=40u l=40u               $ 2.4 pF, line charge of one join
+Xw_vbst  vboost vss  cparasitic c=30f
 
 .ends jab_harvest

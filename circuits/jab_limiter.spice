@@ -5,7 +5,8 @@
 
 * coupling
 * The stacks hang on their own node so that it biases itself. Tied straight to rf, the n+
-* diffusions on rf clip the negative half-wave near -0.6 V while the inductor holds rf at 0 V dc.
+* diffusions on rf clip the negative half-wave (-0.85 V at -10 dBm, ss_cold) while the inductor
+* holds rf at 0 V dc.
 XCc   rf   rl   cap_cmim      w=26u  l=26u          $ 1 pF, 170 ohm at 915 MHz
 
 * positive half

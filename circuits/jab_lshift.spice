@@ -17,8 +17,8 @@ XMp1   out   outb  vout  vout  sg13_hv_pmos  w=2u     l=0.45u  $ loses to 1.08 V
 XMp2   outb  out   vout  vout  sg13_hv_pmos  w=2u     l=0.45u
 
 * power-up default, fast ramps
-XC1    out   vss   cap_cmim  w=32u  l=32u                      $ 1.5 pF, outweighs gate load
-XC2    outb  vout  cap_cmim  w=32u  l=32u
+XC1    out   vss   cap_cmim  w=45u  l=45u                      $ 3 pF, over the 2 pF of four series gates
+XC2    outb  vout  cap_cmim  w=45u  l=45u
 
 * power-up default, slow ramps
 * While the logic rail is absent, nv follows Vout and Md holds out low at dc.

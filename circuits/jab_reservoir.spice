@@ -1,13 +1,11 @@
 * ------------------------------------------------------------------------------
-* jab_reservoir.spice  Vout reservoir capacitor, four cmim units
+* jab_reservoir.spice  Vout reservoir capacitor, cmim units
 * ------------------------------------------------------------------------------
-* Sized as 30 hold caps of 0.5 pF (15 pF). Rescale the unit count with the hold cap.
+* 40 hold caps of 150 fF, with margin over the 30 that a join from 1x8 needs.
 
 .subckt jab_reservoir vout vss
 
-XC1   vout  vss  cap_cmim  w=50u  l=50u   $ 3.75 pF unit
-XC2   vout  vss  cap_cmim  w=50u  l=50u
-XC3   vout  vss  cap_cmim  w=50u  l=50u
-XC4   vout  vss  cap_cmim  w=50u  l=50u
+XC1   vout  vss  cap_cmim  w=45u  l=45u   $ 3.0 pF unit
+XC2   vout  vss  cap_cmim  w=45u  l=45u
 
 .ends jab_reservoir

@@ -14,11 +14,16 @@
 Cload  vout  0  20p
 Rload  vout  0  100k
 
-.option method=gear reltol=1e-4
+.option method=trap
 
 .control
+save v(vout) v(xdut.vboost) v(xdut.xharv.rf) v(xdut.s1357) v(xdut.sb1357)
 stop when v(vout) > 1.05
-tran 50p 6u 0 50p
+tran 70p 8u 0 70p
+let vtrace = v(vout)
+let tlast = time[length(time) - 1]
+let vlast = vtrace[length(vtrace) - 1]
+echo "ran to $&tlast s, Vout $&vlast V"
 meas tran t_1v when v(vout)=1.0 rise=1
 let t_1v_us = t_1v * 1e6
 print t_1v_us

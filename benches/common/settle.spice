@@ -1,16 +1,22 @@
 * ------------------------------------------------------------------------------
-* settle.spice  forced groupings settled to steady Vout
+* settle.spice  forced groupings run to a steady Vout
 * ------------------------------------------------------------------------------
-* The deck sets vinit and rload as parameters and groups (a list of grp
-* values) in a .control block before this one. For each
-* grouping a pass runs 4 us from the present guess of Vout, then restarts from
-* the asymptote of its three 1 us means, until Vout moves by less than 1% over
-* the last 2 us. Each settled grouping prints vout_gN and pload_uw_gN; the
-* best one is left in vbest, pbest and gbest. A grouping that does not settle
-* in five passes prints nothing, and bestok stays 0.
+* The deck sets vinit, rload and trun as parameters and groups (a list of grp
+* values) in a .control block before this one. For each grouping a bench
+* switch holds Vout at vinit for the first 0.5 us while the rf runs, so that
+* the stages, pump nodes and boosted rail start near their own steady state.
+* It then opens and the run goes on to trun. The grouping counts as settled
+* when the whole swing of Vout over the last 2 us is under 1%, and its figure
+* is the mean of the last 1 us. Each settled grouping prints vout_gN and
+* pload_uw_gN, and the best one is left in vbest, pbest and gbest. A grouping
+* that does not settle prints no figure and sets bestok to 0.
 
-.ic v(vout)={vinit}
+Vpre    vpre   0   {vinit}
+Vprec   prec   0   pwl(0 1 0.5u 1 0.501u 0)
+Spre    vpre   vout  prec  0  sw_pre
+.model  sw_pre sw(vt=0.5 vh=0.1 ron=100 roff=1e13)
 .csparam rload_val = {rload}
+.csparam trun_val = {trun}
 
 .control
 let vbest = 0
@@ -18,54 +24,31 @@ let pbest = 0
 let gbest = -1
 let bestok = 1
 let rl = rload_val
+let tend = trun_val
+let tswing = trun_val - 2e-6
+let tmean = trun_val - 1e-6
 foreach g $groups
   alterparam grp = $g
   reset
-  let done = 0
-  let pass = 0
-  while pass < 5
-    tran 50p 4u 0 50p
-    meas tran va avg v(vout) from=1u to=2u
-    meas tran vb avg v(vout) from=2u to=3u
-    meas tran vc avg v(vout) from=3u to=4u
-    meas tran vfirst avg v(vout) from=2u to=2.5u
-    meas tran vlast avg v(vout) from=3.5u to=4u
-    let move = abs(vlast - vfirst) / vc
-    if move < 0.01
-      let done = 1
-      break
-    end
-    let den = va + vc - 2*vb
-    let vnext = vc
-    if abs(den) > 1e-6
-      let vnext = (va*vc - vb*vb) / den
-    end
-    if vnext < 0.05
-      let vnext = 0.05
-    end
-    if vnext > 3.5
-      let vnext = 3.5
-    end
-    alterparam vinit = $&vnext
-    reset
-    let pass = pass + 1
-  end
-  if done = 1
-    meas tran vmean avg v(vout) from=3u to=4u
-    let v2 = v(vout) * v(vout)
-    meas tran v2mean avg v2 from=3u to=4u
+  tran 70p $&tend 0 70p
+  meas tran vtop max v(vout) from=$&tswing to=$&tend
+  meas tran vbot min v(vout) from=$&tswing to=$&tend
+  meas tran vmean avg v(vout) from=$&tmean to=$&tend
+  let v2 = v(vout) * v(vout)
+  meas tran v2mean avg v2 from=$&tmean to=$&tend
+  let swing_pct = 100 * (vtop - vbot) / vmean
+  echo "swing_pct_g$g = $&swing_pct"
+  if swing_pct < 1
     let pload = v2mean / rl * 1e6
-    let move_pct = move * 100
     echo "vout_g$g = $&vmean"
     echo "pload_uw_g$g = $&pload"
-    echo "move_pct_g$g = $&move_pct"
     if pload > pbest
       let pbest = pload
       let vbest = vmean
       let gbest = $g
     end
   else
-    echo "grouping $g did not settle within 1% in five passes"
+    echo "grouping $g did not settle within 1% over the last 2 us"
     let bestok = 0
   end
 end

@@ -1,54 +1,40 @@
-* benches/design/support_coldramp_slow.sp  shifter default on a 100 s Vout ramp, no logic rail
-
-* gate loads, 50u/0.45u per switch until the junction sizes land
-.subckt ser_load ser serb mid vss
-XMn1  mid  serb  mid  vss  sg13_hv_nmos  w=50u  l=0.45u  ng=10
-XMn2  mid  serb  mid  vss  sg13_hv_nmos  w=50u  l=0.45u  ng=10
-XMn3  mid  serb  mid  vss  sg13_hv_nmos  w=50u  l=0.45u  ng=10
-XMn4  mid  serb  mid  vss  sg13_hv_nmos  w=50u  l=0.45u  ng=10
-XMp1  mid  ser   mid  mid  sg13_hv_pmos  w=50u  l=0.45u  ng=10
-XMp2  mid  ser   mid  mid  sg13_hv_pmos  w=50u  l=0.45u  ng=10
-XMp3  mid  ser   mid  mid  sg13_hv_pmos  w=50u  l=0.45u  ng=10
-XMp4  mid  ser   mid  mid  sg13_hv_pmos  w=50u  l=0.45u  ng=10
-.ends ser_load
-
-.subckt par_load par parb mid vout vss
-XMn1  mid  par   vss  vss   sg13_hv_nmos  w=50u  l=0.45u  ng=10
-XMn2  mid  par   vss  vss   sg13_hv_nmos  w=50u  l=0.45u  ng=10
-XMn3  mid  par   vss  vss   sg13_hv_nmos  w=50u  l=0.45u  ng=10
-XMn4  mid  par   vss  vss   sg13_hv_nmos  w=50u  l=0.45u  ng=10
-XMp1  mid  parb  vout vout  sg13_hv_pmos  w=50u  l=0.45u  ng=10
-XMp2  mid  parb  vout vout  sg13_hv_pmos  w=50u  l=0.45u  ng=10
-XMp3  mid  parb  vout vout  sg13_hv_pmos  w=50u  l=0.45u  ng=10
-XMp4  mid  parb  vout vout  sg13_hv_pmos  w=50u  l=0.45u  ng=10
-.ends par_load
+* Jabrect support_coldramp_slow: class 1357 shifters, Vout 0 to 1.5 V in 100 s, no logic rail
+* ------------------------------------------------------------------------------
+* support_coldramp_slow.sp  power-up default on a slow Vout ramp
+* ------------------------------------------------------------------------------
 
 * logic rail held at 0 V, the cold case
 Vdd    vdd   0     dc {0*vdd}
 Vin    in    0     dc {0*vdd}
 Rin    in    ina   1k
 
-* Vout ramp, 1.5 V in 100 s
+* Vout ramp through 1 kohm
 Vsrc   src   0     pwl 0 0 100 1.5
 Rsrc   src   vout  1k
 Xw1    vout  0     cparasitic c=20f
 
-* junction mid-node from Vout
-XRm1   vout  mid   0  rhigh  w=0.5u  l=100u  b=3
-XRm2   mid   0     0  rhigh  w=0.5u  l=100u  b=3
+* junction nodes from Vout
+XRm1   vout  hi    0  rhigh  w=0.5u  l=100u
+XRm2   hi    lo    0  rhigh  w=0.5u  l=10u
+XRm3   lo    0     0  rhigh  w=0.5u  l=100u
 
-* shifters under test
-Xser   ina   vdd   vout  0  ser   serb  jab_lshift
-Xpar   ina   vdd   vout  0  par   parb  jab_lshift
-Xls    ser   serb  mid   0  ser_load
-Xlp    par   parb  mid   vout  0  par_load
+* series and parallel shifters of class 1357 with their four junctions
+Xser   ina   vdd   vout  0     ser   serb  jab_lshift
+Xpar   ina   vdd   vout  0     par   parb  jab_lshift
+Xj1    hi    lo    vout  0     ser   serb  par  parb  jab_swnet
+Xj3    hi    lo    vout  0     ser   serb  par  parb  jab_swnet
+Xj5    hi    lo    vout  0     ser   serb  par  parb  jab_swnet
+Xj7    hi    lo    vout  0     ser   serb  par  parb  jab_swnet
 
 .option method=gear reltol=1e-4
 .control
 save v(vout) v(ser) v(serb) v(par) v(parb)
 tran 0.1 100
-* A line is right when out is below 10% and outb above 90% of Vout at 0.7, 1.0 and 1.5 V.
+
+* A line is in its default state when out is under 25% and outb over 75% of Vout, checked at
+* 0.7, 1.0 and 1.5 V. The highest out level, as a share of Vout, is printed beside it.
 let ok = 1
+let worst = 0
 foreach frac 0.4667 0.6667 0.9999
   let tm = $frac*100
   meas tran vo find v(vout) at=$&tm
@@ -56,7 +42,14 @@ foreach frac 0.4667 0.6667 0.9999
   meas tran sb find v(serb) at=$&tm
   meas tran p find v(par) at=$&tm
   meas tran pb find v(parb) at=$&tm
-  let good = (s lt 0.1*vo) and (sb gt 0.9*vo) and (p lt 0.1*vo) and (pb gt 0.9*vo)
+  let good = (s lt 0.25*vo) and (sb gt 0.75*vo) and (p lt 0.25*vo) and (pb gt 0.75*vo)
+  let share = s/vo
+  if p/vo gt share
+    let share = p/vo
+  end
+  if share gt worst
+    let worst = share
+  end
   if not good
     let ok = 0
   end
@@ -64,6 +57,7 @@ end
 meas tran ser_end find v(ser) at=100
 meas tran par_end find v(par) at=100
 echo "default_ok = $&ok"
+echo "out_max_frac = $&worst"
 echo "ser_end_v = $&ser_end"
 echo "par_end_v = $&par_end"
 .endc

@@ -1,40 +1,37 @@
-* support_lshift_pu  shifter power-up, then switching at 3.0 V
-
-* class 1357 series line load, four transmission gates of 50u/0.45u
-.subckt tg_load ser serb hi lo vss
-XMn1  hi  serb  lo  vss  sg13_hv_nmos  w=50u  l=0.45u  ng=10
-XMn2  hi  serb  lo  vss  sg13_hv_nmos  w=50u  l=0.45u  ng=10
-XMn3  hi  serb  lo  vss  sg13_hv_nmos  w=50u  l=0.45u  ng=10
-XMn4  hi  serb  lo  vss  sg13_hv_nmos  w=50u  l=0.45u  ng=10
-XMp1  hi  ser   lo  hi   sg13_hv_pmos  w=50u  l=0.45u  ng=10
-XMp2  hi  ser   lo  hi   sg13_hv_pmos  w=50u  l=0.45u  ng=10
-XMp3  hi  ser   lo  hi   sg13_hv_pmos  w=50u  l=0.45u  ng=10
-XMp4  hi  ser   lo  hi   sg13_hv_pmos  w=50u  l=0.45u  ng=10
-.ends tg_load
+* Jabrect support_lshift_pu: class 1357 series shifter, power-up then switching
+* ------------------------------------------------------------------------------
+* support_lshift_pu.sp  shifter power-up, switching at 3.0 V, static current
+* ------------------------------------------------------------------------------
 
 * Vout 0 to 3.0 V in 2 us with the logic rail at 0, rail up at 3 us
 Vout   vsrc  0     pwl 0 0 2u 3.0 7.5u 3.0 7.6u 2.4
 Rout   vsrc  vout  1k
 Vdd    vdd   0     pwl 0 0 3u 0 3.2u {vdd}
 
-* input low until 5 us, high to 7 us, then low, 2 ns edges
+* input low until 5 us, high to 7 us, then low, through the kit buffer
 Vin    src   0     pwl 0 0 5u 0 5.002u {vdd} 7u {vdd} 7.002u 0
-Rin    src   in    1k
+Rin    src   ina   1k
+Xbin   in    ina   vdd   0     sg13g2_buf_1
+Xw_in  in    0     cparasitic c=5f
 
 * junction nodes from Vout
 XRm1   vout  hi    0  rhigh  w=0.5u  l=100u
 XRm2   hi    lo    0  rhigh  w=0.5u  l=10u
 XRm3   lo    0     0  rhigh  w=0.5u  l=100u
 
-Xdut   in    vdd   vout  0  ser   serb  jab_lshift
-Xload  ser   serb  hi    lo  0  tg_load
-Xw1    ser   0     cparasitic c=10f
-Xw2    serb  0     cparasitic c=10f
+* shifter with the four class 1357 junctions, parallel switches off
+Xdut   in    vdd   vout  0     ser   serb  jab_lshift
+Xj1    hi    lo    vout  0     ser   serb  0  vout  jab_swnet
+Xj3    hi    lo    vout  0     ser   serb  0  vout  jab_swnet
+Xj5    hi    lo    vout  0     ser   serb  0  vout  jab_swnet
+Xj7    hi    lo    vout  0     ser   serb  0  vout  jab_swnet
+Xw1    ser   0     cparasitic c=20f
+Xw2    serb  0     cparasitic c=20f
 
-* Vout current of the shifter alone
+* a second shifter on its own Vout meter, for its static current
+* It is unloaded, so the gate load's slow settling stays out of the reading.
 Vmeas  vout  vls   dc 0
-Xdut2  in    vdd   vls   0  ser2  serb2  jab_lshift
-Xload2 ser2  serb2 hi    lo  0  tg_load
+Xdut2  in    vdd   vls   0     ser2  serb2  jab_lshift
 
 .option method=gear reltol=1e-4
 .control

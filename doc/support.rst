@@ -1,0 +1,363 @@
+.. ------------------------------------------------------------------------------
+.. support.rst  dc-side support blocks, first cut
+.. ------------------------------------------------------------------------------
+
+=====================================
+Jabrect dc-side support blocks
+=====================================
+
+1. Design
+=========
+
+The support blocks hang on Vout and on the logic rail around the rectifier array. A shunt clamp
+and a reservoir capacitor bound Vout, a 10 Mohm rhigh divider feeds two comparators, a hold
+switch keeps the 0.22 tap across a step, and six level shifters carry the controller's lines up
+to Vout. Every figure below comes from the schematic, simulated with the kit's models through
+``signoff sim`` on ``benches/design/support.toml``. This is a first cut. Each corner was run
+once, no crossing corners were run, and nothing here is verified in full.
+
+The blocks and their ports are listed in the next table.
+
+=============== ================================ =============================================
+Block           Ports                            Devices
+=============== ================================ =============================================
+jab_clamp       vout vss                         two hv PMOS diodes, rhigh sense, hv NMOS shunt
+jab_reservoir   vout vss                         four cap_cmim units
+jab_divider     vout vss t40 t22 t20             50 equal rhigh units
+jab_hold        in out hold vdd vss              lv transmission gate, cap_cmim               
+jab_comp        inp inn clk out vdd vss          lv preamp, PMOS-input StrongARM, NOR latch
+jab_lshift      in vdd vout vss out outb         hv cross-coupled shifter, dc power-up default
+=============== ================================ =============================================
+
+2. Blocks
+=========
+
+2.1 Clamp
+---------
+
+Two diode-connected sg13_hv PMOS (1u/4u each) pass current into an rhigh sense resistor of about
+6 Mohm, whose voltage drives a 200u/0.5u sg13_hv NMOS shunt. The long diodes keep the stack's own
+current at ff_hot and 1.2 V near 25 nA. The sense resistor turns the shunt on at a stack current
+of about 0.1 uA, so the knee is set by two diode drops and one threshold, and the wide shunt
+takes 0.5 mA with little more than a threshold of drive. No logic rail is used.
+
+2.2 Reservoir
+-------------
+
+The reservoir is 15 pF, which is 30 hold caps of 0.5 pF. It is built from four 50u x 50u
+cap_cmim units of 3.75 pF. When the rectifier's hold cap is settled, the unit count scales with
+it (one unit per 7.5 hold caps of 0.5 pF).
+
+2.3 Divider
+-----------
+
+The divider has 50 equal rhigh units of 0.5u x 67.6u (about 200 kohm each, 10 Mohm in all). The
+taps count units from vss: t20 at 10, t22 at 11 and t40 at 20, so the ratios are exact whatever
+the sheet resistance. The units are narrow on purpose. A 1u-wide unit halves the ratio mismatch
+but quadruples the distributed capacitance, and at the trip benches' ramp rate it doubled the
+tap lag (section 5).
+
+2.4 Hold
+--------
+
+The switch is an sg13_lv NMOS and PMOS pair (0.5u/0.3u) with a 26u x 26u cap_cmim (1.01 pF) on
+the held side. Two inverters on vdd make the phases. The switch has no dummies. The first cut had
+half-size lv dummies, which are on while the switch holds, and the NMOS dummy's gate current
+(about 90 pA at ff_hot, with vdd across its oxide) lifted the held tap by about 2 mV in 20 us
+(section 5, item 8). Without them the pedestal is -0.15 to -0.43 mV (section 4.2), and the held
+tap drifts by about 0.02 mV/us at ff_hot (one sample, source not traced to a device).
+
+2.5 Comparator
+--------------
+
+The comparator is a static PMOS preamp in front of a PMOS-input StrongARM with a NOR output
+latch. The devices are listed in the next table.
+
+=================== ================================== =========================================
+Device              Size                               Reason
+=================== ================================== =========================================
+input caps          13u x 13u cap_cmim, 0.25 pF        equal on both inputs, limit the kick
+preamp pair         lv PMOS 6u/1.5u, well on cs        offset, about 0.7 mV each
+preamp loads        rhigh about 6 Mohm                 gain about 9 at 35 nA a side
+preamp bias         lv PMOS 2u/2u, rhigh 8 Mohm        about 70 nA at tt, mirrored 1:1
+preamp output caps  7u x 7u cap_cmim                   absorb the latch's kick
+latch input pair    lv PMOS 1u/0.5u                    offset divided by the preamp gain
+latch               lv PMOS 1u/0.26u, NMOS 0.6u/0.26u  longer than minimum for offset
+=================== ================================== =========================================
+
+The preamp is the isolation of DR-4. Its input devices carry a constant current, so the common
+source of the latch never reaches the taps. What remains is the kick of the latch on the preamp
+outputs, which comes back through the preamp's gate-drain overlap, and the equal input caps hold
+it below 1 mV at the comparator bench. The decision is made on the rising edge of clk, and the
+output is high when inp is above inn. One comparator with its strobe and output buffers draws
+262 nA from vdd at tt (0.31 uW), so the pair sits near the 0.8 uW budget.
+
+2.6 Level shifter
+-----------------
+
+The shifter is the usual cross-coupled pair: hv NMOS pull-downs of 16u/0.45u driven from the lv
+input inverter on vdd, and hv PMOS loads of 2u/0.45u. The loads are sized for the follow test at a
+Vout of 0.9 V at ss_cold. The pull-downs still win against them at a Vout of 3.0 V with a 1.08 V
+rail. The power-up default has two parts, described in the next table.
+
+================= ========================================= ===========================================
+Part              Devices                                   Role
+================= ========================================= ===========================================
+default caps      32u x 32u cap_cmim (1.5 pF), out to vss   out low on fast Vout ramps
+                  and outb to vout
+dc default        diode hv PMOS 0.3u/20u and hv PMOS        while the logic rail is absent, nv follows
+                  0.3u/5u (gate vdd) pull nv up, hv NMOS    Vout and Md holds out low at dc
+                  0.3u/1u (gate vdd) pulls it down, Md is
+                  hv NMOS 8u/0.45u on out
+================= ========================================= ===========================================
+
+With the logic rail up, nv is held at vss and Md is off. The diode keeps the detector from
+conducting until Vout exceeds the rail by about two thresholds, so a shifter draws under 1 nA
+from Vout at 2.4 V and 5 to 12 nA at 3.0 V.
+
+3. Design benches
+=================
+
+Every command below is run from the project root. The make targets in ``mk/support.mk`` run
+the same commands.
+
+3.1 Clamp
+---------
+
+Vout is swept from 1.0 to 3.2 V through 10 ohm (``signoff sim benches/design/support.toml
+support_clamp --corner tt,ss_cold,ff_hot -j 2``). The results are in the next table.
+
+=========== =========== =========== ============ ============== ==============
+Corner      I at 1.2 V  I at 1.6 V  V at 1 uA    V at 0.3 mA    V at 0.5 mA
+=========== =========== =========== ============ ============== ==============
+tt          3.4 nA      30 nA       1.97 V       2.29 V         2.34 V
+ss_cold     0.42 nA     13.5 nA     2.21 V       2.49 V         2.53 V
+ff_hot      25.4 nA     698 nA      1.63 V       2.05 V         2.10 V
+=========== =========== =========== ============ ============== ==============
+
+The targets (under 2.9 V at 0.3 mA at ss_cold, aimed near 2.5 V, and under 50 nA at 1.2 V at
+ff_hot) are met. Note that at ff_hot the knee is low: the clamp takes 0.7 uA at 1.6 V, which is
+inside the climb comparator's trip region (1.65 V) and loads the array there.
+
+3.2 Comparator
+--------------
+
+The comparator sees 1.6 Mohm rhigh sources on both inputs, inn at 0.33 V and inp rising 0.8 mV
+a strobe (``signoff sim benches/design/support.toml support_comp --corner tt,ss_cold,ff_hot
+--samples 0 -j 2``). The kick is the peak-to-peak swing of each input over one strobe with the
+inputs still. The vdd current covers the comparator and both of its kit buffers. The offset is
+the source difference at the first strobe that reads high, so it
+contains the lag of the source and the 0.8 mV step.
+
+=========== ============ ============ ============ ============ ===============
+Corner      Kick inp     Kick inn     Offset       At the gates vdd current
+=========== ============ ============ ============ ============ ===============
+tt          0.45 mV      0.47 mV      2.0 mV       1.37 mV      262 nA
+ss_cold     0.29 mV      0.30 mV      2.8 mV       1.95 mV      170 nA
+ff_hot      0.79 mV      0.74 mV      1.2 mV       0.81 mV      495 nA
+=========== ============ ============ ============ ============ ===============
+
+With 30 mismatch samples at tt (``signoff sim benches/design/support.toml support_comp --corner
+tt --samples 30 -j 2``), 29 runs gave an offset of 1.97 mV mean and 1.39 mV sigma at the
+sources (1.34 mV mean and 1.38 mV sigma at the gates), and the largest kick was 0.48 mV. One run
+stopped on 'timestep too small' at the strobe buffer's input.
+
+3.3 Level shifter power-up and switching
+----------------------------------------
+
+One class 1357 series shifter drives its four jab_swnet junctions (transmission gates of
+225u/0.45u from the rectifier design). Vout rises from 0 to 3.0 V in 2 us with the logic rail at
+0 V, the rail comes up at 3 us, and the input toggles at 5 and 7 us through a kit buffer
+(``signoff sim benches/design/support.toml support_lshift_pu --corner tt,ss_cold,ff_hot -j 2``).
+An unloaded second shifter measures the static current from Vout.
+
+=========== ========== ========== ========== ========== ========= ========= =========== ===========
+Corner      ser at     ser at     ser at     ser at     Rise      Fall      I(Vout) at  I(Vout) at
+            0.7 V      1.0 V      1.5 V      3.0 V      delay     delay     2.4 V, low  3.0 V, high
+=========== ========== ========== ========== ========== ========= ========= =========== ===========
+tt          93 mV      160 mV     82 mV      0.02 mV    31.8 ns   4.4 ns    0.01 nA     7.0 nA
+ss_cold     81 mV      132 mV     219 mV     0.02 mV    53.3 ns   12.7 ns   0.00 nA     5.1 nA
+ff_hot      114 mV     191 mV     4.6 mV     0.02 mV    25.6 ns   2.5 ns    0.54 nA     11.9 nA
+=========== ========== ========== ========== ========== ========= ========= =========== ===========
+
+The series line stays low through the fast ramp, but the transmission gates' channel charge
+lifts it to 11 to 19% of Vout because their gate load (about 2 pF) exceeds the 1.5 pF default
+cap. The cold_start row on the whole array is the test that counts.
+
+3.4 Power-up default on slow ramps
+----------------------------------
+
+The class 1357 series and parallel shifters drive their four junctions with the logic rail held
+at 0 V while Vout ramps from 0 to 1.5 V in 100 ms and in 100 s, with 30 mismatch samples
+(``signoff sim benches/design/support.toml support_coldramp support_coldramp_slow --corner C
+--samples 30 -j 2`` for each corner). A line passes when out is under 25% and outb over 75% of
+Vout at 0.7, 1.0 and 1.5 V.
+
+=========== ==================== ==================== ===========================
+Corner      100 ms ramp, passing 100 s ramp, passing    Highest out, share of Vout
+=========== ==================== ==================== ===========================
+tt          30 of 30             30 of 30             under 0.002%
+ss_cold     30 of 30             30 of 30             8.8 to 11.9% (100 ms, 0.7 V)
+ff_hot      30 of 30             30 of 30             under 0.001%
+=========== ==================== ==================== ===========================
+
+At ss_cold on the 100 ms ramp the series line sits at 70 to 85 mV when Vout is 0.7 V, because the
+default pull-down is still weak there. Its serb is at full Vout and the parallel lines are at
+about 1 mV, so the grouping is 8x1.
+
+4. Row benches
+==============
+
+4.1 lshift
+----------
+
+Vout steps down from 1.50 to 0.50 V in 50 mV steps of 2 us. At each step the input rises at
+0.3 us and falls at 1.3 us, and the series line must read over 90% of Vout at 1.25 us and
+under 10% at 1.95 us, with serb the reverse. The figure is the lowest step of the unbroken run
+from the top (``signoff sim benches/design/support.toml lshift --corner tt,ss_cold,ff_hot -j 2``).
+The load is the four class 1357 jab_swnet junctions.
+
+=========== ================= =========
+Corner      vout_min_v        Limit
+=========== ================= =========
+tt          0.80 V            1.0 V max
+ss_cold     0.90 V            1.0 V max
+ff_hot      0.65 V            1.0 V max
+=========== ================= =========
+
+4.2 trip_pg and trip_up
+-----------------------
+
+Both decks drive Vout through 10 kohm into the real divider, strobe through sg13g2_buf_1 at
+1.25 MHz from a source with 0.1 ns edges behind 1 kohm, and take vref from {vref} through
+10 kohm. The comparator that is not under test is represented by its input caps. The decks run
+under gear with a 20 ns maximum step. The strobes at 0.4 and 1.2 us see a still Vout and give
+the kick figures, and the ramp corners sit between strobe edges. trip_pg starts 12 mV below the
+trip at the tap and ramps 2.5 mV a strobe from 1.4 us. trip_up holds the 0.22 tap at 1.5 V,
+opens the hold at 0.2 us, moves the 0.20 tap to 6 mV below the trip between 1.4 and 1.8 us and
+then ramps it 1 mV a strobe, up to 12.25 mV above the trip at the last strobe (16.4 us). A trip on
+the first strobe of the window (2.0 us), a comparator already high before it, or no trip at all
+fails the run.
+
+The statistics in the next table are from ``signoff sim benches/design/support.toml trip_pg
+trip_up --corner tt,ss_cold,ff_hot --samples 30 -j 2``, run on the decks and circuits as they
+stand. Every one of the 180 runs completed.
+
+=========== ======= ======== ======== ================ ============== ============ =========
+Row         Corner  Mean     Sigma    Mean -/+ 3 sigma Gate offset    Tap lag mean Runs
+                                                       mean, sigma
+=========== ======= ======== ======== ================ ============== ============ =========
+trip_pg     tt      11.5 mV  2.25 mV  4.7 to 18.2 mV   4.6, 1.6 mV    6.8 mV       30
+trip_pg     ss_cold 14.6 mV  2.54 mV  7.0 to 22.2 mV   5.5, 1.7 mV    9.1 mV       30
+trip_pg     ff_hot  8.0 mV   2.51 mV  0.5 to 15.5 mV   3.8, 2.0 mV    4.3 mV       30
+trip_up     tt      4.8 mV   1.46 mV  0.4 to 9.2 mV    2.4, 1.5 mV    2.1 mV       30
+trip_up     ss_cold 6.8 mV   1.31 mV  2.8 to 10.7 mV   3.3, 1.3 mV    3.1 mV       30
+trip_up     ff_hot  2.6 mV   1.83 mV  -2.9 to 8.0 mV   1.5, 1.8 mV    1.2 mV       30
+=========== ======= ======== ======== ================ ============== ============ =========
+
+trip_pgood is inside its 30 mV and trip_climb inside its 12 mV at every corner. The gate offset
+is the comparator's own error at the trip strobe, including the step of the ramp. The tap lag is
+the rest, the divider's mismatch and the lag of the tap behind Vout at the bench's ramp rate. The
+lag grew with the faster ramps of the shorter decks (trip_pg 3.1 mV at tt in the first cut,
+trip_up 0.8 mV), and it is now the largest systematic term. The kick on the tap over one strobe
+is 0.49 mV (trip_pg, tt), 0.74 mV (trip_pg, ff_hot), 0.43 mV (trip_up, tt) and 1.27 mV (trip_up,
+ff_hot), against 0.07 to 0.67 mV on the other input. The hold's pedestal, from 0.15 us to 1.35
+us, is -0.29 mV at tt, -0.15 mV at ss_cold and -0.43 mV at ff_hot, with a sigma of 0.01 mV.
+
+One sample takes 4.2 s of CPU for trip_pg and 3.4 s for trip_up at tt on one thread (tt sample
+1 of each, rerun from the deck of that run and timed with /usr/bin/time).
+
+4.3 trip_climb attempts
+-----------------------
+
+The first cut missed trip_climb at ff_hot. The record in the next table gives the climb error
+per corner for each design state, as mean, sigma and the mean -/+ 3 sigma band.
+
+=============== ========================== ========================= =========================
+State           tt                         ss_cold                   ff_hot
+=============== ========================== ========================= =========================
+first cut       2.8, 1.79, -2.5 to 8.2 mV  3.8, 2.17, -2.7 to 10.3   4.0, 3.70, -7.1 to 15.1
+                                           mV (29 of 30 runs)        mV
+attempt 1       4.5, 1.59, -0.2 to 9.3 mV  28 of 30 in the window,   2.6, 1.83, -2.9 to 8.0
+                                           6.2, 1.29 over those 28   mV
+attempt 1,      4.8, 1.46, 0.4 to 9.2 mV   6.8, 1.31, 2.8 to 10.7    2.6, 1.83, -2.9 to 8.0
+wider window                               mV                        mV
+=============== ========================== ========================= =========================
+
+The first cut's figures are those of section 4.2 in its first version, with 2 ns strobe edges,
+trap, and the slower ramp. Attempt 1 removed the hold's dummies (section 5, item 8) and moved the
+decks to 0.1 ns strobe edges and gear. Its window ran from 7.75 mV below to 8.25 mV above the trip
+in 15 us (``signoff sim benches/design/support.toml trip_pg trip_up --corner tt,ss_cold,ff_hot
+--samples 30 -j 2``), and two ss_cold samples had not tripped at its top, so the row was not
+measured. The window was then moved to 5.75 mV below to 12.25 mV above the trip (16.6 us), with
+no change to the circuits (``signoff sim benches/design/support.toml trip_up --corner
+tt,ss_cold,ff_hot --samples 30 -j 2``, then again together with trip_pg as in section 4.2, with
+the same figures). The move shifted the tt mean by 0.2 mV through the comparator's history. No
+second or third attempt was needed, and none was made.
+
+5. Design failures met
+======================
+
+Each failure met during the first cut is listed below with its cause and fix.
+
+1. Clamp too soft. The first stack (two 2u/0.5u diodes, 2 Mohm sense, shunt of 10u total)
+   leaked 207 nA at 1.2 V at ff_hot and needed 2.56 V for 0.3 mA at ss_cold. The kit's w is the
+   total width across fingers, so the shunt was 20 times narrower than intended, and the short
+   diodes leaked. Fixed with 1u/4u diodes, a 6 Mohm sense resistor and a 200u shunt.
+2. Shifter too slow at low Vout. With 0.5u/1u loads and 4u pull-downs the shifter followed only
+   down to 1.4 V at ss_cold. Fixed with 2u/0.45u loads and 16u pull-downs, which still win at
+   3.0 V on a 1.08 V rail.
+3. Power-up default lost on slow ramps. With the default caps alone (the detector and Md
+   removed from a copy), 25 of 30 samples at ff_hot powered up with the parallel line high and
+   the series line low on the 100 s ramp, which shorts the array. The 100 ms ramp passed 30 of
+   30 with 1.5 pF caps, and failed 13 of 30 with 0.5 pF caps. A keeper driven from outb was not enough, because the
+   state with out high is also stable at dc without the rail. Fixed with the detector and Md of
+   section 2.6. Without its diode the detector drew 160 nA from Vout at 3.0 V, and with a 1u Md
+   5 of 30 samples at tt sat in the wrong state at 0.7 V.
+4. Kickback on the taps. Without input caps the latch's kick reached 2 mV on both inputs, and the
+   tap on 1.6 Mohm moved 4.2 mV against 0.15 mV on the held side (the DR-4 case). Fixed with
+   equal cap_cmim on both inputs. 0.38 pF gave 0.3 mV but more tap lag, so 0.25 pF was kept.
+5. Comparator offset. A 4u/1u preamp with 3 Mohm loads gave a sigma of 3.3 mV. Fixed with a
+   6u/1.5u pair, 6 Mohm loads and a longer latch, which gave 1.4 to 1.5 mV.
+6. Tap lag in trip_up. With 1u-wide divider units, 0.38 pF input caps and a 1 mV ramp a strobe,
+   the tap trailed Vout by about 5 mV, and the climb error was 8.4 mV mean (3 sigma band up to
+   16.5 mV). Fixed with 0.5u units, 0.25 pF caps and a 0.5 mV ramp near the trip.
+7. Simulator. With a 200 ns maximum step the StrongARM decided wrongly when a source corner fell
+   on a strobe edge, so the trip decks use 20 ns and keep the ramp corners between strobe edges.
+   The lshift deck hit 'timestep too small' on the shifter's input under trap and runs under gear
+   with its input driven through a kit buffer.
+8. Held tap drifting up. In trip_up the held 0.22 tap rose by about 0.1 mV/us at ff_hot (2 mV
+   between the hold and a late trip), and the climb error rose with the trip time. With the clock
+   stopped the drift stayed, and with the hold's input fixed at 0.33 V it stayed too, so it was
+   not the open switch. Removing one device at a time on ff_hot sample 4 showed that the NMOS
+   dummy, which is on while holding with vdd across its gate oxide, gave 0.067 of the 0.09 mV/us.
+   That is a gate current of about 90 pA into the 1.3 pF node. The dummies were removed (section
+   2.4), which took that sample's climb error from 10.2 to 2.3 mV.
+9. 'timestep too small' in the trip decks. Both failures of the first cut (trip_pg ff_hot sample
+   5 at 23.60 us, trip_up ss_cold sample 23 at 6.80 us) and a third one met under gear (trip_pg
+   ff_hot sample 29 at 2.80 us) fall 0.3 to 1.1 ns into a rising strobe edge, with the trouble
+   node at the strobe buffer's input, its first stage or its output. The 2 ns source edge held
+   that first stage mid-swing for about a nanosecond, with its output overshooting vdd, and
+   Newton failed there while the step was cut down to 2.5e-20 s. A limit of 40 iterations a
+   point failed in the same place, so the iteration count was not the cause. Under trap the latch's nodes and the
+   buffer's input also rang undamped from step to step (plus and minus 0.15 mV on the buffer's
+   input between edges). The strobe now has 0.1 ns edges, as a logic gate would give, and the
+   decks run under gear. All three failing samples then complete. The slow edges had also held
+   about 60% of all time points, so a 25 us run under gear took 6.6 s in place of 9.1 s.
+
+6. Open items
+=============
+
+The following items are not closed by this cut.
+
+- trip_climb's margin is smallest at ss_cold (mean plus 3 sigma 10.7 mV against 12 mV), where
+  the comparator's systematic offset (3.3 mV) and the tap lag (3.1 mV) are largest.
+- The held tap still drifts by about 0.02 mV/us at ff_hot, and the source was not traced.
+- The tap lag is part of every trip figure and grows with the ramp rate, so the trip figures
+  depend on the bench's ramp (2.5 mV a strobe for trip_pg, 1 mV for trip_up). The hold tracks
+  the 0.22 tap with a time constant of about 1.7 Mohm x 1.3 pF, or 2.2 us.
+- The series line's gate load (about 2 pF for four junctions) is larger than the 1.5 pF default
+  caps, which lifts the line to 19% of Vout on a 2 us ramp. The cold_start row must confirm the
+  fast-ramp default on the whole array.
+- The reservoir assumes a 0.5 pF hold cap.
+- No crossing corners were run.

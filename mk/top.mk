@@ -1,0 +1,18 @@
+# ------------------------------------------------------------------------------
+# top.mk  whole-array design runs outside CI
+# ------------------------------------------------------------------------------
+TOP_CFG := benches/design/top.toml
+
+.PHONY: top-coldlines top-case1 top-startdiag
+
+# DR-6: every switch line during a cold start, with mismatch
+top-coldlines:
+	signoff sim $(TOP_CFG) top_coldlines --corner tt --samples 5 --out build/signoff/top.coldlines.tt
+
+# second review, case 1: Vout in 8x1 and 4x2 at 0 dBm into 10 kohm
+top-case1:
+	signoff sim $(TOP_CFG) top_case1 --corner ss_cold --out build/signoff/top.case1.ss_cold
+
+# node voltages over the first 3 us of a start-up at -5 dBm
+top-startdiag:
+	signoff sim $(TOP_CFG) top_startdiag --corner tt --out build/signoff/top.startdiag.tt
