@@ -18,7 +18,7 @@ all: build
 
 # ---- build ---------------------------------------------------------------------
 
-build: rtl
+build: ctrl-vvp
 
 stress-pairs:
 	$(GEN_STRESS) --out $(STRESS_PAIRS)

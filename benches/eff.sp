@@ -6,9 +6,9 @@
 .param grp   = 0
 .param rail  = 1
 .param trf   = 0
-.param vinit = 'grp == 0 ? 1.4 : grp == 1 ? 1.2 : grp == 2 ? 0.9 : 0.6'
+.param vinit = 'grp == 0 ? 0.6 : grp == 1 ? 0.95 : grp == 2 ? 1.2 : 0.9'
 .param rload = 47k
-.param trun  = 4u
+.param trun  = 6u
 .csparam pavail_uw = {1e3*pow(10, pdbm/10)}
 
 .include benches/common/rf_dut.spice

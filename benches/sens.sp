@@ -6,9 +6,9 @@
 .param grp   = 2
 .param rail  = 1
 .param trf   = 0
-.param vinit = 1.1
+.param vinit = 1.55
 .param rload = 1Meg
-.param trun  = 6u
+.param trun  = 9u
 
 .include benches/common/rf_dut.spice
 .include benches/common/forced.spice
@@ -33,7 +33,7 @@ end
 foreach j 1 3 5 7
   let up = $j + 1
   let drop = v(xdut.xharv.xcore.hi$j) - v(xdut.xharv.xcore.lo$&up)
-  meas tran drop_mean avg drop from=5u to=6u
+  meas tran drop_mean avg drop from=$&tmean to=$&tend
   let drop_mv = drop_mean * 1e3
   echo "series gate drop at junction $j $&drop_mv mV"
 end

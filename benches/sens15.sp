@@ -6,9 +6,9 @@
 .param grp   = 0
 .param rail  = 1
 .param trf   = 0
-.param vinit = 'grp == 0 ? 0.9 : grp == 1 ? 0.6 : grp == 2 ? 0.35 : 0.2'
+.param vinit = 'grp == 0 ? 1.0 : grp == 1 ? 0.8 : grp == 2 ? 0.5 : 0.3'
 .param rload = 1Meg
-.param trun  = 6u
+.param trun  = 7u
 
 .include benches/common/rf_dut.spice
 .include benches/common/forced.spice

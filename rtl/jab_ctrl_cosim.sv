@@ -1,7 +1,7 @@
 // ------------------------------------------------------------------------------
 // jab_ctrl_cosim.sv  jab_ctrl with one vector each way, for d_cosim
 // ------------------------------------------------------------------------------
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 // d_cosim maps its node lists onto these vectors from the most significant bit down.
 module jab_ctrl_cosim (

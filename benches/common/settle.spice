@@ -2,9 +2,10 @@
 * settle.spice  forced groupings run to a steady Vout
 * ------------------------------------------------------------------------------
 * The deck sets vinit, rload and trun as parameters and groups (a list of grp
-* values) in a .control block before this one. For each grouping a bench
-* switch holds Vout at vinit for the first 0.5 us while the rf runs, so that
-* the stages, pump nodes and boosted rail start near their own steady state.
+* values) in a .control block before this one. For each grouping bench
+* switches hold Vout at vinit, and the boosted rail a diode drop above it, for
+* the first 0.5 us while the rf runs, so that the stages and pump nodes start
+* near their own steady state.
 * It then opens and the run goes on to trun. The grouping counts as settled
 * when the whole swing of Vout over the last 2 us is under 1%, and its figure
 * is the mean of the last 1 us. Each settled grouping prints vout_gN and
@@ -14,6 +15,8 @@
 Vpre    vpre   0   {vinit}
 Vprec   prec   0   pwl(0 1 0.5u 1 0.501u 0)
 Spre    vpre   vout  prec  0  sw_pre
+Vpreb   vpreb  0   {vinit + 0.4}
+Spreb   vpreb  xdut.vboost  prec  0  sw_pre
 .model  sw_pre sw(vt=0.5 vh=0.1 ron=100 roff=1e13)
 .csparam rload_val = {rload}
 .csparam trun_val = {trun}

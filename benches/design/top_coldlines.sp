@@ -31,12 +31,13 @@ let bad = bad + (v(xdut.s1357) gt 0.3*vb) + (v(xdut.sb1357) lt 0.7*vb)
 let bad = bad + (v(xdut.p4) gt 0.3*vo) + (v(xdut.pb4) lt 0.7*vo)
 let bad = bad + (v(xdut.p26) gt 0.3*vo) + (v(xdut.pb26) lt 0.7*vo)
 let bad = bad + (v(xdut.p1357) gt 0.3*vo) + (v(xdut.pb1357) lt 0.7*vo)
+let bad_lines = 0
 foreach level 0.7 1.0 1.5
   meas tran tlevel when v(vout)=$level rise=1
   meas tran nbad find bad at=$&tlevel
-  echo "bad_lines_at_$level = $&nbad"
+  echo "wrong lines at Vout $level V: $&nbad"
+  let bad_lines = bad_lines + nbad
 end
-let t_1v5_us = tlevel * 1e6
-print t_1v5_us
+print bad_lines
 .endc
 .end
