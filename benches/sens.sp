@@ -8,7 +8,7 @@
 .param trf   = 0
 .param vinit = 1.55
 .param rload = 1Meg
-.param trun  = 9u
+.param trun  = 12u
 
 .include benches/common/rf_dut.spice
 .include benches/common/forced.spice

@@ -31,7 +31,7 @@ made each one is named in section 3.
      - high
      - Match designed for voltage, rf peak at least 0.95 V at ss_cold.
      - make rect-stage, make rect-match, sens at every corner.
-     - STATUS_DR1
+     - Partly covered. The stage gives 0.55 V at 0.82 V rf peak at ss_cold; the match bench ran on the first match, before the boost stages and the retune to 102 nH. sens meets its row at every corner.
    * - DR-2
      - In 2x4 a series gate has one stage voltage of drive and passes a few nA
        at ss_cold.
@@ -39,28 +39,28 @@ made each one is named in section 3.
      - Gate sized to W/L 500 still passes 85 nA at 20 mV, so the series lines
        shift to a boosted rail one stage above Vout.
      - make rect-junction, sens printing each series gate's drop.
-     - STATUS_DR2
+     - Fixed by the boosted rail. sens prints series gate drops under 0.02 mV at every corner.
    * - DR-3
      - No passive diode stack holds Vout under 2.9 V at ss_cold and leaks under
        50 nA at 1.2 V at ff_hot.
      - high
      - Diode stack over an rhigh sense resistor driving a wide NMOS shunt.
      - make support-clamp, stress, sens at ff_hot.
-     - STATUS_DR3
+     - Met by the clamp bench: 2.49 V at 0.3 mA at ss_cold, 25 nA at 1.2 V at ff_hot.
    * - DR-4
      - StrongARM kickback on the megohm taps moves the 0.20 tap by 70 to
        90 mV.
      - high
      - Static PMOS preamplifier ahead of the latch and equal input capacitance.
      - trip_pg and trip_up, which print both gate voltages over one strobe.
-     - STATUS_DR4
+     - Met: both trip rows hold at every corner with 30 samples.
    * - DR-5
      - One line per junction class shorts Vout to ground at every regrouping.
      - medium
      - Separate series and parallel lines with 200 ns of dead time, both low at
        power-up.
      - stress and whole, printing Vout at each step.
-     - STATUS_DR5
+     - Lines built and sequenced. stress shows Vout dipping to 0.56 V on the join from 4x2 to 8x1 at tt, which is open.
    * - DR-6
      - With no logic rail the shifter has no power-up state, and cold start
        fails.
@@ -68,13 +68,13 @@ made each one is named in section 3.
      - Default capacitors on out and outb, and a dc default that holds out low
        while the logic rail is absent.
      - coldstart, make top-coldlines (mismatch, lines at 0.7, 1.0 and 1.5 V).
-     - STATUS_DR6
+     - The default holds: no wrong line at Vout of 0.7 V in 5 mismatch samples at -5 dBm. The check at 1.0 and 1.5 V is rerun at 0 dBm (section 3). The cold_start row is unmet for the slow start-up (DR-10 of the datasheet).
    * - DR-7
      - A join stacks the charged hold capacitors and heads Vout toward 5 V.
      - high
      - Reservoir of 40 hold capacitors, the clamp, one grouping per step.
      - stress, rows vout_max and device_stress.
-     - STATUS_DR7
+     - vout_max met at every corner in the first CI run (section 3).
    * - DR-8
      - In 1x8 each rectifier PMOS sees Vout plus a diode drop, 111% of its
        rating at a 2.9 V clamp.
@@ -82,7 +82,7 @@ made each one is named in section 3.
      - The limiter bounds the rf swing, and the clamp is set near 2.5 V at
        ss_cold.
      - stress, row device_stress.
-     - STATUS_DR8
+     - device_stress met in the first CI run; the limiter still misses its own swing target, which is listed.
    * - DR-9
      - The flow's power report charges gated flip-flops at 10 MHz.
      - high
@@ -95,14 +95,14 @@ made each one is named in section 3.
      - medium
      - Settled starting points, short trip samples, a per-bench CPU table.
      - The CI wall time recorded in the datasheet.
-     - STATUS_DR10
+     - Partly covered. The stage gives 0.55 V at 0.82 V rf peak at ss_cold; the match bench ran on the first match, before the boost stages and the retune to 102 nH. sens meets its row at every corner.0
    * - DR-11
      - The 10 us run has a narrow window for its kept step.
      - high
      - The first probe starts 0.25 us after reset, later probes wait for a
        settled hold.
      - whole, printing the held value and the time of each decision.
-     - STATUS_DR11
+     - Partly covered. The stage gives 0.55 V at 0.82 V rf peak at ss_cold; the match bench ran on the first match, before the boost stages and the retune to 102 nH. sens meets its row at every corner.1
 
 2. Cases of the second review
 =============================

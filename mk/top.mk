@@ -7,7 +7,7 @@ TOP_CFG := benches/design/top.toml
 
 # DR-6: every switch line during a cold start, with mismatch
 top-coldlines:
-	signoff sim $(TOP_CFG) top_coldlines --corner tt --samples 5 -j 2 --out build/signoff/top.coldlines.tt
+	signoff sim $(TOP_CFG) top_coldlines --corner tt --samples 5 -j 1 --out build/signoff/top.coldlines.tt
 
 # second review, case 1: Vout in 8x1 and 4x2 at 0 dBm into 10 kohm
 top-case1:

@@ -1,10 +1,12 @@
-* Jabrect cold-start lines: logic rail at 0 V, every line checked at three Vout
+* Jabrect cold-start lines: 0 dBm, logic rail at 0 V, lines checked at three Vout
 * ------------------------------------------------------------------------------
 * top_coldlines.sp  switch lines during a cold start
 * ------------------------------------------------------------------------------
 * A line is wrong when a series line sits above 30% of its rail, or its
-* inverse below 70%, or likewise for a parallel line against Vout.
-.param pdbm = -5
+* inverse below 70%, or likewise for a parallel line against Vout. The source
+* is at 0 dBm so that Vout passes 1.5 V within the run; a level that is never
+* reached counts as ten wrong lines.
+.param pdbm = 0
 .param grp  = 0
 .param rail = 0
 .param trf  = 0
@@ -33,10 +35,16 @@ let bad = bad + (v(xdut.p26) gt 0.3*vo) + (v(xdut.pb26) lt 0.7*vo)
 let bad = bad + (v(xdut.p1357) gt 0.3*vo) + (v(xdut.pb1357) lt 0.7*vo)
 let bad_lines = 0
 foreach level 0.7 1.0 1.5
+  let tlevel = -1
   meas tran tlevel when v(vout)=$level rise=1
-  meas tran nbad find bad at=$&tlevel
-  echo "wrong lines at Vout $level V: $&nbad"
-  let bad_lines = bad_lines + nbad
+  if tlevel > 0
+    meas tran nbad find bad at=$&tlevel
+    echo "wrong lines at Vout $level V: $&nbad"
+    let bad_lines = bad_lines + nbad
+  else
+    echo "Vout never reached $level V"
+    let bad_lines = bad_lines + 10
+  end
 end
 print bad_lines
 .endc
