@@ -70,17 +70,19 @@ let t_pgood_us = t_pgood * 1e6
 print t_pgood_us
 
 * kept steps
+* A count from mean times length can land just under a whole number, so it is
+* rounded before the loops below compare with it.
 let kept_level = v(kept) gt half
 let n_points   = length(kept_level)
 let kept_edges = kept_level[1,n_points-1] - kept_level[0,n_points-2]
-let kept_steps = mean(kept_edges gt 0.5) * length(kept_edges)
+let kept_steps = floor(mean(kept_edges gt 0.5) * length(kept_edges) + 0.5)
 print kept_steps
 
 * each probe: start, held tap as a Vout, end, and whether it was kept
 let hold_level = v(hold) gt half
 let hold_edges = hold_level[1,n_points-1] - hold_level[0,n_points-2]
-let probes     = mean(hold_edges gt 0.5) * length(hold_edges)
-let ends       = mean(hold_edges lt -0.5) * length(hold_edges)
+let probes     = floor(mean(hold_edges gt 0.5) * length(hold_edges) + 0.5)
+let ends       = floor(mean(hold_edges lt -0.5) * length(hold_edges) + 0.5)
 let k = 1
 while k <= probes
   meas tran tp_on when v(hold)=half rise=$&k

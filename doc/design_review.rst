@@ -31,7 +31,9 @@ made each one is named in section 3.
      - high
      - Match designed for voltage, rf peak at least 0.95 V at ss_cold.
      - make rect-stage, make rect-match, sens at every corner.
-     - Partly covered. The stage gives 0.55 V at 0.82 V rf peak at ss_cold; the match bench ran on the first match, before the boost stages and the retune to 102 nH. sens meets its row at every corner.
+     - Partly covered. The stage gives 0.55 V at 0.82 V rf peak at ss_cold; the
+       match bench ran on the first match, before the boost stages and the
+       retune to 102 nH. sens meets its row at every corner.
    * - DR-2
      - In 2x4 a series gate has one stage voltage of drive and passes a few nA
        at ss_cold.
@@ -39,14 +41,16 @@ made each one is named in section 3.
      - Gate sized to W/L 500 still passes 85 nA at 20 mV, so the series lines
        shift to a boosted rail one stage above Vout.
      - make rect-junction, sens printing each series gate's drop.
-     - Fixed by the boosted rail. sens prints series gate drops under 0.02 mV at every corner.
+     - Fixed by the boosted rail. sens prints series gate drops under 0.02 mV at
+       every corner.
    * - DR-3
      - No passive diode stack holds Vout under 2.9 V at ss_cold and leaks under
        50 nA at 1.2 V at ff_hot.
      - high
      - Diode stack over an rhigh sense resistor driving a wide NMOS shunt.
      - make support-clamp, stress, sens at ff_hot.
-     - Met by the clamp bench: 2.49 V at 0.3 mA at ss_cold, 25 nA at 1.2 V at ff_hot.
+     - Met by the clamp bench: 2.49 V at 0.3 mA at ss_cold, 25 nA at 1.2 V at
+       ff_hot.
    * - DR-4
      - StrongARM kickback on the megohm taps moves the 0.20 tap by 70 to
        90 mV.
@@ -60,7 +64,8 @@ made each one is named in section 3.
      - Separate series and parallel lines with 200 ns of dead time, both low at
        power-up.
      - stress and whole, printing Vout at each step.
-     - Lines built and sequenced. stress shows Vout dipping to 0.56 V on the join from 4x2 to 8x1 at tt, which is open.
+     - Lines built and sequenced. stress shows Vout dipping to 0.56 V on the
+       join from 4x2 to 8x1 at tt, which is open.
    * - DR-6
      - With no logic rail the shifter has no power-up state, and cold start
        fails.
@@ -68,7 +73,9 @@ made each one is named in section 3.
      - Default capacitors on out and outb, and a dc default that holds out low
        while the logic rail is absent.
      - coldstart, make top-coldlines (mismatch, lines at 0.7, 1.0 and 1.5 V).
-     - The default holds: no wrong line at Vout of 0.7 V in 5 mismatch samples at -5 dBm. The check at 1.0 and 1.5 V is rerun at 0 dBm (section 3). The cold_start row is unmet for the slow start-up (DR-10 of the datasheet).
+     - The default holds: no wrong line at Vout of 0.7 V in 5 mismatch samples
+       at -5 dBm. The check at 1.0 and 1.5 V is rerun at 0 dBm (section 3). The
+       cold_start row is unmet for the slow start-up (DR-10 of the datasheet).
    * - DR-7
      - A join stacks the charged hold capacitors and heads Vout toward 5 V.
      - high
@@ -82,7 +89,8 @@ made each one is named in section 3.
      - The limiter bounds the rf swing, and the clamp is set near 2.5 V at
        ss_cold.
      - stress, row device_stress.
-     - device_stress met in the first CI run; the limiter still misses its own swing target, which is listed.
+     - device_stress met in the first CI run; the limiter still misses its own
+       swing target, which is listed.
    * - DR-9
      - The flow's power report charges gated flip-flops at 10 MHz.
      - high
@@ -95,14 +103,15 @@ made each one is named in section 3.
      - medium
      - Settled starting points, short trip samples, a per-bench CPU table.
      - The CI wall time recorded in the datasheet.
-     - Partly covered. The stage gives 0.55 V at 0.82 V rf peak at ss_cold; the match bench ran on the first match, before the boost stages and the retune to 102 nH. sens meets its row at every corner.0
+     - Covered. The CPU time of each bench and the CI wall time are in section
+       3.
    * - DR-11
      - The 10 us run has a narrow window for its kept step.
      - high
      - The first probe starts 0.25 us after reset, later probes wait for a
        settled hold.
      - whole, printing the held value and the time of each decision.
-     - Partly covered. The stage gives 0.55 V at 0.82 V rf peak at ss_cold; the match bench ran on the first match, before the boost stages and the retune to 102 nH. sens meets its row at every corner.1
+     - DR11_STATUS
 
 2. Cases of the second review
 =============================
@@ -121,8 +130,10 @@ on the shortest simulation that could show it.
    * - 1
      - At 0 dBm into 10 kohm, 8x1 holds Vout under about 0.83 V, where the
        shifters are not guaranteed, so the array may never leave 8x1.
-     - CASE1
-     - CASE1_STATUS
+     - It held at ss_cold. At 0 dBm into 10 kohm 8x1 settles near 0.25 V and
+       4x2 near 0.39 V (make top-case1), both below the 0.9 V down to which
+       the shifters are designed. The shifters are still fed from Vout alone.
+     - Still open, listed as review2_case1.
    * - 2
      - The capacitor default is lost on a slow Vout ramp with the logic rail
        absent, and a parallel line can rise while its series line stays low.
@@ -135,10 +146,14 @@ on the shortest simulation that could show it.
        vertical PNP, which the MOS model returns to the output.
      - The kit's pnpMPA now sits under every rectifier PMOS, with the MOS
        source junction removed so it is not counted twice. The substrate
-       current flows out of the substrate, beside the lower diode, so no
-       output current is lost; the stage loses 39 mV at ss_cold to the added
-       well capacitance (make rect-stage).
-     - Wrong as stated; the PNP is modelled in every bench.
+       current is lost to the substrate in every bench. On the first circuit
+       8x1 reached 1.56 V at 0 dBm with no load with the PNPs and 1.68 V
+       without them. A start-up at -5 dBm (tt) on a copy without the PNPs was
+       slower, 0.15 V against 0.68 V at 3 us, because the match is tuned with
+       the well capacitance in place, so the PNPs do not cause the slow
+       start-up.
+     - Fixed in the benches. eff_m5, startup_8x1 and cold_start stay unmet
+       and listed.
    * - 4
      - The limiter's n+ diffusions on rf clip the negative half-wave.
      - It held: tied to rf the limiter clipped near -0.85 V at ss_cold. It now
@@ -148,5 +163,9 @@ on the shortest simulation that could show it.
    * - 5
      - Break-before-make floats the junction nodes at 0 dBm and the open
        series gate sees about 4.1 V.
-     - CASE5
-     - CASE5_STATUS
+     - Not seen at present levels. With the divider as the only load Vout
+       reaches about 2 V at 0 dBm, not the clamp, and the largest voltage in
+       the stress run is 94% of rating at ss_cold, across a series gate. The
+       separate hi and lo lines are not built, and an array that reaches the
+       clamp would raise the stress.
+     - Still open, listed as review2_case5.

@@ -77,7 +77,10 @@ In 8x1 at -5 dBm the rf node swings only about 0.86 V peak during start-up,
 because the array loads it heavily while Vout is low, and the array delivers
 about 10 uA at 0.7 V. Vout reaches about 0.95 V in 8 us, against the 5 us of
 the row. Removing the limiter changed this by under 1%, so the limiter is not
-the cause. The diodes are small to keep the rf capacitance low for the -10 dBm
+the cause. A copy without the substrate PNPs was slower still, 0.15 V against
+0.68 V at 3 us (``make top-startdiag`` on the copy, tt), because the match is
+tuned with their well capacitance in place, so the PNPs are not the cause
+either. The diodes are small to keep the rf capacitance low for the -10 dBm
 match, and this trade is left open for the next stage.
 
 RESULTS_SECTION
