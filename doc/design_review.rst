@@ -139,8 +139,12 @@ on the shortest simulation that could show it.
        absent, and a parallel line can rise while its series line stays low.
      - It held: on a copy with the capacitors alone, 25 of 30 samples at ff_hot
        woke with a shorted junction on a 100 s ramp. A dc default now holds
-       out low while the logic rail is absent (make support-coldramp).
-     - Fixed.
+       out low while the logic rail is absent (make support-coldramp). After
+       a field loss from 1x8 with the rail gone the lines do not return to
+       8x1 at tt, because the rail-absent detector is too weak once the
+       latch is set (make support-fieldloss).
+     - Fixed for slow ramps. The field loss is still open, listed as
+       review2_case2_fieldloss.
    * - 3
      - A forward-biased rectifier well injects into the substrate through the
        vertical PNP, which the MOS model returns to the output.

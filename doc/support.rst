@@ -205,6 +205,34 @@ At ss_cold on the 100 ms ramp the series line sits at 70 to 85 mV when Vout is 0
 default pull-down is still weak there. Its serb is at full Vout and the parallel lines are at
 about 1 mV, so the grouping is 8x1.
 
+3.5 Field loss from 1x8
+-----------------------
+
+The class 1357 shifters start in 1x8 (both inputs high, logic rail up, Vout at 1.5 V). At 1 us the
+rail and the inputs fall to 0 V and stay there, Vout sags to a low level by 3 us, holds to 4 us
+and rises back to 1.5 V by 10 us (``make support-fieldloss``, two decks with the low level at
+0.2 V and at 1.0 V). A line passes as in section 3.4. Only one nominal run at tt has been made;
+the make target's five samples at each corner have not been run.
+
+=================== ====================================== ==========================================
+Low level           Lines on the way back up                Result
+=================== ====================================== ==========================================
+0.2 V               ser 0.42 to 1.36 V, par 0.26 to 0.29 V  fails at 0.7, 1.0 and 1.5 V
+1.0 V               ser 1.39 V, par 1.38 V at 1.45 V        stays in 1x8, fails
+=================== ====================================== ==========================================
+
+Both cases fail, so the second review's case 2 still holds for a field loss. The rail-absent
+detector sits two thresholds below Vout, and nv reaches only 0.24 V at a Vout of 1.45 V, so Md
+cannot overcome a latch that is already set with out high. In the deep sag the 3 pF default cap
+also keeps out near 0.5 V while Vout is at 0.2 V, so the old state returns with Vout.
+
+Two changes were tried on a copy, with the committed circuit left as it is. A PMOS in series with
+out's load and a pull-up on outb, both gated from the existing detector, changed nothing, because
+nv stays low. A ratioed detector, a 0.3u/50u PMOS from Vout against a 1u/0.45u NMOS on the rail,
+returned every line to its default in both runs and kept the slow-ramp default and the shifter's
+switching, but it draws 479 nA from Vout at 3.0 V in each shifter. One detector shared by the six
+shifters, with a weaker pull-up, is the next try. The case is listed in signoff/pending.
+
 4. Row benches
 ==============
 
@@ -344,6 +372,9 @@ Each failure met during the first cut is listed below with its cause and fix.
    input between edges). The strobe now has 0.1 ns edges, as a logic gate would give, and the
    decks run under gear. All three failing samples then complete. The slow edges had also held
    about 60% of all time points, so a 25 us run under gear took 6.6 s in place of 9.1 s.
+10. Default lost after a field loss. A shifter set high by the logic rail stays high when the
+    rail goes away, because the rail-absent detector is too weak at Vout of 1.0 to 1.5 V
+    (section 3.5). Not fixed yet.
 
 6. Open items
 =============

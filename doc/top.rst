@@ -83,4 +83,41 @@ tuned with their well capacitance in place, so the PNPs are not the cause
 either. The diodes are small to keep the rf capacitance low for the -10 dBm
 match, and this trade is left open for the next stage.
 
-RESULTS_SECTION
+2.5 The whole run printed no probes
+-----------------------------------
+
+The whole bench counted probes and kept steps as the mean of an edge vector
+times its length. At ss_cold the count printed as 1 but lay just under it, so
+the loops that list each probe and each kept step never ran. The counts are now
+rounded to whole numbers before the loops (checked on a deck of ideal pulses).
+
+2.6 Runs longer than the plan
+-----------------------------
+
+The whole-circuit run was planned at 6 CPU-minutes a corner. It takes about an
+hour: at ss_cold it ended after 59 minutes with 249365 time points, an average
+step of 40 ps against the 70 ps limit, and the tt and ff_hot runs of the same
+try were stopped by the 60-minute limit. The bench now has a limit of 120
+minutes. Listing it first in the configuration did not make signoff start it
+first, so it runs at the end of CI. The cold-start
+line check at 0 dBm (``make top-coldlines``) also outran its 30 minutes a
+sample and now has 90. The cause of the short steps has not been found yet, and
+CI misses its 30-minute aim (section 3.3).
+
+3. Results
+==========
+
+3.1 Rows
+--------
+
+ROWS_TEXT
+
+3.2 Whole-circuit run
+---------------------
+
+WHOLE_TEXT
+
+3.3 CPU time
+------------
+
+CPU_TEXT

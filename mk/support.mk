@@ -5,7 +5,7 @@
 SUPPORT_SIM := signoff sim benches/design/support.toml -j 2
 SUPPORT_ALL := tt,ss_cold,ff_hot
 
-.PHONY: support support-clamp support-comp support-lshift support-coldramp support-trip
+.PHONY: support support-clamp support-comp support-lshift support-coldramp support-fieldloss support-trip
 
 support: support-clamp support-comp support-lshift support-coldramp
 
@@ -26,6 +26,10 @@ support-lshift:
 support-coldramp:
 	$(SUPPORT_SIM) support_coldramp support_coldramp_slow --corner ff_hot --samples 30
 	$(SUPPORT_SIM) support_coldramp support_coldramp_slow --corner tt,ss_cold --samples 30
+
+# field loss from 1x8, logic rail gone, Vout sagging to 0.2 V and to 1.0 V
+support-fieldloss:
+	$(SUPPORT_SIM) support_fieldloss support_fieldloss_shallow --corner $(SUPPORT_ALL) --samples 5
 
 # both trip rows, 30 samples at every corner (about 13 CPU-minutes)
 support-trip:
