@@ -230,8 +230,11 @@ Two changes were tried on a copy, with the committed circuit left as it is. A PM
 out's load and a pull-up on outb, both gated from the existing detector, changed nothing, because
 nv stays low. A ratioed detector, a 0.3u/50u PMOS from Vout against a 1u/0.45u NMOS on the rail,
 returned every line to its default in both runs and kept the slow-ramp default and the shifter's
-switching, but it draws 479 nA from Vout at 3.0 V in each shifter. One detector shared by the six
-shifters, with a weaker pull-up, is the next try. The case is listed in signoff/pending.
+switching, but it draws 479 nA from Vout at 3.0 V in each shifter. With a 0.15u/200u pull-up it
+draws 72 nA at 3.0 V. The shallow case then passed, and the deep case passed at 1.0 and 1.5 V. At
+0.7 V both outs were low but outb had reached only 0.22 V (series) and 0.37 V (parallel) of the
+75% needed. One detector of that kind shared by the six shifters is the next try. The case is
+listed in signoff/pending.
 
 4. Row benches
 ==============
