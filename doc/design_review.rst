@@ -12,8 +12,9 @@ Jabrect design review
 The plan was reviewed before design work, and each finding below was fixed in
 the architecture before the first circuits were drawn. The table gives the
 failing case, its severity, the fix, the test or run that covers it, and its
-status after the first cut. Figures are from the schematic, and the run that
-made each one is named in section 3.
+status after the first cut. Figures are from the schematic. Row figures come
+from the clean-clone CI run of 22 December 2026, and the others from the make
+target named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -74,14 +75,15 @@ made each one is named in section 3.
        while the logic rail is absent.
      - coldstart, make top-coldlines (mismatch, lines at 0.7, 1.0 and 1.5 V).
      - The default holds: no wrong line at Vout of 0.7 V in 5 mismatch samples
-       at -5 dBm. The check at 1.0 and 1.5 V is rerun at 0 dBm (section 3). The
-       cold_start row is unmet for the slow start-up (DR-10 of the datasheet).
+       at -5 dBm. The check at 1.0 and 1.5 V at 0 dBm outran 30 minutes a
+       sample and has no result yet. The cold_start row is unmet for the slow
+       start-up.
    * - DR-7
      - A join stacks the charged hold capacitors and heads Vout toward 5 V.
      - high
      - Reservoir of 40 hold capacitors, the clamp, one grouping per step.
      - stress, rows vout_max and device_stress.
-     - vout_max met at every corner in the first CI run (section 3).
+     - vout_max met at every corner, at most 2.06 V (tt).
    * - DR-8
      - In 1x8 each rectifier PMOS sees Vout plus a diode drop, 111% of its
        rating at a 2.9 V clamp.
@@ -89,8 +91,8 @@ made each one is named in section 3.
      - The limiter bounds the rf swing, and the clamp is set near 2.5 V at
        ss_cold.
      - stress, row device_stress.
-     - device_stress met in the first CI run; the limiter still misses its own
-       swing target, which is listed.
+     - device_stress met at every corner, at most 94.1% (ss_cold). The limiter
+       still misses its own swing target, which is listed.
    * - DR-9
      - The flow's power report charges gated flip-flops at 10 MHz.
      - high
@@ -102,16 +104,19 @@ made each one is named in section 3.
      - The CPU caps filled the CI budget before layout and flow.
      - medium
      - Settled starting points, short trip samples, a per-bench CPU table.
-     - The CI wall time recorded in the datasheet.
-     - Covered. The CPU time of each bench and the CI wall time are in section
-       3.
+     - The CI wall time recorded in the whole-array design record.
+     - It held. Each bench's time and the CI wall time are in section 3.3 of
+       the whole-array design record. CI takes CI_WALL against its aim of 30
+       minutes, which is listed as ci_time.
    * - DR-11
      - The 10 us run has a narrow window for its kept step.
      - high
      - The first probe starts 0.25 us after reset, later probes wait for a
        settled hold.
      - whole, printing the held value and the time of each decision.
-     - DR11_STATUS
+     - It held at tt and ss_cold. whole lists one probe from 0.45 us, kept
+       at 2.75 us (3.55 us at ff_hot). Power good rises at 9.15 us (tt) and
+       9.95 us (ss_cold), and not within 10 us at ff_hot, which is listed.
 
 2. Cases of the second review
 =============================

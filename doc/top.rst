@@ -97,12 +97,21 @@ rounded to whole numbers before the loops (checked on a deck of ideal pulses).
 The whole-circuit run was planned at 6 CPU-minutes a corner. It takes about an
 hour: at ss_cold it ended after 59 minutes with 249365 time points, an average
 step of 40 ps against the 70 ps limit, and the tt and ff_hot runs of the same
-try were stopped by the 60-minute limit. The bench now has a limit of 120
-minutes. Listing it first in the configuration did not make signoff start it
-first, so it runs at the end of CI. The cold-start
-line check at 0 dBm (``make top-coldlines``) also outran its 30 minutes a
-sample and now has 90. The cause of the short steps has not been found yet, and
-CI misses its 30-minute aim (section 3.3).
+try were stopped by the 60-minute limit. Every long bench now has a run limit
+of about twice an idle run, 180 minutes for whole, because eight runs at once
+each take about twice as long. Listing it first in the configuration did not
+make signoff start it first, so it runs at the end of CI. The cold-start line
+check at 0 dBm (``make top-coldlines``) also outran its 30 minutes a sample and
+now has 90. The cause of the short steps has not been found yet, and CI misses
+its 30-minute aim (section 3.3).
+
+2.7 Power good late at ff_hot
+-----------------------------
+
+In the whole-circuit run at ff_hot Vout passed 1.5 V only near the end of the 10 us, and power
+good had not risen by then. The cause is the same weak array as in 2.4, which at 0 dBm into
+100 kohm charges the 20 pF load slowly, with more leakage at 85 C. It is not fixed yet, and
+main_pgood and main_kept are listed for ff_hot.
 
 3. Results
 ==========
@@ -110,14 +119,73 @@ CI misses its 30-minute aim (section 3.3).
 3.1 Rows
 --------
 
-ROWS_TEXT
+The rows were judged in the clean-clone CI run of 22 December 2026 (``.ci/run`` with an empty
+HOME). Every figure is from the schematic. The table below gives the figure at each corner.
+
+================== ============ ============== ============== ==============
+Row                Limit        tt             ss_cold        ff_hot
+================== ============ ============== ============== ==============
+sens_2x4           min 1.0 V    1.555 V        1.481 V        1.568 V
+sens_m15 (stretch) min 1.0 V    none settled   none settled   none settled
+eff_m5             min 10%      none settled   none settled   none settled
+startup_8x1        max 5 us     over 8 us      over 8 us      over 8 us
+cold_start         max 5 us     over 8 us      over 8 us      over 8 us
+vout_max           max 3.0 V    2.060 V        2.034 V        1.858 V
+device_stress      max 100%     92.3%          94.1%          83.6%
+lshift_hold        max 1.0 V    0.9 V          1.0 V          0.75 V
+trip_pgood         -30 to 30 mV 4.7 to 18.2 mV 7.0 to 22.2 mV 0.5 to 15.5 mV
+trip_climb         -12 to 12 mV 0.4 to 9.2 mV  2.8 to 10.7 mV -2.9 to 8.0 mV
+overhead_analog    max 8 uW     2.42 uW
+main_pgood         max 10 us    9.15 us        9.95 us        no rise
+main_kept          min 1        1              1              no value
+================== ============ ============== ============== ==============
+
+A steady-state row has no figure when a grouping does not settle within 1% over the last 2 us. In
+eff at tt, 4x2 gave 0.896 V and 2x4 gave 1.165 V into 47 kohm (9.1%), while 8x1 and 1x8 were still
+moving by 1.2% and 1.0%. At ff_hot 2x4 gave 1.129 V (8.6%), and at ss_cold no grouping settled. At
+-15 dBm only 2x4 at tt settled, at 0.469 V. Start-up and cold start end their 8 us runs at 0.946
+and 0.947 V (tt), 0.912 and 0.913 V (ss_cold) and 0.916 and 0.918 V (ff_hot). sens prints series
+gate drops of 0.007 to 0.013 mV. In the stress run Vout dips at each step and recovers; the deepest
+dip is on the join from 4x2 to 8x1, to 0.557 V at tt, 0.342 V at ss_cold and 1.192 V at ff_hot. The
+largest voltage is across a series gate. The overhead run gives 2.36 uW static and 48.5 pJ a probe,
+with Vout at 2.06 V.
 
 3.2 Whole-circuit run
 ---------------------
 
-WHOLE_TEXT
+The controller leaves reset at 0.2 us and makes its first probe at 0.45 us at every corner.
+Vout is then still near 0 V, so the held value is near zero and the step from 8x1 to 4x2 is kept,
+at 2.75 us at tt and ss_cold and at 3.55 us at ff_hot. No later probe starts within the run.
+Power good rises at 9.15 us at tt and at 9.95 us at ss_cold. At ff_hot Vout averages 1.576 V over
+the last 0.5 us and power good has not risen by 10 us. The bench's measure of the rise then fails,
+which voids the run, so main_pgood and main_kept have no figure at ff_hot, and both are listed.
+Over the last 0.5 us Vout averages 1.963 V at tt and 2.104 V at ss_cold. No time-reversal message
+from the co-simulation appeared at any corner.
 
 3.3 CPU time
 ------------
 
-CPU_TEXT
+The next table gives the wall time of one run of each bench in that CI run, in which eight
+single-threaded ngspice runs shared the 8 cores, beside the plan's CPU minutes a corner. Each time
+is taken from the run folder's files. Earlier sens runs with few other runs beside them took
+about 1 minute a simulated microsecond, about half the pace in CI. The whole runs came last, with
+few other runs beside them.
+
+=================== ========================= ==================== ==============
+Bench               Minutes a run, tt         ss_cold, ff_hot      Plan a corner
+=================== ========================= ==================== ==============
+sens                27.6                      31.3, 27.4           2
+sens15              59.3                      62.3, 56.2           6
+eff                 60.3                      64.7, 61.6           6
+startup             20.9                      21.3, 18.9           2
+coldstart           19.5                      19.7, 20.5           2
+stress              27.6                      26.4, 25.3           3
+lshift              0.2                       0.2, 0.3             2
+trip_pg, trip_up    0.1 a sample              0.1 a sample         2.5 each
+overhead            12.9                      (tt only)
+whole               51.2                      50.0, 50.4           6
+=================== ========================= ==================== ==============
+
+CI took CI_WALL from start to end on 8 cores, against its aim of 30 minutes. The rf benches need
+a 70 ps step over runs of 6 to 12 us, and the whole run takes its steps at 40 ps on average, so
+the plan's caps were about ten times too small. The miss is listed in signoff/pending.

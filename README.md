@@ -27,7 +27,31 @@ in `circuits/`, and the controller is `rtl/jab_ctrl.sv`.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives each row of the specification at the three corners (tt, ss_cold and
+ff_hot). Every figure is from the schematic, in the clean-clone CI run of 22 December 2026
+(`.ci/run` with an empty HOME, `signoff run signoff/jabrect.toml`); no layout is drawn yet. Rows
+that are unmet or not built are listed with their reasons in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| sens_2x4, Vout at -10 dBm into 1 Mohm | at least 1.0 V | 1.555 V | 1.481 V | 1.568 V | met |
+| sens_m15, Vout at -15 dBm (stretch) | at least 1.0 V | none settled (2x4 0.469 V) | none settled | none settled | unmet, gates nothing |
+| eff_m5, efficiency at -5 dBm | at least 10% | none (2x4 9.1%, two groupings unsettled) | none settled | none (2x4 8.6%, two groupings unsettled) | unmet |
+| startup_8x1, time to 1.0 V | at most 5 us | over 8 us (0.946 V) | over 8 us (0.912 V) | over 8 us (0.916 V) | unmet |
+| cold_start, time to 1.0 V | at most 5 us | over 8 us (0.947 V) | over 8 us (0.913 V) | over 8 us (0.918 V) | unmet |
+| vout_max | at most 3.0 V | 2.060 V | 2.034 V | 1.858 V | met |
+| device_stress | at most 100% | 92.3% | 94.1% | 83.6% | met |
+| lshift_hold | at most 1.0 V | 0.9 V | 1.0 V | 0.75 V | met |
+| trip_pgood, 3 sigma band of 30 samples | -30 to 30 mV | 4.7 to 18.2 mV | 7.0 to 22.2 mV | 0.5 to 15.5 mV | met |
+| trip_climb, 3 sigma band of 30 samples | -12 to 12 mV | 0.4 to 9.2 mV | 2.8 to 10.7 mV | -2.9 to 8.0 mV | met |
+| overhead_analog | at most 8 uW | 2.42 uW | | | met |
+| main_pgood_tt and main_pgood, power good | at most 10 us | 9.15 us | 9.95 us | no rise | met at tt and ss_cold, unmet at ff_hot |
+| main_kept_tt and main_kept, kept steps | at least 1 | 1 | 1 | no value | met at tt and ss_cold, unmet at ff_hot |
+
+The model, logic and flow rows (power_ratio, model_2x4_m10, model_settled_0, overhead_logic,
+logic_bench, logic_reset, flow_violations, flow_setup and flow_hold) and the overhead goal are not
+built yet. CI took CI_WALL on 8 cores against its aim of 30 minutes, mostly in the whole-circuit,
+efficiency and -15 dBm runs (see section 3 of the whole-array design record).
 
 ## 3. Use
 
@@ -36,7 +60,8 @@ and `signoff`, the sign-off command that judges the benches against the locked l
 `SIGNOFF PASS`, the last line of a `signoff run`, is signed off. `SIGNOFF OPEN` means that every
 failure is on the pending list, `signoff/pending`, which CI prints.
 
-The whole-circuit run at the typical corner (10 us at 0 dBm, controller in d_cosim):
+The whole-circuit run at the typical corner (10 us at 0 dBm, controller in d_cosim, about an hour
+on one core):
 
     make whole
 
