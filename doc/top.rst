@@ -120,7 +120,8 @@ main_pgood and main_kept are listed for ff_hot.
 --------
 
 The rows were judged in the clean-clone CI run of 22 December 2026 (``.ci/run`` with an empty
-HOME). Every figure is from the schematic. The table below gives the figure at each corner.
+HOME, commit 94b9d40). That run ended SIGNOFF FAIL, because main_pgood and main_kept missed at
+ff_hot and were not yet on the pending list; they are listed now, and CI has not been rerun. Every figure is from the schematic. The table below gives the figure at each corner.
 
 ================== ============ ============== ============== ==============
 Row                Limit        tt             ss_cold        ff_hot
@@ -186,6 +187,6 @@ overhead            12.9                      (tt only)
 whole               51.2                      50.0, 50.4           6
 =================== ========================= ==================== ==============
 
-CI took CI_WALL from start to end on 8 cores, against its aim of 30 minutes. The rf benches need
+CI took 2 h 24 min (8623 s) from start to end on 8 cores, against its aim of 30 minutes. The rf benches need
 a 70 ps step over runs of 6 to 12 us, and the whole run takes its steps at 40 ps on average, so
 the plan's caps were about ten times too small. The miss is listed in signoff/pending.

@@ -29,7 +29,9 @@ in `circuits/`, and the controller is `rtl/jab_ctrl.sv`.
 
 The table below gives each row of the specification at the three corners (tt, ss_cold and
 ff_hot). Every figure is from the schematic, in the clean-clone CI run of 22 December 2026
-(`.ci/run` with an empty HOME, `signoff run signoff/jabrect.toml`); no layout is drawn yet. Rows
+(`.ci/run` with an empty HOME, `signoff run signoff/jabrect.toml`, commit 94b9d40); no layout is
+drawn yet. That run ended SIGNOFF FAIL, because main_pgood and main_kept missed at ff_hot before
+they were on the pending list. They are listed now, and CI has not been rerun. Rows
 that are unmet or not built are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -50,7 +52,7 @@ that are unmet or not built are listed with their reasons in `signoff/pending`.
 
 The model, logic and flow rows (power_ratio, model_2x4_m10, model_settled_0, overhead_logic,
 logic_bench, logic_reset, flow_violations, flow_setup and flow_hold) and the overhead goal are not
-built yet. CI took CI_WALL on 8 cores against its aim of 30 minutes, mostly in the whole-circuit,
+built yet. CI took 2 h 24 min on 8 cores against its aim of 30 minutes, mostly in the whole-circuit,
 efficiency and -15 dBm runs (see section 3 of the whole-array design record).
 
 ## 3. Use
