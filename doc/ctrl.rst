@@ -9,6 +9,10 @@ Jabrect controller (jab_ctrl), first cut
 1. Design
 =========
 
+Times in this section follow from the RTL's counters. The figures of section 3 come from the
+Icarus testbench (make rtl-test) and from the d_cosim smoke run on the schematic of the kit's
+buffers (make ctrl-smoke).
+
 jab_ctrl regroups the Dickson array by perturb and observe. A three-bit counter
 divides the 10 MHz clock by eight and its top bit is the comparator strobe, a
 1.25 MHz square wave. These three flip-flops and a two-stage reset synchroniser

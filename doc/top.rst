@@ -68,7 +68,9 @@ The first steady-state benches restarted each pass from ``.ic`` node voltages
 and extrapolated the asymptote. Each restart dipped by up to 1 V before it
 recovered, because the pump nodes and the boosted rail started far from their
 steady state, and the extrapolation then wandered. The benches now hold Vout
-and the rail through a bench switch while the rf runs, then release them.
+and the rail through a bench switch while the rf runs, then release them. With a 9 us run, sens had not
+settled at tt and ss_cold in the first CI try, so its run is now 12 us (1.555 and 1.481 V
+settled, schematic).
 
 2.4 Slow start-up at -5 dBm
 ---------------------------
