@@ -6,12 +6,14 @@
 .param grp   = 2
 .param rail  = 1
 .param trf   = 0
-.param vinit = 1.55
+* starting Vout by corner (ss_cold, tt, ff_hot), near the settled
+* values of the CI run of commit 94b9d40 and a 14 us run at tt (doc/top.rst)
+.param cix = 'vdd < 1.14 ? 0 : vdd > 1.26 ? 2 : 1'
+.param vinit = 'cix == 0 ? 1.50 : cix == 2 ? 1.58 : 1.57'
 .param rload = 1Meg
-.param trun  = 12u
+.param trun  = 9u
 
-.include benches/common/rf_dut.spice
-.include benches/common/forced.spice
+.include benches/common/rf_forced.spice
 
 Rload  vout  0  {rload}
 
@@ -33,7 +35,7 @@ end
 foreach j 1 3 5 7
   let up = $j + 1
   let drop = v(xdut.xharv.xcore.hi$j) - v(xdut.xharv.xcore.lo$&up)
-  meas tran drop_mean avg drop from=$&tmean to=$&tend
+  meas tran drop_mean avg drop from=$&tmean to=$&tnow
   let drop_mv = drop_mean * 1e3
   echo "series gate drop at junction $j $&drop_mv mV"
 end

@@ -12,15 +12,15 @@ Cload  vout  0  20p
 Rload  vout  0  100k
 
 * clock, reset released at 0.2 us, static pins: no force, debounce depth 2
-Vclk     clk_src  0  pulse(0 {vdd} 49n 2n 2n 48n 100n)
-Vrst     rst_src  0  pwl(0 0 199n 0 201n {vdd})
+* The clock and reset reach only the controller, so they enter its bridge
+* straight from their sources, without a buffer.
+Vclk     clk      0  pulse(0 {vdd} 49n 2n 2n 48n 100n)
+Vrst     rst_n    0  pwl(0 0 199n 0 201n {vdd})
 Vfen     fen_src  0  0
 Vfc1     fc1_src  0  0
 Vfc0     fc0_src  0  0
 Vdb1     db1_src  0  0
 Vdb0     db0_src  0  0
-Xb_clk   clk      clk_src  vdd 0  sg13g2_buf_1
-Xb_rst   rst_n    rst_src  vdd 0  sg13g2_buf_1
 
 * into the controller
 * One threshold, because a bridge output of x between two thresholds is a
@@ -40,10 +40,12 @@ Actrl    [d_clk d_rst_n d_pg d_up d_fen d_fc1 d_fc0 d_db1 d_db0]
 +                             sim_args=["$ROOT/build/jab_ctrl.vvp"])
 
 * out of the controller
+* The eight control lines drive the IP through kit buffers on the logic rail;
+* pgood, cfg and kept are only observed here, at the bridge's outputs.
 Aout     [d_strobe d_hold d_ser2 d_ser1 d_ser0 d_par2 d_par1 d_par0
 +         d_pgood d_cfg1 d_cfg0 d_kept]
 +        [a_strobe a_hold a_ser2 a_ser1 a_ser0 a_par2 a_par1 a_par0
-+         a_pgood a_cfg1 a_cfg0 a_kept]  to_analog
++         pgood   a_cfg1 a_cfg0 kept]  to_analog
 Xo_str   strobe   a_strobe vdd 0  sg13g2_buf_1
 Xo_hold  hold     a_hold   vdd 0  sg13g2_buf_1
 Xo_ser2  ser2     a_ser2   vdd 0  sg13g2_buf_1
@@ -52,10 +54,13 @@ Xo_ser0  ser0     a_ser0   vdd 0  sg13g2_buf_1
 Xo_par2  par2     a_par2   vdd 0  sg13g2_buf_1
 Xo_par1  par1     a_par1   vdd 0  sg13g2_buf_1
 Xo_par0  par0     a_par0   vdd 0  sg13g2_buf_1
-Xo_pg    pgood    a_pgood  vdd 0  sg13g2_buf_1
-Xo_kept  kept     a_kept   vdd 0  sg13g2_buf_1
 
-.option method=trap
+* Looser charge tolerance than the other benches: with the default, 28% of the
+* time points were rejected on small charges and the run took about an hour a
+* corner. Over the first 3 us at tt this setting gave the same probe and kept
+* times and a Vout 0.6 to 0.9% lower, in about 75% of the time (doc/top.rst,
+* section 1.1). A lower Vout only makes power good later.
+.option method=trap chgtol=3e-14 abstol=1e-10 vntol=1e-5
 .csparam vdd = {vdd}
 
 .control
@@ -65,9 +70,15 @@ tran 70p 10u 0 70p
 let half = vdd / 2
 
 * power good
+* No rise gives no value, which is a miss; the run still counts its kept steps.
+let t_pgood = -1
 meas tran t_pgood when v(pgood)=half rise=1
-let t_pgood_us = t_pgood * 1e6
-print t_pgood_us
+if t_pgood > 0
+  let t_pgood_us = t_pgood * 1e6
+  print t_pgood_us
+else
+  echo "power good did not rise within the run"
+end
 
 * kept steps
 * A count from mean times length can land just under a whole number, so it is

@@ -33,11 +33,40 @@ with gear and reltol 1e-4, in 128 s against 275 s and 312 s. Gear with the
 default tolerances gave 0.386 V, 16% low, because its damping eats the
 rectified charge, so it is not used on rf benches.
 
-The steady-state benches (sens, sens15, eff) hold Vout at a starting guess
-through a bench switch for the first 0.5 us, with the boosted rail held 0.4 V
-above it, then release it and run on. A grouping counts only when Vout swings
-by under 1% over the last 2 us of the run, and its figure is the mean of the
-last 1 us. A grouping that has not settled prints no figure.
+The steady-state benches (sens, sens15, eff) hold Vout at a starting value
+through a bench switch for the first 1.5 us, with the boosted rail held 0.65 V
+above it, then release it and run on until Vout moves by less than 1% over the
+last 2 us, checked at 3.5 us and every 0.5 us after, up to a cap (9 us for
+sens, 6 us for sens15, 5 us for eff, for each grouping). The movement is the
+spread of the means of ten 0.2 us windows, so that the ripple at the rf period
+is not counted as movement; the figure is the mean of the last 1 us. The
+starting value is a settled Vout of an earlier run at the same corner, told
+apart by the logic rail's value. A grouping that has not settled by its cap
+prints no figure (failure 2.8).
+
+The forced-grouping benches (sens, sens15, eff, startup, coldstart) run the
+top without the sensing side: the harvest path, the shifters with their switch
+gates and the divider with its tap wiring (benches/common/rf_forced.spice). The
+comparators and the hold switch sit on the logic rail and reach Vout only
+through gates on the divider taps, which take no current while the strobe and
+hold lines are low, as they are in these rows. This takes the MOS count from
+212 to 124 and halves the time of a run. sens at tt gave 1.5513 V after 11 us
+this way against 1.5551 V after 12 us on the whole top in the CI run of
+94b9d40; the runs were not of equal length, so the 0.25% is not only the
+sensing side. stress, overhead and whole run the whole top.
+
+The whole-circuit bench runs with chgtol=3e-14, abstol=1e-10 and vntol=1e-5.
+On its first 0.6 us at tt with the default tolerances, 28% of the time points
+were rejected by the truncation-error check on small charges, and each point
+took 3.9 Newton iterations. Over its first 3 us at tt (``signoff sim`` decks
+run by hand, several at once), the first probe and the kept step came at the
+same times to within 0.1 ns (0.4512 us and 2.7512 us) with each setting. With
+chgtol=3e-14 Vout was 0.6% lower at 1 us and 0.9% lower at 2 and 3 us (1.477 V
+against 1.490 V), in 689 s against about 900 s; with chgtol=1e-13 it was 1.7%
+lower at 3 us in about 540 s. The smaller bias was kept. Lower Vout makes
+power good later, so the looser tolerance does not help main_pgood to pass.
+abstol and vntol alone changed nothing in the fifth digit and saved 9%. Every
+other bench keeps the default tolerances.
 
 2. Design failures
 ==================
@@ -99,13 +128,14 @@ rounded to whole numbers before the loops (checked on a deck of ideal pulses).
 The whole-circuit run was planned at 6 CPU-minutes a corner. It takes about an
 hour: at ss_cold it ended after 59 minutes with 249365 time points, an average
 step of 40 ps against the 70 ps limit, and the tt and ff_hot runs of the same
-try were stopped by the 60-minute limit. Every long bench now has a run limit
-of about twice an idle run, 180 minutes for whole, because eight runs at once
-each take about twice as long. Listing it first in the configuration did not
+try were stopped by the 60-minute limit. Every long bench now has a run limit of at
+least twice its longest run with eight at once (90 minutes for whole). Listing it first in the configuration did not
 make signoff start it first, so it runs at the end of CI. The cold-start line
 check at 0 dBm (``make top-coldlines``) also outran its 30 minutes a sample and
-now has 90. The cause of the short steps has not been found yet, and CI misses
-its 30-minute aim (section 3.3).
+now has 90. The short steps come from the truncation-error check on small charges
+(section 1.1). With the whole run at about 50 minutes, the next CI run on the
+project's CI did not finish within its 7200 s limit; the cuts of section 1.1
+and failure 2.8 followed, and CI still misses its 30-minute aim (section 3.3).
 
 2.7 Power good late at ff_hot
 -----------------------------
@@ -114,6 +144,37 @@ In the whole-circuit run at ff_hot Vout passed 1.5 V only near the end of the 10
 good had not risen by then. The cause is the same weak array as in 2.4, which at 0 dBm into
 100 kohm charges the 20 pF load slowly, with more leakage at 85 C. It is not fixed yet, and
 main_pgood and main_kept are listed for ff_hot.
+
+2.8 Steady-state runs settled slowly, or never
+----------------------------------------------
+
+In the CI run of 94b9d40 sens needed 11 to 12 us, and in eff 8x1 and 1x8 never
+settled within 6 us. Vout recorded over 14 us of sens at tt (reduced top, run by
+hand) showed two causes. First, released after a 0.5 us hold at 1.55 V, Vout
+fell to 1.44 V within 0.5 us while the stages' pump and hold nodes and the
+boosted rail took their charge from it (stage 1's output was at 0.56 V against
+0.78 V settled, the boosted rail at 1.95 V against 2.23 V), and then climbed
+back with the output's time constant of about 5 us, passing 1% in 2 us only at
+11 us, at 1.553 V, while its end value was near 1.573 V. Second, the swing
+counted the ripple at the rf period, 5.3 mV peak to peak at 1.55 V (0.34%), and
+near 1% in some groupings at -5 dBm into 47 kohm, so those could not pass
+whatever the drift. The hold now lasts 1.5 us with the boosted rail 0.65 V
+above Vout, the starting value is the settled value of an earlier run at the
+same corner, and the movement is taken from 0.2 us window means. sens then
+settled at 3.5 us at tt (1.566 V) and 4.0 us at ss_cold (1.471 V), in 3.4 and
+4.2 minutes. A run still ends at a fixed cap, and a grouping that has not
+settled by then gives no figure.
+
+sens15 was run once by hand at each corner this way, with starting values
+extrapolated from the CI run of 94b9d40. At ss_cold 2x4 and 1x8 settled (0.299
+and 0.179 V) while 8x1 and 4x2 still moved by 7.7% and 3.6% at 6 us; at tt 4x2
+and 2x4 settled (0.710 and 0.524 V) while 8x1 and 1x8 moved by 2.5%; at ff_hot
+4x2 settled at 1.020 V, 2x4 at 0.789 V and 1x8 at 0.517 V, while 8x1 moved by
+2.5%. The starting values were then set from these runs (settled values, or an
+extrapolation of the last 2 us), so the CI run starts closer; no run has yet
+shown that every grouping then settles. eff at tt settled in every grouping
+(3.5 to 4.5 us): 0.497, 0.898, 1.163 and 0.867 V from 8x1 to 1x8, so 2x4 is
+best at 9.10%, in 18 minutes.
 
 3. Results
 ==========

@@ -62,13 +62,14 @@ and `signoff`, the sign-off command that judges the benches against the locked l
 `SIGNOFF PASS`, the last line of a `signoff run`, is signed off. `SIGNOFF OPEN` means that every
 failure is on the pending list, `signoff/pending`, which CI prints.
 
-The whole-circuit run at the typical corner (10 us at 0 dBm, controller in d_cosim, about an hour
-on one core):
+The whole-circuit run at the typical corner (10 us at 0 dBm, controller in d_cosim, about 40
+minutes on one core):
 
     make whole
 
-The tests (the controller's Icarus testbench, the tests of the stress-pair generator, and
-`signoff run signoff/jabrect.toml` with every bench at every corner):
+The tests (the controller's Icarus testbench, the tests of the stress-pair generator and of the
+steady-state measurement, and `signoff run signoff/jabrect.toml` with every bench at every
+corner):
 
     make test
 
