@@ -106,8 +106,8 @@ target named beside them.
      - Settled starting points, short trip samples, a per-bench CPU table.
      - The CI wall time recorded in the whole-array design record.
      - It held. Each bench's time and the CI wall time are in section 3.3 of
-       the whole-array design record. CI takes 2 h 24 min against its aim of 30
-       minutes, which is listed as ci_time.
+       the whole-array design record. CI took 2 h 24 min, then 82.5 minutes
+       (commit b64dbfc) against its aim of 30 minutes, which is listed as ci_time.
    * - DR-11
      - The 10 us run has a narrow window for its kept step.
      - high

@@ -253,3 +253,10 @@ whole               51.2                      50.0, 50.4           6
 CI took 2 h 24 min (8623 s) from start to end on 8 cores, against its aim of 30 minutes. The rf benches need
 a 70 ps step over runs of 6 to 12 us, and the whole run takes its steps at 40 ps on average, so
 the plan's caps were about ten times too small. The miss is listed in signoff/pending.
+
+After the cuts of section 1.1 and failure 2.8, the clean-clone CI run of commit b64dbfc (22
+December 2026, ``.ci/run`` with an empty HOME) took 82.5 minutes (4952 s) and ended SIGNOFF OPEN;
+spec took 4500 s and the planted fault 379 s. The whole runs started 37 minutes in and took
+about 33 minutes. That run gave sens_2x4 1.566 V (tt), 1.471 V (ss_cold) and 1.580 V (ff_hot),
+main_pgood_tt 9.15 us and main_kept 1 at every corner; the stress, lshift, trip and overhead
+figures did not change. Its other figures have not yet been copied into section 3.1.

@@ -28,10 +28,12 @@ in `circuits/`, and the controller is `rtl/jab_ctrl.sv`.
 ## 2. Results
 
 The table below gives each row of the specification at the three corners (tt, ss_cold and
-ff_hot). Every figure is from the schematic, in the clean-clone CI run of 22 December 2026
-(`.ci/run` with an empty HOME, `signoff run signoff/jabrect.toml`, commit 94b9d40); no layout is
-drawn yet. That run ended SIGNOFF FAIL, because main_pgood and main_kept missed at ff_hot before
-they were on the pending list. They are listed now, and CI has not been rerun. Rows
+ff_hot). Every figure is from the schematic; no layout is drawn yet. The latest clean-clone CI
+run (`.ci/run` with an empty HOME, commit b64dbfc, 22 December 2026) ended SIGNOFF OPEN in 82.5
+minutes on 8 cores, with main_pgood_tt and main_kept_tt met; it gave sens_2x4 1.566 / 1.471 /
+1.580 V, main_kept 1 at every corner and main_pgood_tt 9.15 us, and the rest of its figures are
+in section 3 of the whole-array design record. The table itself is still the CI run of commit
+94b9d40, before the benches were cut down; where they differ, the design record says so. Rows
 that are unmet or not built are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -52,8 +54,8 @@ that are unmet or not built are listed with their reasons in `signoff/pending`.
 
 The model, logic and flow rows (power_ratio, model_2x4_m10, model_settled_0, overhead_logic,
 logic_bench, logic_reset, flow_violations, flow_setup and flow_hold) and the overhead goal are not
-built yet. CI took 2 h 24 min on 8 cores against its aim of 30 minutes, mostly in the whole-circuit,
-efficiency and -15 dBm runs (see section 3 of the whole-array design record).
+built yet. CI took 82.5 minutes on 8 cores in the run of b64dbfc, against its aim of 30 minutes,
+mostly in the whole-circuit runs, which start after every other bench.
 
 ## 3. Use
 
