@@ -34,7 +34,7 @@ end
 * series gate drops, junctions 1 3 5 7
 foreach j 1 3 5 7
   let up = $j + 1
-  let drop = v(xdut.xharv.xcore.hi$j) - v(xdut.xharv.xcore.lo$&up)
+  let drop = v(xdut.xharv.xarray.hi$j) - v(xdut.xharv.xarray.lo$&up)
   meas tran drop_mean avg drop from=$&tmean to=$&tnow
   let drop_mv = drop_mean * 1e3
   echo "series gate drop at junction $j $&drop_mv mV"

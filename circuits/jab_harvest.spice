@@ -2,7 +2,7 @@
 * jab_harvest.spice  match, limiter, array and output rails
 * ------------------------------------------------------------------------------
 
-.include circuits/jab_core.spice
+.include circuits/jab_array.spice
 
 .subckt jab_harvest rfin vout vboost vss
 + s4 sb4 s26 sb26 s1357 sb1357 p4 pb4 p26 pb26 p1357 pb1357
@@ -10,9 +10,9 @@
 * rf path
 Xmatch   rfin  rf    vss                 jab_match
 Xlimit   rf    vss                       jab_limiter
-Xcore    rf    vout  vss
+Xarray   rf    vout  vss
 +        s4    sb4   s26   sb26  s1357  sb1357
-+        p4    pb4   p26   pb26  p1357  pb1357   jab_core
++        pb4   pb26  pb1357 p4   p26    p1357    jab_array
 
 * output rail
 Xres     vout  vss                       jab_reservoir
@@ -26,8 +26,10 @@ Xw_vout  vout  vss   cparasitic c=60f    $ rail across the core
 * the series gates conduct while Vout is still near zero at start-up. The rail
 * is clamped to a diode above Vout, not to ground: a clamp to ground draws
 * the boost stages' whole current out of Vout and held it near 1.6 V at 0 dBm.
-Xboost1  rf    vout  vbmid  vss          jab_dickson
-Xboost2  rf    vbmid vboost vss          jab_dickson
+Xboost1  rf    vout  vbm1  vbmid        jab_dickson
+Xboost2  rf    vbmid vbm2  vboost       jab_dickson
+Xbsub1   vout  vbm1  vbmid vss          jab_substrate
+Xbsub2   vbmid vbm2  vboost vss         jab_substrate
 XMbd     vout  vout  vboost vboost sg13_hv_pmos w=20u l=0.45u ng=4   $ returns boost current to Vout
 XCbst    vboost vss  cap_cmim w=40u l=40u               $ 2.4 pF, line charge of one join
 Xw_vbst  vboost vss  cparasitic c=30f

@@ -2,7 +2,7 @@ rect_limiter  limiter swing at 0 dBm and power share at -10 dBm
 * ------------------------------------------------------------------------------
 * rect_limiter.sp  limiter with match and core attached
 * ------------------------------------------------------------------------------
-.include circuits/jab_core.spice
+.include circuits/jab_array.spice
 .param pdbm=0
 .param vemf={2*sqrt(2*50*1e-3*10**(pdbm/10))}
 .param split=1
@@ -17,7 +17,7 @@ Xm    rfin rf   0    jab_match
 Vlim  rf   rl   0
 Xlim  rl   0    jab_limiter
 Xc    rf   vout 0
-+     s4 sb4 s26 sb26 s1357 sb1357 p4 pb4 p26 pb26 p1357 pb1357  jab_core
++     s4 sb4 s26 sb26 s1357 sb1357 pb4 pb26 pb1357 p4 p26 p1357  jab_array
 
 * class lines: 1x8 with split=1, 2x4 with split=0
 Bsel  sel  0    v = {split} * v(vout)

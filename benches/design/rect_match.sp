@@ -6,7 +6,7 @@ rect_match  match Thevenin at rf with the array and limiter attached, -10 dBm
 .param vemf={2*sqrt(2*50*1e-3*10**(pdbm/10))}
 .param rtest=1e12
 
-.include circuits/jab_core.spice
+.include circuits/jab_array.spice
 
 * 50 ohm source
 Vsrc  emf  0    dc 0  sin(0 {vemf} {frf})
@@ -17,7 +17,7 @@ Xm    rfin rfm  0    jab_match
 Vsns  rfm  rf   0
 Xlim  rf   0    jab_limiter
 Xc    rf   vout 0
-+     s4 sb4 s26 sb26 s1357 sb1357 p4 pb4 p26 pb26 p1357 pb1357  jab_core
++     s4 sb4 s26 sb26 s1357 sb1357 pb4 pb26 pb1357 p4 p26 p1357  jab_array
 Rt    rf   0    {rtest}
 
 * lines tied for 2x4, classes 4 and 26 split

@@ -9,7 +9,8 @@ Vrf   src  0    dc 0  sin(0 {vpk} {frf})
 Rs    src  rf   50
 
 * stage, lower plate on ground, 0.28 uA drawn from the top
-Xd    rf   0    hi   sub  jab_dickson
+Xd    rf   0    mid  hi   jab_dickson
+Xq    0    mid  hi   sub  jab_substrate
 Vsub  sub  0    0
 Iload hi   0    dc 0.28u
 

@@ -1,0 +1,14 @@
+* ------------------------------------------------------------------------------
+* jab_substrate.spice  substrate PNPs of one Dickson stage
+* ------------------------------------------------------------------------------
+* Each rectifier PMOS has a vertical PNP: p+ source, n-well, substrate. It stays
+* in every simulation of the drawn core from this level above it.
+
+.subckt jab_substrate lo mid hi vss
+
+* Emitter area is the kit's source area for w=5u ng=2. Collector area is the n-well with 0.62 um
+* enclosure, which also puts the well-to-substrate capacitance of node mid on the rf side.
+XQ1   vss  mid  lo            pnpMPA  a=1.7p  p=11.4u  ac=12p  pc=13.9u
+XQ2   vss  hi   mid           pnpMPA  a=1.7p  p=11.4u  ac=12p  pc=13.9u
+
+.ends jab_substrate
