@@ -20,10 +20,13 @@ let iclamp = -i(Vsrc)
 * leakage below the knee
 meas dc i12 find iclamp when v(vout)=1.2
 meas dc i16 find iclamp when v(vout)=1.6
+meas dc i18 find iclamp when v(vout)=1.8
 let i_1v2_na = i12*1e9
 let i_1v6_na = i16*1e9
+let i_1v8_na = i18*1e9
 echo "i_1v2_na = $&i_1v2_na"
 echo "i_1v6_na = $&i_1v6_na"
+echo "i_1v8_na = $&i_1v8_na"
 
 * Vout at the knee and at the 0 dBm currents
 meas dc v1u   find v(vout) when iclamp=1e-6
