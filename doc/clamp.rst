@@ -85,9 +85,34 @@ margin was near 25 deg again. A capacitor from the shunt gate to Vout or from th
 vss made it worse. The Miller capacitor from the sense node to the shunt gate splits the poles,
 and 0.15 pF gives about 70 deg.
 
-4. Not run
+4. Crossing corners
+===================
+
+Both clamp benches were run once at the crossing corners of ``benches/design/cross.toml``
+(``make cross-clamp``, 22 December 2026, schematic): slow and hot (ss_hot) and fast and cold
+(ff_cold) at the 1.08 V rail, and the passives against the transistors (ss_pbcs: ss at 0 C with
+resistors, capacitors and bipolars at bcs; ff_pwcs: ff at 85 C with them at wcs).
+
+========= ============ ============ ============ ============ ============
+Corner    I at 1.6 V   I at 1.8 V   V at 1 uA    V at 0.5 mA  Margin
+========= ============ ============ ============ ============ ============
+ss_hot    9.77 nA      15.7 nA      2.081 V      2.148 V      72.4 deg
+ff_cold   12.4 nA      20.4 nA      2.090 V      2.134 V      68.5 deg
+ss_pbcs   5.62 nA      12.1 nA      2.441 V      2.483 V      68.4 deg
+ff_pwcs   20.4 nA      516 uA       1.722 V      1.799 V      73.7 deg
+========= ============ ============ ============ ============ ============
+
+The loop keeps its margin everywhere. The resistor corner moves the knee by about 0.12 V against
+the transistor corner, because the stack runs in moderate inversion at the knee current that the
+18 Mohm sense resistor sets, so its voltage follows that current's square root. At ss_pbcs the
+clamp needs 2.48 V for 0.5 mA, 83 mV over the 2.4 V target, and at ff_pwcs it starts near 1.72 V.
+Neither is a row: vout_max allows 3.0 V, and a Vout above 1.72 V at ff_pwcs is far above the
+1.0 V of sens_2x4. The stress bench was not run at these corners. A stack in weak inversion would
+follow the resistor only logarithmically, but in the same sweep every such sizing leaked
+microamps at 1.6 V at ff_hot, so the sizing was kept.
+
+5. Not run
 ==========
 
-The clamp was not run at the crossing corners, and no transient of a regrouping step has been
-run with this clamp yet. The stress bench, which steps through every grouping at 0 dBm with the
-divider as the only load, is the run that shows both.
+No transient of a regrouping step has been run with this clamp yet. The stress bench, which steps
+through every grouping at 0 dBm with the divider as the only load, is the run that shows it.
