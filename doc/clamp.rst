@@ -108,8 +108,9 @@ the transistor corner, because the stack runs in moderate inversion at the knee 
 clamp needs 2.48 V for 0.5 mA, 83 mV over the 2.4 V target, and at ff_pwcs it starts near 1.72 V.
 Neither is a row: vout_max allows 3.0 V, and a Vout above 1.72 V at ff_pwcs is far above the
 1.0 V of sens_2x4. The stress bench was not run at these corners. A stack in weak inversion would
-follow the resistor only logarithmically, but in the same sweep every such sizing leaked
-microamps at 1.6 V at ff_hot, so the sizing was kept.
+follow the resistor only logarithmically. In a sweep of wider stacks by hand (two and three
+diodes from 0.5u/2u to 4u/1u, scratch decks that were not kept), every such sizing either clamped
+below 1.6 V at ff_hot or needed over 2.5 V for 0.5 mA at ss_cold, so the sizing was kept.
 
 5. Not run
 ==========
