@@ -36,8 +36,10 @@ ctrl-smoke: build/jab_ctrl.vvp
 	    $$1 == "strobe_period_ns" { seen++; ok += ($$2 > 799 && $$2 < 801) } \
 	    $$1 == "split_dead_ns"    { seen++; ok += ($$2 > 199 && $$2 < 201) } \
 	    $$1 == "join_dead_ns"     { seen++; ok += ($$2 > 199 && $$2 < 201) } \
+	    $$1 == "split_dead2_ns"   { seen++; ok += ($$2 > 199 && $$2 < 201) } \
+	    $$1 == "join_dead2_ns"    { seen++; ok += ($$2 > 199 && $$2 < 201) } \
 	    $$1 == "cfg_after_keep"   { seen++; ok += ($$2 == 1) } \
 	    $$1 == "end_4x2"          { seen++; ok += ($$2 == 1) } \
 	    $$1 == "kept_steps"       { seen++; ok += ($$2 == 1) } \
-	    END { print "ctrl-smoke:", ok + 0, "of 7 checks passed"; exit !(seen == 7 && ok == 7) }' \
+	    END { print "ctrl-smoke:", ok + 0, "of 9 checks passed"; exit !(seen == 9 && ok == 9) }' \
 	    $(CTRL_SMOKE)

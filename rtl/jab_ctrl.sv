@@ -42,7 +42,8 @@ module jab_ctrl #(
     output logic       strobe,
     output logic       hold,
     output logic [2:0] ser,
-    output logic [2:0] par,
+    output logic [2:0] parh,
+    output logic [2:0] parl,
     output logic       pgood,
     output logic [1:0] cfg,
     output logic       kept
@@ -132,7 +133,7 @@ module jab_ctrl #(
     logic        direction_up;
     logic        step_split;
     logic [1:0]  step_class;
-    logic [1:0]  step_count;
+    logic [2:0]  step_count;
     state_t      after_step;
     logic [10:0] count;
     logic [2:0]  backoff_exp;
@@ -148,7 +149,8 @@ module jab_ctrl #(
             state        <= START;
             hold         <= 1'b0;
             ser          <= 3'b000;
-            par          <= 3'b000;
+            parh         <= 3'b000;
+            parl         <= 3'b000;
             pgood        <= 1'b0;
             cfg          <= 2'd0;
             kept         <= 1'b0;
@@ -156,7 +158,7 @@ module jab_ctrl #(
             direction_up <= 1'b1;
             step_split   <= 1'b0;
             step_class   <= 2'd0;
-            step_count   <= 2'd0;
+            step_count   <= 3'd0;
             after_step   <= WAIT;
             count        <= '0;
             backoff_exp  <= '0;
@@ -185,28 +187,31 @@ module jab_ctrl #(
                         direction_up <= 1'b1;
                         step_split   <= 1'b1;
                         step_class   <= 2'd0;
-                        step_count   <= 2'd0;
+                        step_count   <= 3'd0;
                         after_step   <= OBSERVE;
                         count        <= 11'(SETTLE_FIRST) + window;
                         state        <= SEQ;
                     end
                 end
 
-                // Split: ser, two clk cycles, par. Join: par, two clk cycles, ser.
+                // Split: parl, ser, parh. Join: parh, ser, parl. Two clk cycles between
+                // lines, so that a lo node is never released while its series gate is open.
                 SEQ: begin
-                    step_count <= step_count + 2'd1;
-                    if (step_count == 2'd0) begin
+                    step_count <= step_count + 3'd1;
+                    if (step_count == 3'd0) begin
                         if (step_split)
-                            ser[step_class] <= 1'b1;
+                            parl[step_class] <= 1'b1;
                         else
-                            par[step_class] <= 1'b0;
-                    end else if (step_count == 2'd2) begin
+                            parh[step_class] <= 1'b0;
+                    end else if (step_count == 3'd2) begin
+                        ser[step_class] <= step_split;
+                    end else if (step_count == 3'd4) begin
                         if (step_split) begin
-                            par[step_class] <= 1'b1;
-                            current         <= current + 2'd1;
+                            parh[step_class] <= 1'b1;
+                            current          <= current + 2'd1;
                         end else begin
-                            ser[step_class] <= 1'b0;
-                            current         <= current - 2'd1;
+                            parl[step_class] <= 1'b0;
+                            current          <= current - 2'd1;
                         end
                         if (after_step == FORCED)
                             cfg <= step_split ? current + 2'd1 : current - 2'd1;
@@ -237,7 +242,7 @@ module jab_ctrl #(
                         direction_up <= current < cfg;
                         step_split   <= current < cfg;
                         step_class   <= (current < cfg) ? current : current - 2'd1;
-                        step_count   <= 2'd0;
+                        step_count   <= 3'd0;
                         after_step   <= WAIT;
                         count        <= 11'(BACKOFF_BASE) << backoff_exp;
                         if (backoff_exp < 3'(BACKOFF_STEPS))
@@ -261,7 +266,7 @@ module jab_ctrl #(
                         direction_up <= probe_up;
                         step_split   <= probe_up;
                         step_class   <= probe_up ? current : current - 2'd1;
-                        step_count   <= 2'd0;
+                        step_count   <= 3'd0;
                         after_step   <= OBSERVE;
                         count        <= 11'(SETTLE) + window;
                         state        <= SEQ;
@@ -278,7 +283,7 @@ module jab_ctrl #(
                     end else if (current != force_cfg) begin
                         step_split <= force_cfg > current;
                         step_class <= (force_cfg > current) ? current : current - 2'd1;
-                        step_count <= 2'd0;
+                        step_count <= 3'd0;
                         after_step <= FORCED;
                         state      <= SEQ;
                     end

@@ -47,53 +47,60 @@ Ain      [clk rst_n pg_raw up_raw fen_src fc1_src fc0_src db1_src db0_src]
 * Controller, compiled by make build/jab_ctrl.vvp
 * ------------------------------------------------------------------------------
 Actrl    [d_clk d_rst_n d_pg d_up d_fen d_fc1 d_fc0 d_db1 d_db0]
-+        [d_strobe d_hold d_ser2 d_ser1 d_ser0 d_par2 d_par1 d_par0
-+         d_pgood d_cfg1 d_cfg0 d_kept]  jab_ctrl_cosim
++        [d_strobe d_hold d_ser2 d_ser1 d_ser0 d_parh2 d_parh1 d_parh0
++         d_parl2 d_parl1 d_parl0 d_pgood d_cfg1 d_cfg0 d_kept]  jab_ctrl_cosim
 .model jab_ctrl_cosim d_cosim(simulation="ivlng" delay=10p
 +                             sim_args=["$ROOT/build/jab_ctrl.vvp"])
 
 * ------------------------------------------------------------------------------
 * Out of the controller: dac_bridge, then kit buffer on the logic rail
 * ------------------------------------------------------------------------------
-Aout     [d_strobe d_hold d_ser2 d_ser1 d_ser0 d_par2 d_par1 d_par0
-+         d_pgood d_cfg1 d_cfg0 d_kept]
-+        [a_strobe a_hold a_ser2 a_ser1 a_ser0 a_par2 a_par1 a_par0
-+         a_pgood a_cfg1 a_cfg0 a_kept]  to_analog
+Aout     [d_strobe d_hold d_ser2 d_ser1 d_ser0 d_parh2 d_parh1 d_parh0
++         d_parl2 d_parl1 d_parl0 d_pgood d_cfg1 d_cfg0 d_kept]
++        [a_strobe a_hold a_ser2 a_ser1 a_ser0 a_parh2 a_parh1 a_parh0
++         a_parl2 a_parl1 a_parl0 a_pgood a_cfg1 a_cfg0 a_kept]  to_analog
 
 Xo_str   strobe   a_strobe vdd 0  sg13g2_buf_1
 Xo_hold  hold     a_hold   vdd 0  sg13g2_buf_1
 Xo_ser2  ser2     a_ser2   vdd 0  sg13g2_buf_1
 Xo_ser1  ser1     a_ser1   vdd 0  sg13g2_buf_1
 Xo_ser0  ser0     a_ser0   vdd 0  sg13g2_buf_1
-Xo_par2  par2     a_par2   vdd 0  sg13g2_buf_1
-Xo_par1  par1     a_par1   vdd 0  sg13g2_buf_1
-Xo_par0  par0     a_par0   vdd 0  sg13g2_buf_1
+Xo_parh2 parh2    a_parh2  vdd 0  sg13g2_buf_1
+Xo_parh1 parh1    a_parh1  vdd 0  sg13g2_buf_1
+Xo_parh0 parh0    a_parh0  vdd 0  sg13g2_buf_1
+Xo_parl2 parl2    a_parl2  vdd 0  sg13g2_buf_1
+Xo_parl1 parl1    a_parl1  vdd 0  sg13g2_buf_1
+Xo_parl0 parl0    a_parl0  vdd 0  sg13g2_buf_1
 Xo_pg    pgood    a_pgood  vdd 0  sg13g2_buf_1
 Xo_cfg1  cfg1     a_cfg1   vdd 0  sg13g2_buf_1
 Xo_cfg0  cfg0     a_cfg0   vdd 0  sg13g2_buf_1
 Xo_kept  kept     a_kept   vdd 0  sg13g2_buf_1
 
-* loads: the strobe line to both comparators, a shifter input on each switch line
+* loads: the strobe line to both comparators, a shifter or buffer input on each switch line
 Xw_str   strobe   0  cparasitic c=8f
 Xw_hold  hold     0  cparasitic c=5f
 Xw_ser2  ser2     0  cparasitic c=5f
 Xw_ser1  ser1     0  cparasitic c=5f
 Xw_ser0  ser0     0  cparasitic c=5f
-Xw_par2  par2     0  cparasitic c=5f
-Xw_par1  par1     0  cparasitic c=5f
-Xw_par0  par0     0  cparasitic c=5f
+Xw_parh2 parh2    0  cparasitic c=5f
+Xw_parh1 parh1    0  cparasitic c=5f
+Xw_parh0 parh0    0  cparasitic c=5f
+Xw_parl2 parl2    0  cparasitic c=5f
+Xw_parl1 parl1    0  cparasitic c=5f
+Xw_parl0 parl0    0  cparasitic c=5f
 
 .csparam vdd = {vdd}
 
 .control
-save v(strobe) v(hold) v(ser0) v(ser1) v(par0) v(par1) v(pgood) v(cfg0) v(cfg1) v(kept)
+save v(strobe) v(hold) v(ser0) v(ser1) v(parh0) v(parh1) v(parl0) v(parl1) v(pgood) v(cfg0) v(cfg1) v(kept)
 tran 5n 48u
 
 let half = vdd / 2
 
 * reset state, sampled before the first probe
 meas tran rst_ser0 find v(ser0) at=0.3u
-meas tran rst_par0 find v(par0) at=0.3u
+meas tran rst_parh0 find v(parh0) at=0.3u
+meas tran rst_parl0 find v(parl0) at=0.3u
 meas tran rst_hold find v(hold) at=0.3u
 meas tran rst_cfg0 find v(cfg0) at=0.3u
 
@@ -103,13 +110,15 @@ meas tran t_str2 when v(strobe)=half rise=12
 let strobe_period_ns = (t_str2 - t_str1) / 10 * 1e9
 let strobe_mhz = 1e-6 / ((t_str2 - t_str1) / 10)
 
-* first probe: hold, ser then par of class 4
+* first probe: hold, then parl, ser and parh of class 4
 meas tran t_hold1 when v(hold)=half rise=1
+meas tran t_parl0 when v(parl0)=half rise=1
 meas tran t_ser0  when v(ser0)=half rise=1
-meas tran t_par0  when v(par0)=half rise=1
+meas tran t_parh0 when v(parh0)=half rise=1
 let t_first_probe_us = t_hold1 * 1e6
-let split_dead_ns    = (t_par0 - t_ser0) * 1e9
-let hold_lead_ns     = (t_ser0 - t_hold1) * 1e9
+let split_dead_ns    = (t_ser0 - t_parl0) * 1e9
+let split_dead2_ns   = (t_parh0 - t_ser0) * 1e9
+let hold_lead_ns     = (t_parl0 - t_hold1) * 1e9
 
 * kept step
 meas tran t_kept1 when v(kept)=half rise=1
@@ -120,23 +129,25 @@ let t_kept_us      = t_kept1 * 1e6
 let kept_width_ns  = (t_kept1_end - t_kept1) * 1e9
 let t_pgood_us     = t_pgood * 1e6
 
-* second probe, up to 2x4 and back
+* second probe, up to 2x4 and back: parh, ser, parl of class 26
 meas tran t_hold2 when v(hold)=half rise=2
-meas tran t_ser1  when v(ser1)=half rise=1
-meas tran t_par1  when v(par1)=half rise=1
-meas tran t_par1_off when v(par1)=half fall=1
-meas tran t_ser1_off when v(ser1)=half fall=1
+meas tran t_parh1_off when v(parh1)=half fall=1
+meas tran t_ser1_off  when v(ser1)=half fall=1
+meas tran t_parl1_off when v(parl1)=half fall=1
 meas tran t_hold2_end when v(hold)=half fall=2
 let t_second_probe_us = t_hold2 * 1e6
-let t_revert_us       = t_par1_off * 1e6
-let join_dead_ns      = (t_ser1_off - t_par1_off) * 1e9
+let t_revert_us       = t_parh1_off * 1e6
+let join_dead_ns      = (t_ser1_off - t_parh1_off) * 1e9
+let join_dead2_ns     = (t_parl1_off - t_ser1_off) * 1e9
 let tracking_us       = (t_hold2 - t_kept1) * 1e6
 
 * end state: 4x2, cfg 01
 meas tran end_ser0 find v(ser0) at=47.9u
-meas tran end_par0 find v(par0) at=47.9u
+meas tran end_parh0 find v(parh0) at=47.9u
+meas tran end_parl0 find v(parl0) at=47.9u
 meas tran end_ser1 find v(ser1) at=47.9u
-meas tran end_par1 find v(par1) at=47.9u
+meas tran end_parh1 find v(parh1) at=47.9u
+meas tran end_parl1 find v(parl1) at=47.9u
 meas tran end_cfg0 find v(cfg0) at=47.9u
 meas tran end_cfg1 find v(cfg1) at=47.9u
 
@@ -145,8 +156,8 @@ let kept_level = v(kept) gt half
 let n_points   = length(kept_level)
 let kept_edges = kept_level[1,n_points-1] - kept_level[0,n_points-2]
 let kept_steps = mean(kept_edges gt 0.5) * length(kept_edges)
-let reset_8x1  = (rst_ser0 lt half) and (rst_par0 lt half) and (rst_hold lt half) and (rst_cfg0 lt half)
-let end_4x2    = (end_ser0 gt half) and (end_par0 gt half) and (end_ser1 lt half) and (end_par1 lt half) and (end_cfg0 gt half) and (end_cfg1 lt half)
+let reset_8x1  = (rst_ser0 lt half) and (rst_parh0 lt half) and (rst_parl0 lt half) and (rst_hold lt half) and (rst_cfg0 lt half)
+let end_4x2    = (end_ser0 gt half) and (end_parh0 gt half) and (end_parl0 gt half) and (end_ser1 lt half) and (end_parh1 lt half) and (end_parl1 lt half) and (end_cfg0 gt half) and (end_cfg1 lt half)
 let cfg_after_keep = cfg0_kept gt half
 
 echo "reset_8x1 = $&reset_8x1"
@@ -155,6 +166,7 @@ echo "strobe_mhz = $&strobe_mhz"
 echo "t_first_probe_us = $&t_first_probe_us"
 echo "hold_lead_ns = $&hold_lead_ns"
 echo "split_dead_ns = $&split_dead_ns"
+echo "split_dead2_ns = $&split_dead2_ns"
 echo "t_pgood_us = $&t_pgood_us"
 echo "t_kept_us = $&t_kept_us"
 echo "kept_width_ns = $&kept_width_ns"
@@ -163,6 +175,7 @@ echo "tracking_us = $&tracking_us"
 echo "t_second_probe_us = $&t_second_probe_us"
 echo "t_revert_us = $&t_revert_us"
 echo "join_dead_ns = $&join_dead_ns"
+echo "join_dead2_ns = $&join_dead2_ns"
 echo "end_4x2 = $&end_4x2"
 echo "kept_steps = $&kept_steps"
 .endc

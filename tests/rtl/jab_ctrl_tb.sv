@@ -19,12 +19,13 @@ module jab_ctrl_tb;
     logic [1:0] force_cfg = 2'd0;
     logic [1:0] dbn = 2'd0;
     wire        strobe, hold, pgood, kept;
-    wire  [2:0] ser, par;
+    wire  [2:0] ser, parh, parl;
+    wire        settled = (ser == parh) && (ser == parl);
     wire  [1:0] cfg;
 
     jab_ctrl dut (
         .clk, .rst_n, .pg_raw, .up_raw, .force_en, .force_cfg, .dbn,
-        .strobe, .hold, .ser, .par, .pgood, .cfg, .kept
+        .strobe, .hold, .ser, .parh, .parl, .pgood, .cfg, .kept
     );
 
     // clk edges at 50 ns + k 100 ns, as in the whole-circuit run
@@ -59,15 +60,14 @@ module jab_ctrl_tb;
     int   split_events  = 0;
     int   join_events   = 0;
     int   group_errors  = 0;
-    logic [2:0] ser_prev = 3'b000, par_prev = 3'b000;
-    real  ser_rise [3];
-    real  par_fall [3];
+    logic [2:0] ser_prev = 3'b000, parh_prev = 3'b000, parl_prev = 3'b000;
+    real  last_edge [3];
     int   settled_group = 0;
     bit   monitor_on = 1'b0;
 
     // Icarus 13 gives a wrong $isunknown on a concatenation, so reduce instead.
     function automatic bit outputs_unknown();
-        return (^{strobe, hold, ser, par, pgood, cfg, kept}) === 1'bx;
+        return (^{strobe, hold, ser, parh, parl, pgood, cfg, kept}) === 1'bx;
     endfunction
 
     always @(clk) begin
@@ -75,8 +75,8 @@ module jab_ctrl_tb;
         if (outputs_unknown()) begin
             unknowns++;
             if (unknowns < 5)
-                $display("unknown output at %0t: %b %b %b %b %b %b %b", $time,
-                         strobe, hold, ser, par, pgood, cfg, kept);
+                $display("unknown output at %0t: %b %b %b %b %b %b %b %b", $time,
+                         strobe, hold, ser, parh, parl, pgood, cfg, kept);
         end
     end
 
@@ -90,48 +90,61 @@ module jab_ctrl_tb;
         endcase
     endfunction
 
-    always @(ser or par) begin
+    // Split: parl, ser, parh. Join: parh, ser, parl. 200 ns between lines.
+    task automatic line_edge(input int k, input bit in_order, input string what);
+        if (!in_order || $realtime - last_edge[k] != 2 * CLK_PERIOD) begin
+            order_errors++;
+            $display("%s of class bit %0d at %0t ns out of order, %0.0f ns after the last line",
+                     what, k, $time, $realtime - last_edge[k]);
+        end
+        last_edge[k] = $realtime;
+    endtask
+
+    always @(ser or parh or parl) begin
         if (monitor_on) begin
             for (int k = 0; k < 3; k++) begin
-                if (ser[k] && !ser_prev[k]) begin
-                    ser_rise[k] = $realtime;
-                    if (par[k]) order_errors++;
+                // split
+                if (parl[k] && !parl_prev[k]) begin
+                    if (ser[k] || parh[k]) order_errors++;
+                    last_edge[k] = $realtime;
                 end
-                if (!par[k] && par_prev[k]) begin
-                    par_fall[k] = $realtime;
-                    if (!ser[k]) order_errors++;
-                end
-                if (par[k] && !par_prev[k]) begin
+                if (ser[k] && !ser_prev[k])
+                    line_edge(k, parl[k] && !parh[k], "ser rise");
+                if (parh[k] && !parh_prev[k]) begin
                     split_events++;
-                    if (!ser[k] || $realtime - ser_rise[k] != 2 * CLK_PERIOD) begin
-                        order_errors++;
-                        $display("split of class bit %0d at %0t ns: dead time %0.0f ns",
-                                 k, $time, $realtime - ser_rise[k]);
-                    end
+                    line_edge(k, parl[k] && ser[k], "parh rise");
                 end
-                if (!ser[k] && ser_prev[k]) begin
+
+                // join
+                if (!parh[k] && parh_prev[k]) begin
+                    if (!ser[k] || !parl[k]) order_errors++;
+                    last_edge[k] = $realtime;
+                end
+                if (!ser[k] && ser_prev[k])
+                    line_edge(k, parl[k] && !parh[k], "ser fall");
+                if (!parl[k] && parl_prev[k]) begin
                     join_events++;
-                    if (par[k] || $realtime - par_fall[k] != 2 * CLK_PERIOD) begin
-                        order_errors++;
-                        $display("join of class bit %0d at %0t ns: dead time %0.0f ns",
-                                 k, $time, $realtime - par_fall[k]);
-                    end
+                    line_edge(k, !ser[k] && !parh[k], "parl fall");
                 end
             end
-            if ((par & ~ser) != 3'b000) order_errors++;
-            if (ser == par) begin
-                if (grouping_of(par) < 0) begin
+
+            // a lo node is never released under an open series gate
+            if ((ser & ~parl) != 3'b000 || (parh & ~ser) != 3'b000) order_errors++;
+            if (settled) begin
+                if (grouping_of(parh) < 0) begin
                     group_errors++;
-                    $display("invalid switch lines ser %b par %b at %0t ns", ser, par, $time);
+                    $display("invalid switch lines ser %b parh %b parl %b at %0t ns",
+                             ser, parh, parl, $time);
                 end else begin
-                    if (grouping_of(par) - settled_group > 1 || settled_group - grouping_of(par) > 1)
+                    if (grouping_of(parh) - settled_group > 1 || settled_group - grouping_of(parh) > 1)
                         group_errors++;
-                    settled_group = grouping_of(par);
+                    settled_group = grouping_of(parh);
                 end
             end
         end
-        ser_prev = ser;
-        par_prev = par;
+        ser_prev  = ser;
+        parh_prev = parh;
+        parl_prev = parl;
     end
 
     // ---------------------------------------------------------------------------
@@ -148,11 +161,11 @@ module jab_ctrl_tb;
         real t0;
         int  from;
         t0   = $realtime;
-        from = grouping_of(par);
-        wait (grouping_of(par) != from || !hold);
+        from = grouping_of(parh);
+        wait (grouping_of(parh) != from || !hold);
         if (hold) begin
             probe_time.push_back(t0);
-            probe_target.push_back(grouping_of(par));
+            probe_target.push_back(grouping_of(parh));
         end
     end
 
@@ -179,7 +192,7 @@ module jab_ctrl_tb;
         if (plant_on) begin
             int g;
             g = 0;
-            for (int k = 0; k < 3; k++) if (par[k]) g++;
+            for (int k = 0; k < 3; k++) if (parh[k]) g++;
             vout = vout + (plant_target[g] - vout) * 10.0 / plant_tau;
             if (!hold) held = 0.22 * vout;
         end
@@ -210,7 +223,8 @@ module jab_ctrl_tb;
         held      = 0.0;
         #300;
         ser_prev      = 3'b000;
-        par_prev      = 3'b000;
+        parh_prev     = 3'b000;
+        parl_prev     = 3'b000;
         settled_group = 0;
         probe_time.delete();
         probe_target.delete();
@@ -270,10 +284,10 @@ module jab_ctrl_tb;
         apply_reset(1'b0, 2'd0, 2'b00);
         check(!outputs_unknown(),
               "outputs known with rst_n low");
-        check(ser == 3'b000 && par == 3'b000 && cfg == 2'd0 && !hold && !kept && !strobe && !pgood,
+        check(ser == 3'b000 && parh == 3'b000 && parl == 3'b000 && cfg == 2'd0 && !hold && !kept && !strobe && !pgood,
               "reset state is 8x1, hold tracking, strobe low");
         #2000;
-        check(ser == 3'b000 && par == 3'b000 && !hold,
+        check(ser == 3'b000 && parh == 3'b000 && parl == 3'b000 && !hold,
               "8x1 held while rst_n stays low");
 
         // ---- strobe period ---------------------------------------------------
@@ -311,7 +325,7 @@ module jab_ctrl_tb;
             check(pgood, $sformatf("pgood held after %0d low samples, depth %0d", depth - 1, depth));
             decide(1'b0, 1'b0);
             check(!pgood, $sformatf("pgood low after %0d low samples", depth));
-            check(hold == 1'b0 && ser == 3'b000, "no probe while forced to 8x1");
+            check(hold == 1'b0 && ser == 3'b000 && parl == 3'b000, "no probe while forced to 8x1");
         end
 
         // ---- debounce depth of the climb comparator, every dbn ----------------
@@ -324,7 +338,7 @@ module jab_ctrl_tb;
             decide(1'b0, 1'b1);                          // settling, ignored
             for (int i = 0; i < depth + 4; i++) decide(1'b0, (i % depth) != depth - 1);
             #1000;
-            check(kept_time.size() == 0 && cfg == 2'd0 && ser == 3'b000 && par == 3'b000,
+            check(kept_time.size() == 0 && cfg == 2'd0 && ser == 3'b000 && parh == 3'b000 && parl == 3'b000,
                   $sformatf("no keep from runs of %0d rises, depth %0d, and the probe reverted",
                             depth - 1, depth));
             wait (hold);
@@ -342,11 +356,13 @@ module jab_ctrl_tb;
         t_release = $realtime;
         wait (hold);
         check($realtime - t_release <= 300.0, "first probe opens the hold within 300 ns of reset");
+        wait (parl[0]);
+        check(ser == 3'b000 && parh == 3'b000 && hold, "parl of class 4 first, with the hold open");
         wait (ser[0]);
-        check(par == 3'b000 && hold, "ser of class 4 first, with the hold open");
+        check(parl == 3'b001 && parh == 3'b000, "then ser of class 4");
         wait (kept);
         #1;
-        check(cfg == 2'd1 && ser == 3'b001 && par == 3'b001, "first probe kept, cfg 01 (4x2)");
+        check(cfg == 2'd1 && ser == 3'b001 && parh == 3'b001 && parl == 3'b001, "first probe kept, cfg 01 (4x2)");
         check($realtime - t_release < 3000.0, "first keep within 3 us of reset at depth 2");
         check(!hold, "hold tracks after the keep");
         wait (!kept);
@@ -375,7 +391,7 @@ module jab_ctrl_tb;
             end
             check(alternates, "after a revert the next probe goes the other way (2x4, 8x1, ...)");
             check(doubling, "back-off doubles from 25.6 us to 819.2 us and stays there");
-            check(kept_time.size() == 1 && cfg == 2'd1 && ser == 3'b001 && par == 3'b001,
+            check(kept_time.size() == 1 && cfg == 2'd1 && ser == 3'b001 && parh == 3'b001 && parl == 3'b001,
                   "reverts keep 4x2");
         end
 
@@ -415,7 +431,7 @@ module jab_ctrl_tb;
                 int  steps, expected_steps;
                 bit  spaced, no_probe;
                 force_cfg = 2'(start);
-                wait (cfg == 2'(start) && ser == par);
+                wait (cfg == 2'(start) && settled);
                 #2000;
                 force_cfg      = 2'(target);
                 steps          = 0;
@@ -426,9 +442,9 @@ module jab_ctrl_tb;
                 fork
                     begin : count_steps
                         forever begin
-                            @(ser or par or hold);
+                            @(ser or parh or parl or hold);
                             if (hold) no_probe = 1'b0;
-                            if (ser == par) begin
+                            if (settled) begin
                                 steps++;
                                 if ($realtime - last_step < STROBE) spaced = 1'b0;
                                 last_step = $realtime;
@@ -438,7 +454,7 @@ module jab_ctrl_tb;
                     #(8 * STROBE);
                 join_any
                 disable count_steps;
-                check(cfg == 2'(target) && grouping_of(par) == target && ser == par &&
+                check(cfg == 2'(target) && grouping_of(parh) == target && settled &&
                       steps == expected_steps && spaced && no_probe,
                       $sformatf("forced %0d to %0d in %0d single steps, a strobe apart",
                                 start, target, steps));
