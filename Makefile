@@ -7,7 +7,7 @@ SHELL       := /bin/bash
 CONFIG := signoff/jabrect.toml
 LEAVES := jab_dickson jab_substrate jab_swnet jab_match jab_limiter jab_clamp jab_reservoir \
           jab_divider jab_hold jab_comp jab_lshift
-TOP_NETS := rfin vout 0 vdd vref strobe hold ser0 ser1 ser2 par0 par1 par2 pg_raw up_raw
+TOP_NETS := rfin vout 0 vdd vref strobe hold ser0 ser1 ser2 parh0 parh1 parh2 parl0 parl1 parl2 pg_raw up_raw
 STRESS_PAIRS := benches/common/stress_pairs.spice
 GEN_STRESS = python3 tools/gen_stress.py --root . --top circuits/jabrect.spice --cell jabrect \
              --instance xdut --nets "$(TOP_NETS)" --leaves $(LEAVES:%=circuits/%.spice)

@@ -1,6 +1,6 @@
-* Jabrect lshift: lowest Vout at which a shifter follows and holds
+* Jabrect lshift: lowest supply at which a shifter follows and holds
 * ------------------------------------------------------------------------------
-* lshift.sp  class 1357 series shifter, Vout swept down
+* lshift.sp  class 1357 series shifter, vboost swept down
 * ------------------------------------------------------------------------------
 
 * logic rail, input through the kit buffer as the controller drives it
@@ -10,28 +10,30 @@ Rin    src   ina   1k
 Xbin   in    ina   vdd   0     sg13g2_buf_1
 Xw_in  in    0     cparasitic c=5f
 
-* Vout staircase, 1.50 V down to 0.50 V in 50 mV steps of 2 us
-Vout   vsrc  0     pwl 0 1.500 1.95u 1.500 2u 1.450 3.95u 1.450 4u 1.400 5.95u 1.400 6u 1.350 7.95u 1.350 8u 1.300 9.95u 1.300 10u 1.250 11.95u 1.250 12u 1.200 13.95u 1.200 14u 1.150 15.95u 1.150 16u 1.100 17.95u 1.100 18u 1.050 19.95u 1.050 20u 1.000 21.95u 1.000 22u 0.950 23.95u 0.950 24u 0.900 25.95u 0.900 26u 0.850 27.95u 0.850 28u 0.800 29.95u 0.800 30u 0.750 31.95u 0.750 32u 0.700 33.95u 0.700 34u 0.650 35.95u 0.650 36u 0.600 37.95u 0.600 38u 0.550 39.95u 0.550 40u 0.500
-Rout   vsrc  vout  1k
-Xw1    vout  0     cparasitic c=20f
+* supply staircase, 1.50 V down to 0.50 V in 50 mV steps of 2 us
+* The figure keeps the row's name, vout_min_v, though the supply is vboost.
+Vbst   vsrc  0     pwl 0 1.500 1.95u 1.500 2u 1.450 3.95u 1.450 4u 1.400 5.95u 1.400 6u 1.350 7.95u 1.350 8u 1.300 9.95u 1.300 10u 1.250 11.95u 1.250 12u 1.200 13.95u 1.200 14u 1.150 15.95u 1.150 16u 1.100 17.95u 1.100 18u 1.050 19.95u 1.050 20u 1.000 21.95u 1.000 22u 0.950 23.95u 0.950 24u 0.900 25.95u 0.900 26u 0.850 27.95u 0.850 28u 0.800 29.95u 0.800 30u 0.750 31.95u 0.750 32u 0.700 33.95u 0.700 34u 0.650 35.95u 0.650 36u 0.600 37.95u 0.600 38u 0.550 39.95u 0.550 40u 0.500
+Rbst   vsrc  vboost 1k
+Xw1    vboost 0    cparasitic c=20f
 
-* junction nodes from Vout
-XRm1   vout  hi    0  rhigh  w=0.5u  l=100u
+* junction nodes from the supply
+XRm1   vboost hi    0  rhigh  w=0.5u  l=100u
 XRm2   hi    lo    0  rhigh  w=0.5u  l=10u
 XRm3   lo    0     0  rhigh  w=0.5u  l=100u
 
-* shifter and its gate load, the four class 1357 junctions with parallel switches off
-Xdut   in    vdd   vout  0     ser   serb  jab_lshift
-Xj1    hi    lo    vout  0     ser   serb  0  vout  jab_swnet
-Xj3    hi    lo    vout  0     ser   serb  0  vout  jab_swnet
-Xj5    hi    lo    vout  0     ser   serb  0  vout  jab_swnet
-Xj7    hi    lo    vout  0     ser   serb  0  vout  jab_swnet
+* shifter and its gate load, the heaviest one: the four class 1357 junctions
+* with their parallel switches off
+Xdut   in    vdd   vboost 0    ser   serb  jab_lshift
+Xj1    hi    lo    vboost 0    ser   serb  vboost  0  jab_swnet
+Xj3    hi    lo    vboost 0    ser   serb  vboost  0  jab_swnet
+Xj5    hi    lo    vboost 0    ser   serb  vboost  0  jab_swnet
+Xj7    hi    lo    vboost 0    ser   serb  vboost  0  jab_swnet
 Xw2    ser   0     cparasitic c=20f
 Xw3    serb  0     cparasitic c=20f
 
 .option method=gear reltol=1e-4
 .control
-save v(vout) v(ser) v(serb)
+save v(vboost) v(ser) v(serb)
 tran 2n 42u
 * Each level must follow high, hold, follow low and hold. The first failing level ends the sweep.
 let vmin = 0
@@ -40,7 +42,7 @@ let k = 0
 while k lt 21
   let th = k*2e-06 + 1.25e-6
   let tl = k*2e-06 + 1.95e-6
-  meas tran vo_h find v(vout) at=$&th
+  meas tran vo_h find v(vboost) at=$&th
   meas tran sh find v(ser) at=$&th
   meas tran sbh find v(serb) at=$&th
   meas tran sl find v(ser) at=$&tl
@@ -54,7 +56,7 @@ while k lt 21
   let k = k + 1
 end
 if vmin = 0
-  echo "lshift fails at every Vout level"
+  echo "lshift fails at every supply level"
   quit 1
 end
 echo "vout_min_v = $&vmin"

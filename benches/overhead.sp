@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 * The top is built here from its three levels, as in jabrect, so that sense
 * sources can sit in the supply pins of the sensing and shifter levels. The
-* series shifters' draw from the boosted rail is counted with that from Vout.
+* shifters' draw from the boosted rail is counted with that from Vout.
 .param pdbm   = 0
 .param vinit  = 2.4
 .param tprobe = 837u
@@ -22,32 +22,39 @@ Vrf    src    0      sin(0 {vemf} {frf})
 Rsrc   src    rfin   50
 
 * the three levels of jabrect, supplies sensed
-Xharv  rfin vout vboost 0 s4 sb4 s26 sb26 s1357 sb1357 p4 pb4 p26 pb26 p1357 pb1357   jab_harvest
+Xharv  rfin vout vboost 0
++      ser4 serb4 ser26 serb26 ser1357 serb1357 parhb4 parhb26 parhb1357 parl4 parl26 parl1357
++      jab_harvest
 Vio_se vout   vout_se  0
 Vid_se vdd    vdd_se   0
 Xsense vout_se 0 vdd_se vref strobe hold pg_raw up_raw                        jab_sense
-Vio_sh vout   vout_sh  0
 Vib_sh vboost vbst_sh  0
 Vid_sh vdd    vdd_sh   0
-Xshift vdd_sh vout_sh vbst_sh 0 ser0 ser1 ser2 par0 par1 par2
-+      s4 sb4 s26 sb26 s1357 sb1357 p4 pb4 p26 pb26 p1357 pb1357              jab_shift
+Xshift vdd_sh vbst_sh 0 ser0 ser1 ser2 parh0 parh1 parh2 parl0 parl1 parl2
++      ser4 serb4 ser26 serb26 ser1357 serb1357 parhb4 parhb26 parhb1357 parl4 parl26 parl1357
++      jab_shift
 
 * strobe driver, counted
 Vid_st vdd    vdd_st   0
 Vstr   str_in 0      pulse(0 {vdd} 100n 1n 1n '0.5*tstr' {tstr})
 Xbst   strobe str_in vdd_st 0  sg13g2_buf_1
 
-* one probe: hold opens, class 4 splits, reverts, hold tracks again
+* one probe: hold opens, class 4 splits (parl, ser, parh), joins back (parh,
+* ser, parl), hold tracks again
 Vhold  hd_in  0      pwl(0 0 2.6u 0 2.601u {vdd} 3.8u {vdd} 3.801u 0)
-Vs0    s0_in  0      pwl(0 0 2.7u 0 2.701u {vdd} 3.7u {vdd} 3.701u 0)
-Vp0    p0_in  0      pwl(0 0 2.9u 0 2.901u {vdd} 3.5u {vdd} 3.501u 0)
+Vl0    l0_in  0      pwl(0 0 2.7u 0 2.701u {vdd} 3.7u {vdd} 3.701u 0)
+Vs0    s0_in  0      pwl(0 0 2.9u 0 2.901u {vdd} 3.5u {vdd} 3.501u 0)
+Vh0    h0_in  0      pwl(0 0 3.1u 0 3.101u {vdd} 3.3u {vdd} 3.301u 0)
 Xbhd   hold   hd_in  vdd  0  sg13g2_buf_1
 Xbs0   ser0   s0_in  vdd  0  sg13g2_buf_1
-Xbp0   par0   p0_in  vdd  0  sg13g2_buf_1
+Xbh0   parh0  h0_in  vdd  0  sg13g2_buf_1
+Xbl0   parl0  l0_in  vdd  0  sg13g2_buf_1
 Xbs1   ser1   0      vdd  0  sg13g2_buf_1
 Xbs2   ser2   0      vdd  0  sg13g2_buf_1
-Xbp1   par1   0      vdd  0  sg13g2_buf_1
-Xbp2   par2   0      vdd  0  sg13g2_buf_1
+Xbh1   parh1  0      vdd  0  sg13g2_buf_1
+Xbh2   parh2  0      vdd  0  sg13g2_buf_1
+Xbl1   parl1  0      vdd  0  sg13g2_buf_1
+Xbl2   parl2  0      vdd  0  sg13g2_buf_1
 Xbpg   pg_buf pg_raw vdd  0  sg13g2_buf_1
 Xbup   up_buf up_raw vdd  0  sg13g2_buf_1
 
@@ -56,10 +63,10 @@ Xbup   up_buf up_raw vdd  0  sg13g2_buf_1
 
 * The probe rate is the controller's steady state at the default debounce
 * depth of two strobes: once the back-off has saturated, one probe every
-* 16 + 6 + 1024 strobes (837 us), each toggling hold and one ser and par pair.
+* 16 + 6 + 1024 strobes (837 us), each toggling hold and the three lines of one class.
 .control
 tran 70p 4.2u 0 70p
-let pwr = v(vout)*(i(vio_se) + i(vio_sh)) + v(vboost)*i(vib_sh) + v(vdd)*(i(vid_se) + i(vid_sh) + i(vid_st))
+let pwr = v(vout)*i(vio_se) + v(vboost)*i(vib_sh) + v(vdd)*(i(vid_se) + i(vid_sh) + i(vid_st))
 meas tran pstatic avg pwr from=1.0u to=2.6u
 meas tran eprobe integ pwr from=2.6u to=4.2u
 meas tran vout_mean avg v(vout) from=1.0u to=2.6u

@@ -34,26 +34,29 @@ Ain      [clk rst_n pg_buf up_buf fen_src fc1_src fc0_src db1_src db0_src]
 
 * controller, compiled by make build/jab_ctrl.vvp
 Actrl    [d_clk d_rst_n d_pg d_up d_fen d_fc1 d_fc0 d_db1 d_db0]
-+        [d_strobe d_hold d_ser2 d_ser1 d_ser0 d_par2 d_par1 d_par0
-+         d_pgood d_cfg1 d_cfg0 d_kept]  jab_ctrl_cosim
++        [d_strobe d_hold d_ser2 d_ser1 d_ser0 d_parh2 d_parh1 d_parh0
++         d_parl2 d_parl1 d_parl0 d_pgood d_cfg1 d_cfg0 d_kept]  jab_ctrl_cosim
 .model jab_ctrl_cosim d_cosim(simulation="ivlng" delay=10p
 +                             sim_args=["$ROOT/build/jab_ctrl.vvp"])
 
 * out of the controller
-* The eight control lines drive the IP through kit buffers on the logic rail;
+* The eleven control lines drive the IP through kit buffers on the logic rail;
 * pgood, cfg and kept are only observed here, at the bridge's outputs.
-Aout     [d_strobe d_hold d_ser2 d_ser1 d_ser0 d_par2 d_par1 d_par0
-+         d_pgood d_cfg1 d_cfg0 d_kept]
-+        [a_strobe a_hold a_ser2 a_ser1 a_ser0 a_par2 a_par1 a_par0
-+         pgood   a_cfg1 a_cfg0 kept]  to_analog
+Aout     [d_strobe d_hold d_ser2 d_ser1 d_ser0 d_parh2 d_parh1 d_parh0
++         d_parl2 d_parl1 d_parl0 d_pgood d_cfg1 d_cfg0 d_kept]
++        [a_strobe a_hold a_ser2 a_ser1 a_ser0 a_parh2 a_parh1 a_parh0
++         a_parl2 a_parl1 a_parl0 pgood   a_cfg1 a_cfg0 kept]  to_analog
 Xo_str   strobe   a_strobe vdd 0  sg13g2_buf_1
 Xo_hold  hold     a_hold   vdd 0  sg13g2_buf_1
 Xo_ser2  ser2     a_ser2   vdd 0  sg13g2_buf_1
 Xo_ser1  ser1     a_ser1   vdd 0  sg13g2_buf_1
 Xo_ser0  ser0     a_ser0   vdd 0  sg13g2_buf_1
-Xo_par2  par2     a_par2   vdd 0  sg13g2_buf_1
-Xo_par1  par1     a_par1   vdd 0  sg13g2_buf_1
-Xo_par0  par0     a_par0   vdd 0  sg13g2_buf_1
+Xo_parh2 parh2    a_parh2  vdd 0  sg13g2_buf_1
+Xo_parh1 parh1    a_parh1  vdd 0  sg13g2_buf_1
+Xo_parh0 parh0    a_parh0  vdd 0  sg13g2_buf_1
+Xo_parl2 parl2    a_parl2  vdd 0  sg13g2_buf_1
+Xo_parl1 parl1    a_parl1  vdd 0  sg13g2_buf_1
+Xo_parl0 parl0    a_parl0  vdd 0  sg13g2_buf_1
 
 * Looser charge tolerance than the other benches: with the default, 28% of the
 * time points were rejected on small charges and the run took about an hour a
@@ -64,7 +67,8 @@ Xo_par0  par0     a_par0   vdd 0  sg13g2_buf_1
 .csparam vdd = {vdd}
 
 .control
-save v(vout) v(pgood) v(kept) v(hold) v(ser0) v(ser1) v(ser2) v(par0) v(par1) v(par2)
+save v(vout) v(pgood) v(kept) v(hold) v(ser0) v(ser1) v(ser2) v(parh0) v(parh1) v(parh2)
++    v(parl0) v(parl1) v(parl2)
 +    v(xdut.xsense.h22)
 tran 70p 10u 0 70p
 let half = vdd / 2

@@ -5,14 +5,14 @@
 .include circuits/jab_array.spice
 
 .subckt jab_harvest rfin vout vboost vss
-+ s4 sb4 s26 sb26 s1357 sb1357 p4 pb4 p26 pb26 p1357 pb1357
++ ser4 serb4 ser26 serb26 ser1357 serb1357 parhb4 parhb26 parhb1357 parl4 parl26 parl1357
 
 * rf path
 Xmatch   rfin  rf    vss                 jab_match
 Xlimit   rf    vss                       jab_limiter
 Xarray   rf    vout  vss
-+        s4    sb4   s26   sb26  s1357  sb1357
-+        pb4   pb26  pb1357 p4   p26    p1357    jab_array
++        ser4    serb4    ser26    serb26    ser1357    serb1357
++        parhb4  parhb26  parhb1357 parl4    parl26     parl1357  jab_array
 
 * output rail
 Xres     vout  vss                       jab_reservoir

@@ -18,17 +18,18 @@ support-comp:
 	$(SUPPORT_SIM) support_comp --corner $(SUPPORT_ALL) --samples 0
 	$(SUPPORT_SIM) support_comp --corner tt --samples 30 --out build/signoff/support.sim.support_comp_mm
 
-# shifter power-up, switching at 3.0 V, and the lowest Vout that holds
+# shifter power-up, toggle charge and static current at 3.2 V, and the lowest supply that holds
 support-lshift:
 	$(SUPPORT_SIM) support_lshift_pu lshift --corner $(SUPPORT_ALL)
 
 # power-up default with no logic rail, 100 ms and 100 s ramps, mismatch
 support-coldramp:
-	$(SUPPORT_SIM) support_coldramp support_coldramp_slow --corner ff_hot --samples 30
-	$(SUPPORT_SIM) support_coldramp support_coldramp_slow --corner tt,ss_cold --samples 30
+	$(SUPPORT_SIM) support_coldramp --corner ff_hot --samples 10
+	$(SUPPORT_SIM) support_coldramp support_coldramp_slow --corner tt,ss_cold,ff_hot --samples 30
 
-# field loss from 1x8, logic rail gone, Vout sagging to 0.2 V and to 1.0 V
+# field loss from 1x8, logic rail gone, supply sagging to 0.2 V and to 1.0 V
 support-fieldloss:
+	$(SUPPORT_SIM) support_fieldloss support_fieldloss_shallow --corner tt
 	$(SUPPORT_SIM) support_fieldloss support_fieldloss_shallow --corner $(SUPPORT_ALL) --samples 5
 
 # both trip rows, 30 samples at every corner (about 13 CPU-minutes)

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 TOP_CFG := benches/design/top.toml
 
-.PHONY: top-coldlines top-case1 top-startdiag
+.PHONY: top-coldlines top-case1 top-step top-startdiag
 
 # DR-6: every switch line during a cold start, with mismatch
 top-coldlines:
@@ -12,6 +12,10 @@ top-coldlines:
 # second review, case 1: Vout in 8x1 and 4x2 at 0 dBm into 10 kohm
 top-case1:
 	signoff sim $(TOP_CFG) top_case1 --corner ss_cold --out build/signoff/top.case1.ss_cold
+
+# second review, case 1: settled 8x1 stepped to 4x2 through the three lines
+top-step:
+	signoff sim $(TOP_CFG) top_step --corner ss_cold --out build/signoff/top.step.ss_cold
 
 # node voltages over the first 3 us of a start-up at -5 dBm
 top-startdiag:

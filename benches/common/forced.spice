@@ -10,8 +10,11 @@ Vgs2   in2    0      'grp >= 3 ? vdd : 0'
 Xbs0   ser0   in0    vdd  0  sg13g2_buf_1
 Xbs1   ser1   in1    vdd  0  sg13g2_buf_1
 Xbs2   ser2   in2    vdd  0  sg13g2_buf_1
-Xbp0   par0   in0    vdd  0  sg13g2_buf_1
-Xbp1   par1   in1    vdd  0  sg13g2_buf_1
-Xbp2   par2   in2    vdd  0  sg13g2_buf_1
+Xbh0   parh0  in0    vdd  0  sg13g2_buf_1
+Xbh1   parh1  in1    vdd  0  sg13g2_buf_1
+Xbh2   parh2  in2    vdd  0  sg13g2_buf_1
+Xbl0   parl0  in0    vdd  0  sg13g2_buf_1
+Xbl1   parl1  in1    vdd  0  sg13g2_buf_1
+Xbl2   parl2  in2    vdd  0  sg13g2_buf_1
 Xbst   strobe 0      vdd  0  sg13g2_buf_1
 Xbhd   hold   0      vdd  0  sg13g2_buf_1

@@ -1,6 +1,6 @@
-* Jabrect support_coldramp_slow: class 1357 shifters, Vout 0 to 1.5 V in 100 s, no logic rail
+* Jabrect support_coldramp_slow: class 1357 line drivers, supply 0 to 1.5 V in 100 s, no logic rail
 * ------------------------------------------------------------------------------
-* support_coldramp_slow.sp  power-up default on a slow Vout ramp
+* support_coldramp_slow.sp  power-up default on a slow supply ramp
 * ------------------------------------------------------------------------------
 
 * logic rail held at 0 V, the cold case
@@ -8,31 +8,33 @@ Vdd    vdd   0     dc {0*vdd}
 Vin    in    0     dc {0*vdd}
 Rin    in    ina   1k
 
-* Vout ramp through 1 kohm
+* supply ramp through 1 kohm, vboost and Vout taken as one node
 Vsrc   src   0     pwl 0 0 100 1.5
 Rsrc   src   vout  1k
 Xw1    vout  0     cparasitic c=20f
 
-* junction nodes from Vout
+* junction nodes from the supply
 XRm1   vout  hi    0  rhigh  w=0.5u  l=100u
 XRm2   hi    lo    0  rhigh  w=0.5u  l=10u
 XRm3   lo    0     0  rhigh  w=0.5u  l=100u
 
-* series and parallel shifters of class 1357 with their four junctions
+* the three lines of class 1357 with their four junctions
 Xser   ina   vdd   vout  0     ser   serb  jab_lshift
-Xpar   ina   vdd   vout  0     par   parb  jab_lshift
-Xj1    hi    lo    vout  0     ser   serb  par  parb  jab_swnet
-Xj3    hi    lo    vout  0     ser   serb  par  parb  jab_swnet
-Xj5    hi    lo    vout  0     ser   serb  par  parb  jab_swnet
-Xj7    hi    lo    vout  0     ser   serb  par  parb  jab_swnet
+Xparh  ina   vdd   vout  0     parh  parhb jab_lshift
+Xparl  parl  ina   vdd   0     sg13g2_buf_1
+Xj1    hi    lo    vout  0     ser   serb  parhb  parl  jab_swnet
+Xj3    hi    lo    vout  0     ser   serb  parhb  parl  jab_swnet
+Xj5    hi    lo    vout  0     ser   serb  parhb  parl  jab_swnet
+Xj7    hi    lo    vout  0     ser   serb  parhb  parl  jab_swnet
 
 .option method=gear reltol=1e-4
 .control
-save v(vout) v(ser) v(serb) v(par) v(parb)
+save v(vout) v(ser) v(serb) v(parh) v(parhb) v(parl)
 tran 0.1 100
 
-* A line is in its default state when out is under 25% and outb over 75% of Vout, checked at
-* 0.7, 1.0 and 1.5 V. The highest out level, as a share of Vout, is printed beside it.
+* A line is in its default state when out is under 25% and outb over 75% of the supply
+* (parl under 25%), checked at 0.7, 1.0 and 1.5 V. The highest out level, as a share of
+* the supply, is printed beside it.
 let ok = 1
 let worst = 0
 foreach frac 0.4667 0.6667 0.9999
@@ -40,12 +42,16 @@ foreach frac 0.4667 0.6667 0.9999
   meas tran vo find v(vout) at=$&tm
   meas tran s find v(ser) at=$&tm
   meas tran sb find v(serb) at=$&tm
-  meas tran p find v(par) at=$&tm
-  meas tran pb find v(parb) at=$&tm
-  let good = (s lt 0.25*vo) and (sb gt 0.75*vo) and (p lt 0.25*vo) and (pb gt 0.75*vo)
+  meas tran h find v(parh) at=$&tm
+  meas tran hb find v(parhb) at=$&tm
+  meas tran l find v(parl) at=$&tm
+  let good = (s lt 0.25*vo) and (sb gt 0.75*vo) and (h lt 0.25*vo) and (hb gt 0.75*vo) and (l lt 0.25*vo)
   let share = s/vo
-  if p/vo gt share
-    let share = p/vo
+  if h/vo gt share
+    let share = h/vo
+  end
+  if l/vo gt share
+    let share = l/vo
   end
   if share gt worst
     let worst = share
@@ -55,10 +61,10 @@ foreach frac 0.4667 0.6667 0.9999
   end
 end
 meas tran ser_end find v(ser) at=100
-meas tran par_end find v(par) at=100
+meas tran parh_end find v(parh) at=100
 echo "default_ok = $&ok"
 echo "out_max_frac = $&worst"
 echo "ser_end_v = $&ser_end"
-echo "par_end_v = $&par_end"
+echo "parh_end_v = $&parh_end"
 .endc
 .end

@@ -17,7 +17,7 @@ Rload  vout  0  100k
 
 .control
 save v(vout) v(xdut.vboost) v(xdut.xharv.rf) v(xdut.xharv.xarray.hi1) v(xdut.xharv.xarray.lo2)
-+    v(xdut.xharv.xarray.hi7) v(xdut.xharv.xarray.lo8) v(xdut.sb1357) v(xdut.s1357)
++    v(xdut.xharv.xarray.hi7) v(xdut.xharv.xarray.lo8) v(xdut.serb1357) v(xdut.ser1357)
 tran 70p 3u 0 70p
 foreach tpoint 0.5u 1u 1.5u 2u 2.5u 2.99u
   meas tran vo find v(vout) at=$tpoint
@@ -26,8 +26,8 @@ foreach tpoint 0.5u 1u 1.5u 2u 2.5u 2.99u
   meas tran l2 find v(xdut.xharv.xarray.lo2) at=$tpoint
   meas tran h7 find v(xdut.xharv.xarray.hi7) at=$tpoint
   meas tran l8 find v(xdut.xharv.xarray.lo8) at=$tpoint
-  meas tran sb find v(xdut.sb1357) at=$tpoint
-  echo "at $tpoint Vout $&vo, vboost $&vb, hi1 $&h1, lo2 $&l2, hi7 $&h7, lo8 $&l8, sb1357 $&sb"
+  meas tran sb find v(xdut.serb1357) at=$tpoint
+  echo "at $tpoint Vout $&vo, vboost $&vb, hi1 $&h1, lo2 $&l2, hi7 $&h7, lo8 $&l8, serb1357 $&sb"
 end
 meas tran rfmax max v(xdut.xharv.rf) from=2.5u to=3u
 meas tran rfmin min v(xdut.xharv.rf) from=2.5u to=3u
