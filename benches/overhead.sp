@@ -59,7 +59,8 @@ Xbpg   pg_buf pg_raw vdd  0  sg13g2_buf_1
 Xbup   up_buf up_raw vdd  0  sg13g2_buf_1
 
 .ic v(vout)={vinit}
-.option method=trap
+* gear, because trap stopped on the stage-1 substrate PNP at the join's ser edge (3.5 us)
+.option method=gear reltol=1e-4
 
 * The probe rate is the controller's steady state at the default debounce
 * depth of two strobes: once the back-off has saturated, one probe every

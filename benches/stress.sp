@@ -42,6 +42,7 @@ Xbl2   parl2  in_l2  vdd  0  sg13g2_buf_1
 Xbst   strobe 0      vdd  0  sg13g2_buf_1
 Xbhd   hold   0      vdd  0  sg13g2_buf_1
 
+* gear, because trap stopped on the stage-1 substrate PNP at the first parh edge
 .option method=gear reltol=1e-4
 .csparam t1 = {t1}
 .csparam t2 = {t2}

@@ -3,6 +3,9 @@
 * ------------------------------------------------------------------------------
 .subckt jab_swnet hi lo vout vss ser serb parhb parl
 
+* ser, serb and parhb swing to vboost, parl to the logic rail. Split order is parl,
+* ser, parh (parhb falls), so lo is tied to vss whenever the series gates are open.
+
 * series transmission gate, W/L 500 each
 * In 2x4 both halves see only one stage voltage of drive and stay in weak inversion, so this
 * size still misses 0.28 uA at 20 mV at ss_cold. It is the ceiling before a boosted series rail.

@@ -21,8 +21,8 @@ clock made by a latch-based clock gate (``jab_ctrl_clock_gate``, enable latched
 while clk is low, ANDed with clk). The gate passes one clk edge in eight, the
 edge out of counter phase 7, which is the state clock's tick. During a split or
 join sequence, and on the first edge after reset, the gate passes every clk
-edge, so the dead time between a ser and a par line is two 10 MHz cycles
-(200 ns) and not two strobe periods. A sequence lasts three clk edges and never
+edge, so the dead time between two lines of a class is two 10 MHz cycles
+(200 ns) and not two strobe periods. A sequence lasts five clk edges and never
 spans a tick.
 
 The strobe rises on the clk edge into phase 4. The comparator outputs are
@@ -40,8 +40,9 @@ taken after the step can form a rise.
 1.1 Ports
 ---------
 
-The ports follow the lead's interface. The bit order of ser and par is the
-controller's (bit 0 class 4, bit 1 class 26, bit 2 class 1357).
+The ports follow the lead's interface. Each junction class has three lines, and
+the bit order of ser, parh and parl is the controller's (bit 0 class 4, bit 1
+class 26, bit 2 class 1357).
 
 =============== ====== ========================================================
 Port            Dir    Function
@@ -56,7 +57,8 @@ dbn[1:0]        in     static, debounce depth 2, 4, 8 or 16 strobes
 strobe          out    to both comparators, 1.25 MHz, high for 400 ns
 hold            out    high: hold switch open, held value frozen; low: tracking
 ser[2:0]        out    series lines, high opens the series gates
-par[2:0]        out    parallel lines, high closes the parallel switches
+parh[2:0]       out    high ties each junction's hi node to Vout
+parl[2:0]       out    high ties each junction's lo node to vss
 pgood           out    debounced power good
 cfg[1:0]        out    kept grouping (the forced one while forced)
 kept            out    one state-clock cycle (800 ns) high on each kept step
@@ -69,9 +71,21 @@ With rst_n low every output is low, which is 8x1 with the hold tracking and
 the strobe low. The first probe starts on the first clk edge after the
 synchronised reset, without waiting for a strobe, because at 0 dBm Vout reaches
 the clamp within about a microsecond. The probe opens the hold, and on the next
-clk edge starts the split (ser, two clk cycles, par) or the join (par, two clk
-cycles, ser). From 8x1 a probe can only go up (8x1 to 4x2 splits class 4, 4x2
-to 2x4 class 26, 2x4 to 1x8 class 1357), and from 1x8 only down.
+clk edge starts the split or the join of one class, with two clk cycles between
+lines, as in the next table. From 8x1 a probe can only go up (8x1 to 4x2 splits
+class 4, 4x2 to 2x4 class 26, 2x4 to 1x8 class 1357), and from 1x8 only down.
+
+====== ============================= ==============================
+Edge   Split                         Join
+====== ============================= ==============================
+1      parl rises, lo tied to vss    parh falls, hi released
+3      ser rises, series gates open  ser falls, series gates close
+5      parh rises, hi tied to Vout   parl falls, lo released
+====== ============================= ==============================
+
+A lo node is therefore never released while its series gate is open. Only a hi
+node floats, for two clk cycles, and the parallel PMOS's drain-to-well junction
+catches it near Vout.
 
 After the settle wait the probe window runs for the debounce depth plus four
 strobes. The step is kept as soon as the climb comparator has been high for a
@@ -101,7 +115,7 @@ Item                           Value
 Strobe                         rises on the clk edge into phase 4, 800 ns period, 400 ns high
 Sample edge                    fourth rising clk edge after the strobe's rising edge (400 ns)
 First probe                    hold opens on the third clk edge after rst_n rises (0.45 us for rst_n at 0.2 us)
-Split and join                 first line one clk edge after the hold opens, second line 200 ns later
+Split and join                 first line one clk edge after the hold opens, then 200 ns per line
 Settle wait                    1 strobe after the first step, 16 strobes (12.8 us) after later steps
 Probe window                   depth + 4 strobes after the settle wait (4.8 us at depth 2)
 Tracking before a later probe  32 strobes (25.6 us) after a keep
@@ -115,7 +129,7 @@ A slower output (a larger output resistance after a revert) needs a larger
 TRACK, or a held value taken on a rising Vout can be read as a gain.
 
 At depth 2 with rst_n released at 0.2 us and clk rising at 0.05 + k 0.1 us, the
-first probe holds Vout at 0.45 us, steps to 4x2 by 0.75 us, ignores the decision
+first probe holds Vout at 0.45 us, steps to 4x2 by 0.95 us, ignores the decision
 of the 0.75 us strobe, and uses the decisions of the strobes at 1.55, 2.35, 3.15,
 3.95, 4.75 and 5.55 us. The earliest keep is at 2.75 us and the last chance at
 5.95 us, inside the 8 us limit. The earliest power good is at 1.95 us, from the
@@ -124,8 +138,8 @@ than 10% below the clamp, so the held value is what the whole-circuit run must
 watch.
 
 In steady state at depth 2 a probe comes every 16 + 6 + 1024 = 1046 strobes
-(837 us). Each such probe toggles the hold twice and one ser and one par line
-up and back down. The overhead bench can take its switching rate from this.
+(837 us). Each such probe toggles the hold twice and the three lines of one
+class up and back down. The overhead bench can take its switching rate from this.
 
 2. Co-simulation
 ================
@@ -139,7 +153,7 @@ are written in the order of the next table.
 Vector Nodes, most significant first
 ====== ================================================================================
 din    clk rst_n pg_raw up_raw force_en force_cfg[1] force_cfg[0] dbn[1] dbn[0]
-dout   strobe hold ser[2] ser[1] ser[0] par[2] par[1] par[0] pgood cfg[1] cfg[0] kept
+dout   strobe hold ser[2:0] parh[2:0] parl[2:0] pgood cfg[1] cfg[0] kept, each bus from bit 2
 ====== ================================================================================
 
 ``make build/jab_ctrl.vvp`` compiles it with iverilog -g2012. At run time ivlng
@@ -193,28 +207,31 @@ come from the whole-circuit deck.
    Ain      [clk rst_n pg_buf up_buf fen_src fc1_src fc0_src db1_src db0_src]
    +        [d_clk d_rst_n d_pg d_up d_fen d_fc1 d_fc0 d_db1 d_db0]  to_digital
    Actrl    [d_clk d_rst_n d_pg d_up d_fen d_fc1 d_fc0 d_db1 d_db0]
-   +        [d_strobe d_hold d_ser2 d_ser1 d_ser0 d_par2 d_par1 d_par0
-   +         d_pgood d_cfg1 d_cfg0 d_kept]  jab_ctrl_cosim
-   Aout     [d_strobe d_hold d_ser2 d_ser1 d_ser0 d_par2 d_par1 d_par0
-   +         d_pgood d_cfg1 d_cfg0 d_kept]
-   +        [a_strobe a_hold a_ser2 a_ser1 a_ser0 a_par2 a_par1 a_par0
-   +         a_pgood a_cfg1 a_cfg0 a_kept]  to_analog
+   +        [d_strobe d_hold d_ser2 d_ser1 d_ser0 d_parh2 d_parh1 d_parh0
+   +         d_parl2 d_parl1 d_parl0 d_pgood d_cfg1 d_cfg0 d_kept]  jab_ctrl_cosim
+   Aout     [d_strobe d_hold d_ser2 d_ser1 d_ser0 d_parh2 d_parh1 d_parh0
+   +         d_parl2 d_parl1 d_parl0 d_pgood d_cfg1 d_cfg0 d_kept]
+   +        [a_strobe a_hold a_ser2 a_ser1 a_ser0 a_parh2 a_parh1 a_parh0
+   +         a_parl2 a_parl1 a_parl0 a_pgood a_cfg1 a_cfg0 a_kept]  to_analog
 
    Xo_str   strobe   a_strobe vdd 0  sg13g2_buf_1
    Xo_hold  hold     a_hold   vdd 0  sg13g2_buf_1
    Xo_ser2  ser2     a_ser2   vdd 0  sg13g2_buf_1
    Xo_ser1  ser1     a_ser1   vdd 0  sg13g2_buf_1
    Xo_ser0  ser0     a_ser0   vdd 0  sg13g2_buf_1
-   Xo_par2  par2     a_par2   vdd 0  sg13g2_buf_1
-   Xo_par1  par1     a_par1   vdd 0  sg13g2_buf_1
-   Xo_par0  par0     a_par0   vdd 0  sg13g2_buf_1
+   Xo_parh2 parh2    a_parh2  vdd 0  sg13g2_buf_1
+   Xo_parh1 parh1    a_parh1  vdd 0  sg13g2_buf_1
+   Xo_parh0 parh0    a_parh0  vdd 0  sg13g2_buf_1
+   Xo_parl2 parl2    a_parl2  vdd 0  sg13g2_buf_1
+   Xo_parl1 parl1    a_parl1  vdd 0  sg13g2_buf_1
+   Xo_parl0 parl0    a_parl0  vdd 0  sg13g2_buf_1
    Xo_pg    pgood    a_pgood  vdd 0  sg13g2_buf_1
    Xo_cfg1  cfg1     a_cfg1   vdd 0  sg13g2_buf_1
    Xo_cfg0  cfg0     a_cfg0   vdd 0  sg13g2_buf_1
    Xo_kept  kept     a_kept   vdd 0  sg13g2_buf_1
 
-   Xdut     rfin vout 0 vdd vref strobe hold ser0 ser1 ser2 par0 par1 par2
-   +        pg_raw up_raw  jabrect
+   Xdut     rfin vout 0 vdd vref strobe hold ser0 ser1 ser2 parh0 parh1 parh2
+   +        parl0 parl1 parl2 pg_raw up_raw  jabrect
 
    .csparam vdd = {vdd}
 
@@ -259,11 +276,12 @@ and it exits non-zero on a failure. It also prints ``reset_unknowns`` and
 - Strobe: 800 ns period, 400 ns high, first strobe within 1 us of reset.
 - Debounce: power good at each depth, including an interrupted run, and the
   climb comparator at each depth (runs one short of the depth never keep).
-- Sequencing: every split has ser 200 ns before par, every join par 200 ns
-  before ser, par never high with its ser low, and the lines only ever hold a
-  valid grouping reached one step at a time.
-- Keep: the first probe opens the hold 250 ns after rst_n, raises ser of class
-  4 first, keeps 4x2, and pulses kept for 800 ns.
+- Sequencing: every split raises parl, ser and parh in that order and every
+  join lowers parh, ser and parl, each line exactly 200 ns after the one before.
+  ser is never high with its parl low, parh never high with its ser low, and
+  the settled lines only ever hold a valid grouping reached one step at a time.
+- Keep: the first probe opens the hold 250 ns after rst_n, raises parl of class
+  4 first and then ser, keeps 4x2, and pulses kept for 800 ns.
 - Revert: from 4x2 with no rise the probes alternate between 2x4 and 8x1, the
   back-off doubles from 25.6 us to 819.2 us and stays there, and cfg stays 4x2.
 - Edges: from 8x1 every probe goes up, from 1x8 every probe goes down.
@@ -282,7 +300,7 @@ RTL.
 ======================== ===============================
 Figure                   Value
 ======================== ===============================
-Checks                   79 passed, 0 failed
+Checks                   80 passed, 0 failed
 reset_unknowns           0
 Steady-input profiles    settled in 2x4, 8x1, 4x2, 1x8 and 4x2, as expected
 First keep in timeline   2.75 us
@@ -291,7 +309,8 @@ First keep in timeline   2.75 us
 Shortening TRACK to 2 and SETTLE to 0 makes the steady-input check fail (the
 flat, slow profile climbs to 1x8 on its start-up ramp), and the testbench also
 fails on a one-cycle dead time, a lost direction reversal and a wrong depth
-mask. These mutants were run by hand and are not part of the target.
+mask. A split that raises parh before parl fails the sequencing check (three
+failures). These mutants were run by hand and are not part of the target.
 
 3.2 d_cosim smoke run
 ---------------------
@@ -303,25 +322,27 @@ changing 20 ns after a strobe's rising edge, so the first
 probe is kept and the second reverts. The figures below were made by
 ``make ctrl-smoke``, which runs
 ``signoff sim benches/design/ctrl.toml ctrl_smoke --corner tt`` and then checks
-seven of them. They come from the schematic of the kit buffers with the RTL in
-d_cosim, and the run took about 2.1 minutes on one thread.
+nine of them. They come from the schematic of the kit buffers with the RTL in
+d_cosim (run of 22 December 2026, after the change to three lines a class).
 
 ===================== =========== =============================================
 Figure                Value       Meaning
 ===================== =========== =============================================
-reset_8x1             1           ser0, par0, hold and cfg0 low at 0.3 us
+reset_8x1             1           ser0, parh0, parl0, hold and cfg0 low at 0.3 us
 strobe_period_ns      800         strobe period (1.25 MHz)
 t_first_probe_us      0.450       hold opens, rst_n released at 0.2 us
-hold_lead_ns          100         hold open to ser0 rising
-split_dead_ns         200         ser0 rising to par0 rising
+hold_lead_ns          100         hold open to parl0 rising
+split_dead_ns         200         parl0 rising to ser0 rising
+split_dead2_ns        200         ser0 rising to parh0 rising
 t_pgood_us            2.750       pgood rises
 t_kept_us             2.750       first kept pulse
 kept_width_ns         800         kept pulse width
 cfg_after_keep        1           cfg 01 (4x2) at 5 us
 tracking_us           25.6        keep to the next probe
 t_second_probe_us     28.350      hold opens for the probe to 2x4
-t_revert_us           46.050      par1 falls, revert to 4x2
-join_dead_ns          200         par1 falling to ser1 falling
+t_revert_us           46.051      parh1 falls, revert to 4x2 begins
+join_dead_ns          200         parh1 falling to ser1 falling
+join_dead2_ns         200         ser1 falling to parl1 falling
 end_4x2               1           lines and cfg in 4x2 at 47.9 us
 kept_steps            1           kept pulses in the run
 ===================== =========== =============================================

@@ -11,10 +11,11 @@ Jabrect dc-side support blocks
 
 The support blocks hang on Vout and on the logic rail around the rectifier array. A shunt clamp
 and a reservoir capacitor bound Vout, a 10 Mohm rhigh divider feeds two comparators, a hold
-switch keeps the 0.22 tap across a step, and six level shifters carry the controller's lines up
-to Vout. Every figure below comes from the schematic, simulated with the kit's models through
-``signoff sim`` on ``benches/design/support.toml``. This is a first cut. Each corner was run
-once, no crossing corners were run, and nothing here is verified in full.
+switch keeps the 0.22 tap across a step, nine level shifters carry the controller's ser and
+parh lines up to the boosted rail vboost, and three kit buffers drive the parl lines on the
+logic rail. Every figure below comes from the schematic, simulated with the kit's models through
+``signoff sim`` on ``benches/design/support.toml`` unless another configuration is named. Each
+corner was run once, no crossing corners were run, and nothing here is verified in full.
 
 The blocks and their ports are listed in the next table.
 
@@ -26,7 +27,7 @@ jab_reservoir   vout vss                         four cap_cmim units
 jab_divider     vout vss t40 t22 t20             50 equal rhigh units
 jab_hold        in out hold vdd vss              lv transmission gate, cap_cmim               
 jab_comp        inp inn clk out vdd vss          lv preamp, PMOS-input StrongARM, NOR latch
-jab_lshift      in vdd vout vss out outb         hv cross-coupled shifter, dc power-up default
+jab_lshift      in vdd vboost vss out outb       hv cross-coupled shifter, keeper, dc default
 =============== ================================ =============================================
 
 2. Blocks
@@ -92,28 +93,46 @@ it below 1 mV at the comparator bench. The decision is made on the rising edge o
 output is high when inp is above inn. One comparator with its strobe and output buffers draws
 262 nA from vdd at tt (0.31 uW), so the pair sits near the 0.8 uW budget.
 
-2.6 Level shifter
------------------
+2.6 Level shifter and line drivers
+----------------------------------
+
+Each junction class has three lines (ser, parh and parl), and jab_shift drives them as listed in
+the next table. Every shifter runs from vboost, which is present whenever rf is, also while Vout
+is below the logic rail. The parl lines need only the logic rail on the NMOS gates, so they go
+through a kit buffer with no shifter.
+
+============ ================== ====================== ==================================
+Line         Driver             Drives                 Level while high
+============ ================== ====================== ==================================
+ser          jab_lshift out     series PMOS gates      vboost (series gates open)
+serb         jab_lshift outb    series NMOS gates      vboost while ser is low
+parh         jab_lshift out     nothing                vboost
+parhb        jab_lshift outb    parallel PMOS gates    vboost while parh is low
+parl         sg13g2_buf_1       parallel NMOS gates    logic rail
+============ ================== ====================== ==================================
 
 The shifter is the usual cross-coupled pair: hv NMOS pull-downs of 16u/0.45u driven from the lv
-input inverter on vdd, and hv PMOS loads of 2u/0.45u. The loads are sized for the follow test at a
-Vout of 0.9 V at ss_cold. The pull-downs still win against them at a Vout of 3.0 V with a 1.08 V
-rail. The power-up default has two parts, described in the next table.
+input inverter on vdd, and hv PMOS loads of 2u/0.45u. A 1u/0.45u hv NMOS keeper from out to vss,
+gated by outb, makes the low state hold at dc with no logic rail. The power-up default has the
+two parts described in the next table.
 
 ================= ========================================= ===========================================
 Part              Devices                                   Role
 ================= ========================================= ===========================================
-default caps      32u x 32u cap_cmim (1.5 pF), out to vss   out low on fast Vout ramps
-                  and outb to vout
-dc default        diode hv PMOS 0.3u/20u and hv PMOS        while the logic rail is absent, nv follows
-                  0.3u/5u (gate vdd) pull nv up, hv NMOS    Vout and Md holds out low at dc
-                  0.3u/1u (gate vdd) pulls it down, Md is
-                  hv NMOS 8u/0.45u on out
+default caps      18u x 18u cap_cmim (0.5 pF), out to vss   out low on fast ramps, with the keeper
+                  and outb to vboost
+dc default        Mq hv PMOS 0.3u/200u (gate vdd) and Mg    while the logic rail is absent and out is
+                  hv PMOS 0.3u/0.45u (gate outb) pull nv    high, nv rises and Md pulls out low
+                  up, Mr hv NMOS 0.3u/1u (gate vdd) pulls
+                  it down, Md is hv NMOS 8u/0.45u on out
 ================= ========================================= ===========================================
 
-With the logic rail up, nv is held at vss and Md is off. The diode keeps the detector from
-conducting until Vout exceeds the rail by about two thresholds, so a shifter draws under 1 nA
-from Vout at 2.4 V and 5 to 12 nA at 3.0 V.
+The detector cannot be both active from a supply of 0.7 V and off at every supply while the rail
+is up. Mq must conduct with 0.7 V across its gate when the rail is absent, and the same gate sees
+vboost minus the rail, up to 2.1 V, when the rail is up. Mg therefore cuts the path whenever out
+is low, so a low line draws no current, and Mq is made long so that a high line draws little.
+A high line draws 42 nA at tt and 49 nA at ss_cold from a 3.2 V vboost (section 3.3), so 8x1
+draws nothing and 1x8, with six high lines, about 0.3 uA.
 
 3. Design benches
 =================
@@ -166,75 +185,73 @@ stopped on 'timestep too small' at the strobe buffer's input.
 ----------------------------------------
 
 One class 1357 series shifter drives its four jab_swnet junctions (transmission gates of
-225u/0.45u from the rectifier design). Vout rises from 0 to 3.0 V in 2 us with the logic rail at
-0 V, the rail comes up at 3 us, and the input toggles at 5 and 7 us through a kit buffer
-(``signoff sim benches/design/support.toml support_lshift_pu --corner tt,ss_cold,ff_hot -j 2``).
-An unloaded second shifter measures the static current from Vout.
+225u/0.45u), which is the heaviest load of any shifter. vboost rises from 0 to 3.2 V in 2 us
+through 1 kohm onto a 2.4 pF rail cap with the logic rail at 0 V, the rail comes up at 3 us, and
+the input toggles at 5 and 7 us through a kit buffer (``signoff sim benches/design/support.toml
+support_lshift_pu --corner tt,ss_cold,ff_hot -j 1``). The toggle charge is the charge drawn
+from vboost by the loaded shifter in the microsecond after each edge, less its static draw.
+Two unloaded shifters, one high and one low, give the static current from vboost at 3.2 V.
 
-=========== ========== ========== ========== ========== ========= ========= =========== ===========
-Corner      ser at     ser at     ser at     ser at     Rise      Fall      I(Vout) at  I(Vout) at
-            0.7 V      1.0 V      1.5 V      3.0 V      delay     delay     2.4 V, low  3.0 V, high
-=========== ========== ========== ========== ========== ========= ========= =========== ===========
-tt          93 mV      160 mV     82 mV      0.02 mV    31.8 ns   4.4 ns    0.01 nA     7.0 nA
-ss_cold     81 mV      132 mV     219 mV     0.02 mV    53.3 ns   12.7 ns   0.00 nA     5.1 nA
-ff_hot      114 mV     191 mV     4.6 mV     0.02 mV    25.6 ns   2.5 ns    0.54 nA     11.9 nA
-=========== ========== ========== ========== ========== ========= ========= =========== ===========
+=========== ========= ========= ========= ======== ======== ========= ========= ========= ========
+Corner      ser at    ser at    ser at    Rise     Fall     Charge,   Charge,   I(vboost) I(vboost)
+            0.7 V     1.0 V     1.5 V     delay    delay    rise      fall      high      low
+=========== ========= ========= ========= ======== ======== ========= ========= ========= ========
+tt          182 mV    292 mV    4.0 mV    24.7 ns  2.6 ns   15.1 pC   7.5 pC    42 nA     0.9 nA
+ss_cold     162 mV    257 mV    2.9 mV    42.8 ns  8.7 ns   19.0 pC   10.1 pC   49 nA     -0.5 nA
+ff_hot      212 mV    124 mV    5.4 mV    18.8 ns  1.5 ns   13.1 pC   7.1 pC    34 nA     2.8 nA
+=========== ========= ========= ========= ======== ======== ========= ========= ========= ========
 
-The series line stays low through the fast ramp, but the transmission gates' channel charge
-lifts it to 11 to 19% of Vout because their gate load (about 2 pF) exceeds the 1.5 pF default
-cap. The cold_start row on the whole array is the test that counts.
+The run was made on 22 December 2026 on the schematic. The low-state currents are averages over
+0.9 us and are within the settling of the detector's internal nodes, so they only show that a
+low line draws under 3 nA.
+
+The series line stays low through the fast ramp, lifted by the transmission gates' channel
+charge to the level shown at 0.7 and 1.0 V, and the keeper takes it back to vss by 1.5 V. Most of
+the toggle charge is the gate charge of the four series gates, which no shifter can avoid. The
+default caps add about 1.6 pC at 3.2 V to each toggle, against 9.6 pC for the 3 pF caps of the
+first cut. A high line draws Mq's current, and a low line draws only leakage.
 
 3.4 Power-up default on slow ramps
 ----------------------------------
 
-The class 1357 series and parallel shifters drive their four junctions with the logic rail held
-at 0 V while Vout ramps from 0 to 1.5 V in 100 ms and in 100 s, with 30 mismatch samples
-(``signoff sim benches/design/support.toml support_coldramp support_coldramp_slow --corner C
---samples 30 -j 2`` for each corner). A line passes when out is under 25% and outb over 75% of
-Vout at 0.7, 1.0 and 1.5 V.
+The three lines of class 1357 drive their four junctions with the logic rail held at 0 V while
+the supply (vboost and Vout taken as one node) ramps from 0 to 1.5 V in 100 ms, with 10
+mismatch samples at ff_hot (``signoff sim benches/design/support.toml support_coldramp --corner
+ff_hot --samples 10 -j 1``, 22 December 2026, schematic). A line passes when out is under 25%
+and outb over 75% of the supply at 0.7, 1.0 and 1.5 V, and parl under 25%.
 
-=========== ==================== ==================== ===========================
-Corner      100 ms ramp, passing 100 s ramp, passing    Highest out, share of Vout
-=========== ==================== ==================== ===========================
-tt          30 of 30             30 of 30             under 0.002%
-ss_cold     30 of 30             30 of 30             8.8 to 11.9% (100 ms, 0.7 V)
-ff_hot      30 of 30             30 of 30             under 0.001%
-=========== ==================== ==================== ===========================
-
-At ss_cold on the 100 ms ramp the series line sits at 70 to 85 mV when Vout is 0.7 V, because the
-default pull-down is still weak there. Its serb is at full Vout and the parallel lines are at
-about 1 mV, so the grouping is 8x1.
+All 10 samples passed. The highest out level of any line at any check was 3.1e-6 of the
+supply, and every line ended under 0.02 uV. The 100 s ramp and the other corners have not been
+run on this circuit. The 30-sample results of the first cut, on the shifter with the ratioed
+detector, no longer apply.
 
 3.5 Field loss from 1x8
 -----------------------
 
-The class 1357 shifters start in 1x8 (both inputs high, logic rail up, Vout at 1.5 V). At 1 us the
-rail and the inputs fall to 0 V and stay there, Vout sags to a low level by 3 us, holds to 4 us
-and rises back to 1.5 V by 10 us (``make support-fieldloss``, two decks with the low level at
-0.2 V and at 1.0 V). A line passes as in section 3.4. Only one nominal run at tt has been made;
-the make target's five samples at each corner have not been run.
+The three lines of class 1357 start in 1x8 (every input high, logic rail up, supply at 1.5 V). At
+1 us the rail and the inputs fall to 0 V and stay there, the supply sags to a low level by 3 us,
+holds to 4 us and rises back to 1.5 V by 10 us (``signoff sim benches/design/support.toml
+support_fieldloss support_fieldloss_shallow --corner tt -j 1``, 22 December 2026, schematic,
+one nominal run each). The time at which each shifted line falls under 25% of the supply is
+printed as well. A line passes as in section 3.4. The results are in the next table.
 
-=================== ====================================== ==========================================
-Low level           Lines on the way back up                Result
-=================== ====================================== ==========================================
-0.2 V               ser 0.42 to 1.36 V, par 0.26 to 0.29 V  fails at 0.7, 1.0 and 1.5 V
-1.0 V               ser 1.39 V, par 1.38 V at 1.45 V        stays in 1x8, fails
-=================== ====================================== ==========================================
+=========== ========================= ======================================== ==========================
+Low level   Lines under 25% of the    Lines on the way back up                 Result
+            supply, after the loss
+=========== ========================= ======================================== ==========================
+0.2 V       ser 0.30 us, parh 0.29 us ser under 0.24 mV, parh under 3 uV,       passes at 0.7, 1.0, 1.5 V
+                                      parl -0.13 to -0.03 V, both outb at the
+                                      supply
+1.0 V       ser 0.43 us, parh 0.41 us ser 0.13 mV, parh 0.7 uV, parl -0.06 V    passes at 1.5 V
+                                      at 1.5 V
+=========== ========================= ======================================== ==========================
 
-Both cases fail, so the second review's case 2 still holds for a field loss. The rail-absent
-detector sits two thresholds below Vout, and nv reaches only 0.24 V at a Vout of 1.45 V, so Md
-cannot overcome a latch that is already set with out high. In the deep sag the 3 pF default cap
-also keeps out near 0.5 V while Vout is at 0.2 V, so the old state returns with Vout.
+The lines fall while the supply is still near 1.4 V, well before the sag ends, because the
+detector acts as soon as the rail is gone. parl is pulled slightly below vss by the lo nodes
+through the unpowered buffer's output junction.
 
-Two changes were tried on a copy, with the committed circuit left as it is. A PMOS in series with
-out's load and a pull-up on outb, both gated from the existing detector, changed nothing, because
-nv stays low. A ratioed detector, a 0.3u/50u PMOS from Vout against a 1u/0.45u NMOS on the rail,
-returned every line to its default in both runs and kept the slow-ramp default and the shifter's
-switching, but it draws 479 nA from Vout at 3.0 V in each shifter. With a 0.15u/200u pull-up it
-draws 72 nA at 3.0 V. The shallow case then passed, and the deep case passed at 1.0 and 1.5 V. At
-0.7 V both outs were low but outb had reached only 0.22 V (series) and 0.37 V (parallel) of the
-75% needed. One detector of that kind shared by the six shifters is the next try. The case is
-listed in signoff/pending.
+Both cases return to 8x1, so the second review's case 2 is closed at tt for a field loss. The
+other corners and the make target's five samples have not been run.
 
 4. Row benches
 ==============
@@ -242,18 +259,20 @@ listed in signoff/pending.
 4.1 lshift
 ----------
 
-Vout steps down from 1.50 to 0.50 V in 50 mV steps of 2 us. At each step the input rises at
-0.3 us and falls at 1.3 us, and the series line must read over 90% of Vout at 1.25 us and
-under 10% at 1.95 us, with serb the reverse. The figure is the lowest step of the unbroken run
-from the top (``signoff sim benches/design/support.toml lshift --corner tt,ss_cold,ff_hot -j 2``).
-The load is the four class 1357 jab_swnet junctions.
+The supply of one class 1357 series shifter, loaded by its four junctions, steps down from 1.50 to
+0.50 V in 50 mV steps of 2 us. At each step the input rises at 0.3 us and falls at 1.3 us, and
+the series line must read over 90% of the supply at 1.25 us and under 10% at 1.95 us, with serb
+the reverse. The figure is the lowest step of the unbroken run from the top. The supply is
+vboost, and the figure keeps the row's name, vout_min_v (``signoff sim
+benches/design/support.toml lshift --corner tt,ss_cold,ff_hot -j 1``, 22 December 2026,
+schematic).
 
 =========== ================= =========
 Corner      vout_min_v        Limit
 =========== ================= =========
-tt          0.80 V            1.0 V max
-ss_cold     0.90 V            1.0 V max
-ff_hot      0.65 V            1.0 V max
+tt          0.75 V            1.0 V max
+ss_cold     0.85 V            1.0 V max
+ff_hot      0.60 V            1.0 V max
 =========== ================= =========
 
 4.2 trip_pg and trip_up
@@ -375,9 +394,26 @@ Each failure met during the first cut is listed below with its cause and fix.
    input between edges). The strobe now has 0.1 ns edges, as a logic gate would give, and the
    decks run under gear. All three failing samples then complete. The slow edges had also held
    about 60% of all time points, so a 25 us run under gear took 6.6 s in place of 9.1 s.
-10. Default lost after a field loss. A shifter set high by the logic rail stays high when the
-    rail goes away, because the rail-absent detector is too weak at Vout of 1.0 to 1.5 V
-    (section 3.5). Not fixed yet.
+10. Default lost after a field loss. A shifter set high by the logic rail stayed high when the
+    rail went away, because the first cut's rail-absent detector sat two thresholds below Vout
+    and was too weak at 1.0 to 1.5 V. Fixed with the detector of section 2.6, which takes Mq's
+    source from vboost with no diode and is gated by outb, and with every shifter on vboost
+    (section 3.5).
+11. Shifter stuck at 3.2 V. A first try gave the outb load 4u against 2u on out, so that outb
+    would win a slow power-up. At ss_cold with a 3.2 V supply and a 1.08 V rail the 16u
+    pull-down could no longer pull outb down, and the high shifter drew 415 uA. Both loads are
+    2u again, and the keeper on out gives the low default its bias instead.
+12. Detector current against strength. With Mq at 0.3u/20u a high line drew 490 nA from 3.2 V at
+    ss_cold, and at 0.3u/100u 98 nA, but then a line at a 0.7 V supply took 70 us to fall. The
+    0.3u/200u kept draws 49 nA and falls at 0.7 V in 0.15 ms at ss_cold, and in 5.7 us at 1.0 V.
+    These were runs on copies of the shifter, one shifter loaded by four junctions.
+13. Junction wiring in the shifter decks. jab_swnet's last ports became parhb and parl, so the
+    decks' old "0 vout" for the parallel switches would have closed both. They now pass the
+    supply to parhb and 0 V to parl.
+14. 'timestep too small' in support_lshift_pu at ff_hot, on vboost at the first toggle (5.0 us),
+    with the supply fed only through 1 kohm. The deck now has a 2.4 pF cap on vboost, as the rail
+    has in jab_harvest.
+
 
 6. Open items
 =============
@@ -390,8 +426,12 @@ The following items are not closed by this cut.
 - The tap lag is part of every trip figure and grows with the ramp rate, so the trip figures
   depend on the bench's ramp (2.5 mV a strobe for trip_pg, 1 mV for trip_up). The hold tracks
   the 0.22 tap with a time constant of about 1.7 Mohm x 1.3 pF, or 2.2 us.
-- The series line's gate load (about 2 pF for four junctions) is larger than the 1.5 pF default
-  caps, which lifts the line to 19% of Vout on a 2 us ramp. The cold_start row must confirm the
-  fast-ramp default on the whole array.
+- The series line's gate load (about 2 pF for four junctions) lifts the line on a fast ramp
+  (section 3.3) until the keeper takes it back. The cold start on the whole array (section 4.4)
+  came up in 8x1 at tt only.
+- A high ser or parh line draws about 50 nA from vboost at 3.2 V while the rail is up (section
+  2.6), about 0.3 uA in 1x8.
+- The slow-ramp and field-loss benches take vboost and Vout as one node. In the array vboost sits
+  above Vout, which makes the shifters' supply higher than these benches assume.
 - The reservoir assumes a 0.5 pF hold cap.
 - No crossing corners were run.

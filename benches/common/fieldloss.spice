@@ -42,6 +42,21 @@ meas tran h_on find v(parh) at=0.9u
 meas tran l_on find v(parl) at=0.9u
 echo "before the loss: ser $&s_on V, parh $&h_on V, parl $&l_on V"
 
+* time from the loss to each shifted line under 25% of the supply
+let ser_excess  = v(ser) - 0.25*v(vout)
+let parh_excess = v(parh) - 0.25*v(vout)
+let t_ser = -1
+let t_parh = -1
+meas tran t_ser when ser_excess=0 fall=1 td=1.1u
+meas tran t_parh when parh_excess=0 fall=1 td=1.1u
+if (t_ser > 0) and (t_parh > 0)
+  let ser_low_us = (t_ser - 1u) * 1e6
+  let parh_low_us = (t_parh - 1u) * 1e6
+  echo "ser low $&ser_low_us us and parh low $&parh_low_us us after the loss"
+else
+  echo "a shifted line did not fall within the run"
+end
+
 * default on the way back up, as in support_coldramp
 let ok = 1
 foreach level 0.7 1.0 1.5

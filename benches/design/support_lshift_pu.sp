@@ -6,6 +6,7 @@
 * vboost 0 to 3.2 V in 2 us with the logic rail at 0, rail up at 3 us
 Vbst   vsrc  0     pwl 0 0 2u 3.2 12u 3.2
 Rbst   vsrc  vboost 1k
+XCb    vboost 0    cap_cmim  w=40u  l=40u               $ rail cap, as on vboost in jab_harvest
 Vdd    vdd   0     pwl 0 0 3u 0 3.2u {vdd}
 
 * input low until 5 us, high to 7 us, then low, through the kit buffer
@@ -44,8 +45,8 @@ meas tran ser_1v5 find v(ser) when v(vboost)=1.5 cross=1
 meas tran ser_3v2 find v(ser) at=2.9u
 meas tran serb_3v2 find v(serb) at=2.9u
 meas tran ser_rail find v(ser) at=4.9u
-meas tran t_up  trig v(in) val=0.6 rise=1 targ v(ser) val=1.6 rise=1
-meas tran t_dn  trig v(in) val=0.6 fall=1 targ v(ser) val=1.6 fall=1
+meas tran t_up  trig v(in) val=0.6 rise=1 targ v(ser) val=1.6 rise=1 td=4.9u
+meas tran t_dn  trig v(in) val=0.6 fall=1 targ v(ser) val=1.6 fall=1 td=6.9u
 meas tran ser_hi find v(ser) at=6.9u
 meas tran ser_lo find v(ser) at=8.9u
 meas tran i_lo avg i(Vml) from=6u to=6.9u

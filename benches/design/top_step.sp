@@ -39,7 +39,8 @@ Xbl2   parl2  0      vdd  0  sg13g2_buf_1
 Xbst   strobe 0      vdd  0  sg13g2_buf_1
 Xbhd   hold   0      vdd  0  sg13g2_buf_1
 
-.option method=trap
+* gear, because trap stopped on the stage-1 substrate PNP at parh and ser edges
+.option method=gear reltol=1e-4
 .csparam ts = {ts}
 
 .control
