@@ -24,11 +24,12 @@ XC1    out   vss    cap_cmim  w=18u  l=18u               $ 0.5 pF, Mk and the dc
 XC2    outb  vboost cap_cmim  w=18u  l=18u
 
 * power-up default, dc
-* With the rail absent and out high, Mq and Mg charge nv and Md pulls out low.
+* With the rail absent and out high, Mg and Mq charge nv and Md pulls out low.
 * Mg cuts the path while out is low, so a low line draws nothing. A high line
-* draws Mq's current through Mr while the rail is up.
-XMq    nq    vdd   vboost vboost  sg13_hv_pmos  w=0.3u   l=200u   $ 50 nA at 3.2 V, flips at 0.7 V in 0.15 ms
-XMg    nv    outb  nq     vboost  sg13_hv_pmos  w=0.3u   l=0.45u
+* draws Mq's current through Mr while the rail is up. Mg sits on the rail side:
+* between Mq and an off Mg the node floated and went to -16 V in simulation.
+XMg    nq    outb  vboost vboost  sg13_hv_pmos  w=0.3u   l=0.45u
+XMq    nv    vdd   nq     vboost  sg13_hv_pmos  w=0.3u   l=200u   $ 50 nA at 3.2 V, flips at 0.7 V in 0.15 ms
 XMr    nv    vdd   vss    vss     sg13_hv_nmos  w=0.3u   l=1u
 XMd    out   nv    vss    vss     sg13_hv_nmos  w=8u     l=0.45u  $ beats Mp1 at 0.7 V, ss_cold
 
