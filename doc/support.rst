@@ -121,8 +121,9 @@ Part              Devices                                   Role
 ================= ========================================= ===========================================
 default caps      18u x 18u cap_cmim (0.5 pF), out to vss   out low on fast ramps, with the keeper
                   and outb to vboost
-dc default        Mq hv PMOS 0.3u/200u (gate vdd) and Mg    while the logic rail is absent and out is
-                  hv PMOS 0.3u/0.45u (gate outb) pull nv    high, nv rises and Md pulls out low
+dc default        Mg hv PMOS 0.3u/0.45u (gate outb, on the  while the logic rail is absent and out is
+                  rail) and Mq hv PMOS 0.3u/200u (gate vdd) high, nv rises and Md pulls out low
+                  pull nv
                   up, Mr hv NMOS 0.3u/1u (gate vdd) pulls
                   it down, Md is hv NMOS 8u/0.45u on out
 ================= ========================================= ===========================================
@@ -196,14 +197,14 @@ Two unloaded shifters, one high and one low, give the static current from vboost
 Corner      ser at    ser at    ser at    Rise     Fall     Charge,   Charge,   I(vboost) I(vboost)
             0.7 V     1.0 V     1.5 V     delay    delay    rise      fall      high      low
 =========== ========= ========= ========= ======== ======== ========= ========= ========= ========
-tt          182 mV    292 mV    4.0 mV    24.7 ns  2.6 ns   15.1 pC   7.5 pC    42 nA     0.9 nA
-ss_cold     162 mV    257 mV    2.9 mV    42.8 ns  8.7 ns   19.0 pC   10.1 pC   49 nA     -0.5 nA
-ff_hot      212 mV    124 mV    5.4 mV    18.8 ns  1.5 ns   13.1 pC   7.1 pC    34 nA     2.8 nA
+tt          182 mV    292 mV    4.0 mV    14.9 ns  2.6 ns   10.3 pC   7.4 pC    42 nA     0.01 nA
+ss_cold     162 mV    257 mV    2.9 mV    27.7 ns  8.7 ns   11.9 pC   10.1 pC   49 nA     0.01 nA
+ff_hot      212 mV    122 mV    5.4 mV    11.9 ns  1.5 ns   9.6 pC    7.0 pC    34 nA     0.31 nA
 =========== ========= ========= ========= ======== ======== ========= ========= ========= ========
 
-The run was made on 22 December 2026 on the schematic. The low-state currents are averages over
-0.9 us and are within the settling of the detector's internal nodes, so they only show that a
-low line draws under 3 nA.
+The run was made on 22 December 2026 on the schematic, with Mg on the rail side. The same run
+with the first order of Mq and Mg gave 15.1 pC (tt) and 19.0 pC (ss_cold) on the rise and low
+currents within plus or minus 3 nA, because the node between them floated (section 5, item 17).
 
 The series line stays low through the fast ramp, lifted by the transmission gates' channel
 charge to the level shown at 0.7 and 1.0 V, and the keeper takes it back to vss by 1.5 V. Most of
@@ -217,7 +218,8 @@ first cut. A high line draws Mq's current, and a low line draws only leakage.
 The three lines of class 1357 drive their four junctions with the logic rail held at 0 V while
 the supply (vboost and Vout taken as one node) ramps from 0 to 1.5 V in 100 ms, with 10
 mismatch samples at ff_hot (``signoff sim benches/design/support.toml support_coldramp --corner
-ff_hot --samples 10 -j 1``, 22 December 2026, schematic). A line passes when out is under 25%
+ff_hot --samples 10 -j 1``, 22 December 2026, schematic, run before and after Mg moved to the
+rail side with the same figures). A line passes when out is under 25%
 and outb over 75% of the supply at 0.7, 1.0 and 1.5 V, and parl under 25%.
 
 All 10 samples passed. The highest out level of any line at any check was 3.1e-6 of the
@@ -232,6 +234,7 @@ The three lines of class 1357 start in 1x8 (every input high, logic rail up, sup
 1 us the rail and the inputs fall to 0 V and stay there, the supply sags to a low level by 3 us,
 holds to 4 us and rises back to 1.5 V by 10 us (``signoff sim benches/design/support.toml
 support_fieldloss support_fieldloss_shallow --corner tt -j 1``, 22 December 2026, schematic,
+with Mg on the rail side,
 one nominal run each). The time at which each shifted line falls under 25% of the supply is
 printed as well. A line passes as in section 3.4. The results are in the next table.
 
@@ -239,10 +242,10 @@ printed as well. A line passes as in section 3.4. The results are in the next ta
 Low level   Lines under 25% of the    Lines on the way back up                 Result
             supply, after the loss
 =========== ========================= ======================================== ==========================
-0.2 V       ser 0.30 us, parh 0.29 us ser under 0.24 mV, parh under 3 uV,       passes at 0.7, 1.0, 1.5 V
+0.2 V       ser 0.36 us, parh 0.35 us ser under 0.15 mV, parh under 3 uV,       passes at 0.7, 1.0, 1.5 V
                                       parl -0.13 to -0.03 V, both outb at the
                                       supply
-1.0 V       ser 0.43 us, parh 0.41 us ser 0.13 mV, parh 0.7 uV, parl -0.06 V    passes at 1.5 V
+1.0 V       ser 0.52 us, parh 0.51 us ser 0.04 mV, parh 0.4 uV, parl -0.07 V    passes at 1.5 V
                                       at 1.5 V
 =========== ========================= ======================================== ==========================
 
@@ -265,7 +268,7 @@ the series line must read over 90% of the supply at 1.25 us and under 10% at 1.9
 the reverse. The figure is the lowest step of the unbroken run from the top. The supply is
 vboost, and the figure keeps the row's name, vout_min_v (``signoff sim
 benches/design/support.toml lshift --corner tt,ss_cold,ff_hot -j 1``, 22 December 2026,
-schematic).
+schematic, run before and after Mg moved to the rail side with the same figures).
 
 =========== ================= =========
 Corner      vout_min_v        Limit
@@ -345,6 +348,82 @@ tt,ss_cold,ff_hot --samples 30 -j 2``, then again together with trip_pg as in se
 the same figures). The move shifted the tt mean by 0.2 mV through the comparator's history. No
 second or third attempt was needed, and none was made.
 
+4.4 Whole-array runs
+--------------------
+
+The runs in this section place the new lines in the whole top (jabrect, or the reduced top of
+benches/common/rf_forced.spice for coldstart). Each was made once at the corner given, on the
+schematic, on 22 December 2026.
+
+The second review's case 1 was run as a step (``signoff sim benches/design/top.toml top_step
+--corner ss_cold -j 1``, 14 minutes under trap). At 0 dBm into 10 kohm with the logic rail up,
+bench switches hold Vout at 0.25 V and vboost 0.65 V above it to 1.5 us, the array runs in 8x1 to
+2.0 us, and class 4 then splits through parl, ser and parh, 200 ns apart. The results are in the
+next table.
+
+=========================== =========== ===========
+Figure                      8x1         4x2
+=========================== =========== ===========
+Vout (mean of 0.5 us)       0.255 V     0.387 V
+vboost (mean of 0.5 us)     0.993 V     1.157 V
+=========================== =========== ===========
+
+At 2.6 us, with vboost at 1.081 V, ser4 read 1.077 V, serb4 -0.9 mV, parhb4 -1.1 mV and parl4
+1.084 V, so the class had left 8x1 in full, and Vout settled 52% higher in 4x2. The lowest Vout
+after the step was 0.221 V. The 8x1 figure is taken just after the bench switches release, and a
+first attempt under gear with 3.5 us of 8x1 ran out of its 30 minutes.
+
+Cold start with no logic rail at tt (``signoff sim signoff/jabrect.toml coldstart --corner tt -j
+1``, about 5 minutes) ran to 6 us and ended at a Vout of 0.894 V without crossing 1.0 V, as in the
+first cut (0.887 V), so cold_start is still unmet for the array's slow rise at -5 dBm, which
+the shifters do not set. The bench prints no line levels, so its deck as assembled by signoff was rerun by
+hand with ngspice and a print of every line added, on the shifter before Mg moved to the
+rail side. At 0.5 us (vboost 1.02 V, Vout 0.35 V) the class 1357 series line sat at 0.48 V
+and its serb at 0.55 V, held mid-way by its four series gates, so that class was not yet in
+series. By 1 us every line was right (ser lines within 17 mV of vss, serb and parhb within 16 mV
+of vboost, parl under 0.11 V), and they stayed so to 6 us, so the array starts in 8x1 once
+vboost passes about 1.05 V. The same check with Mg on the rail side gave the same levels within
+10 mV (0.902 V at 6 us).
+
+The planted fault (tests/faults/lshift_default_swapped.patch) still applies. On a copy with the
+patch, support_lshift_pu at tt shows every faulted shifter waking with out high (ser at 0.45 V,
+0.89 V and 1.49 V when vboost passes 0.7, 1.0 and 1.5 V). The coldstart bench on the
+faulted copy ended at 0.901 V at 6 us, against 0.894 V without the patch, and neither run gives a
+t_1v figure, so the row cannot show the catch until the start-up is fast enough.
+
+The stress run (``signoff sim signoff/jabrect.toml stress --corner tt -j 1``, 50 minutes under
+gear) steps 8x1 to 1x8 and back at 0 dBm with the divider as the only load, each step through the
+controller's sequence. It gave vout_max 2.232 V and device_stress 90.4% (2.98 V, gate to bulk of
+class 1357's series NMOS and the same vboost across the shifter's own devices). The largest
+voltage on any open series gate was 2.948 V, from gate to lo of junction 4's PMOS, on the parl
+edge of step 2, so every open gate stays within 3.3 V of lo on vboost alone at tt and no gate
+takes its off level from Vout. The Vout dips below the level just before each step are listed in
+the next table.
+
+====== ====================== ============ ===========
+Step   Change                 Vout before  Dip
+====== ====================== ============ ===========
+1      8x1 to 4x2             1.501 V      0.043 V
+2      4x2 to 2x4             2.170 V      0.778 V
+3      2x4 to 1x8             1.541 V      0.691 V
+4      1x8 to 2x4             0.965 V      0.222 V
+5      2x4 to 4x2             1.521 V      0.295 V
+6      4x2 to 8x1             2.139 V      0.304 V
+====== ====================== ============ ===========
+
+The deepest dip, 0.778 V at step 2, has not been traced. The toggle charge of the shifters (section
+3.3) comes from vboost, and the diode from Vout refills vboost once it falls below Vout, which
+fits the larger dips at the steps with more junctions but not the small dip at step 1. The first
+stress run, with Mq on the rail side, gave the same gate voltages within 30 mV and a deepest dip
+of 0.892 V at step 2.
+
+Two rows were rerun at tt on the new lines, before Mg moved to the rail side of the detector
+(section 5, item 17), which changes neither figure's path. sens_2x4 gave 1.5609 V (``signoff sim
+signoff/jabrect.toml sens --corner tt -j 1``, 2.5 minutes). overhead_analog gave 2.98 uW
+(``signoff sim signoff/jabrect.toml overhead --corner tt -j 1``, 22 minutes under gear), of
+which 2.94 uW is static at a mean Vout of 2.05 V, and one probe, toggling the hold and the three
+lines of class 4 up and back, takes 27.1 pJ.
+
 5. Design failures met
 ======================
 
@@ -406,14 +485,27 @@ Each failure met during the first cut is listed below with its cause and fix.
 12. Detector current against strength. With Mq at 0.3u/20u a high line drew 490 nA from 3.2 V at
     ss_cold, and at 0.3u/100u 98 nA, but then a line at a 0.7 V supply took 70 us to fall. The
     0.3u/200u kept draws 49 nA and falls at 0.7 V in 0.15 ms at ss_cold, and in 5.7 us at 1.0 V.
-    These were runs on copies of the shifter, one shifter loaded by four junctions.
+    These were runs on copies of the shifter, one shifter loaded by four junctions, made with Mq
+    on the rail side. The 0.7 V case has not been rerun with Mg on the rail side.
 13. Junction wiring in the shifter decks. jab_swnet's last ports became parhb and parl, so the
     decks' old "0 vout" for the parallel switches would have closed both. They now pass the
     supply to parhb and 0 V to parl.
 14. 'timestep too small' in support_lshift_pu at ff_hot, on vboost at the first toggle (5.0 us),
     with the supply fed only through 1 kohm. The deck now has a 2.4 pF cap on vboost, as the rail
     has in jab_harvest.
-
+15. 'timestep too small' in the whole-array decks. Under trap, stress stopped at 1.60 us (the
+    first parh edge) and overhead at 3.51 us (the join's ser edge), both on the substrate PNP
+    of stage 1, where the sequence shorts the group below the junction for two clock cycles.
+    stress, overhead and top_step now run under gear with reltol=1e-4. At tt on one thread,
+    with the machine shared, stress then took 51 minutes (about 26 under trap before) and
+    overhead 22 minutes.
+16. Figures from a stopped run. The first stress run stopped early, and its dip loop still
+    printed a dip of 1.47 V from measures that had failed and kept old values. The deck now quits
+    when the run ends before the last step, and every added measure is checked before use.
+17. A floating node in the dc default. With Mq (0.3u/200u) on the rail side and Mg below it,
+    the node between them had no dc path while Mg was off, and in simulation it went to -16.5 V
+    during the power-up ramp, which the stress bench reported as 688% of the rating on Mq and
+    Mg. With Mg on the rail side the node stays between 0 and vboost.
 
 6. Open items
 =============
@@ -431,6 +523,11 @@ The following items are not closed by this cut.
   came up in 8x1 at tt only.
 - A high ser or parh line draws about 50 nA from vboost at 3.2 V while the rail is up (section
   2.6), about 0.3 uA in 1x8.
+- The Vout dip of 0.78 V at the 4x2 to 2x4 step in stress (section 4.4) is not traced.
+- stress and overhead now run under gear and took 50 and 22 minutes at tt on one thread, close to
+  or over their run limits in signoff/jabrect.toml once eight runs share the machine.
+- The shifter's toggle charge (10 to 12 pC for a class 1357 series line) comes from vboost, whose
+  pump is being made much smaller.
 - The slow-ramp and field-loss benches take vboost and Vout as one node. In the array vboost sits
   above Vout, which makes the shifters' supply higher than these benches assume.
 - The reservoir assumes a 0.5 pF hold cap.

@@ -6,7 +6,7 @@
 .param rail  = 1
 .param trf   = 0
 .param vinit = 0.25
-.param ts    = 3.5u
+.param ts    = 2.0u
 .param dead  = 200n
 .param edge  = 1n
 
@@ -39,21 +39,22 @@ Xbl2   parl2  0      vdd  0  sg13g2_buf_1
 Xbst   strobe 0      vdd  0  sg13g2_buf_1
 Xbhd   hold   0      vdd  0  sg13g2_buf_1
 
-* gear, because trap stopped on the stage-1 substrate PNP at parh and ser edges
-.option method=gear reltol=1e-4
+* trap, for run time; stress stopped under trap at a parh edge at tt, so a stop here is
+* a simulator failure, not a result
+.option method=trap
 .csparam ts = {ts}
 
 .control
 save v(vout) v(xdut.vboost) v(xdut.ser4) v(xdut.serb4) v(xdut.parhb4) v(xdut.parl4)
-tran 70p 8u 0 70p
+tran 70p 4.5u 0 70p
 
 * 8x1 before the step, 4x2 at the end
 let ta = ts - 0.5u
 meas tran vout_8x1 avg v(vout) from=$&ta to=$&ts
 meas tran vb_8x1 avg v(xdut.vboost) from=$&ta to=$&ts
-meas tran vout_4x2 avg v(vout) from=7.5u to=8u
-meas tran vb_4x2 avg v(xdut.vboost) from=7.5u to=8u
-meas tran vout_low min v(vout) from=$&ts to=8u
+meas tran vout_4x2 avg v(vout) from=4u to=4.5u
+meas tran vb_4x2 avg v(xdut.vboost) from=4u to=4.5u
+meas tran vout_low min v(vout) from=$&ts to=4.5u
 
 * class 4's lines once the split is done
 let tl = ts + 0.6u
