@@ -356,7 +356,7 @@ benches/common/rf_forced.spice for coldstart). Each was made once at the corner 
 schematic, on 22 December 2026.
 
 The second review's case 1 was run as a step (``signoff sim benches/design/top.toml top_step
---corner ss_cold -j 1``, 14 minutes under trap). At 0 dBm into 10 kohm with the logic rail up,
+--corner ss_cold -j 1``, 7 minutes under trap). At 0 dBm into 10 kohm with the logic rail up,
 bench switches hold Vout at 0.25 V and vboost 0.65 V above it to 1.5 us, the array runs in 8x1 to
 2.0 us, and class 4 then splits through parl, ser and parh, 200 ns apart. The results are in the
 next table.
