@@ -5,7 +5,7 @@ SHELL       := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
 CONFIG := signoff/jabrect.toml
-LEAVES := jab_dickson jab_substrate jab_swnet jab_match jab_limiter jab_clamp jab_reservoir \
+LEAVES := jab_dickson jab_substrate jab_swnet jab_match jab_limiter jab_boost jab_clamp jab_reservoir \
           jab_divider jab_hold jab_comp jab_lshift
 TOP_NETS := rfin vout 0 vdd vref strobe hold ser0 ser1 ser2 par0 par1 par2 pg_raw up_raw
 STRESS_PAIRS := benches/common/stress_pairs.spice

@@ -6,13 +6,13 @@
 .param grp   = 0
 .param rail  = 1
 .param trf   = 0
-* starting Vout by grouping (rows) and corner (ss_cold, tt, ff_hot), the Vout
-* of each grouping at 6 us in the CI run of commit 94b9d40
+* starting Vout by grouping (rows) and corner (ss_cold, tt, ff_hot), near the
+* settled Vout of each grouping with the second-stage power path (doc/rect.rst)
 .param cix = 'vdd < 1.14 ? 0 : vdd > 1.26 ? 2 : 1'
-.param vinit = 'grp == 0 ? (cix == 0 ? 0.48 : cix == 2 ? 0.48 : 0.5) :
-+               grp == 1 ? (cix == 0 ? 0.87 : cix == 2 ? 0.89 : 0.9) :
-+               grp == 2 ? (cix == 0 ? 1.16 : cix == 2 ? 1.13 : 1.165) :
-+               (cix == 0 ? 0.87 : cix == 2 ? 0.83 : 0.87)'
+.param vinit = 'grp == 0 ? (cix == 0 ? 0.72 : cix == 2 ? 0.74 : 0.74) :
++               grp == 1 ? (cix == 0 ? 1.25 : cix == 2 ? 1.3 : 1.3) :
++               grp == 2 ? (cix == 0 ? 1.5 : cix == 2 ? 1.55 : 1.58) :
++               (cix == 0 ? 1.15 : cix == 2 ? 1.2 : 1.2)'
 .param rload = 47k
 .param trun  = 5u
 .csparam pavail_uw = {1e3*pow(10, pdbm/10)}

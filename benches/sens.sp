@@ -6,10 +6,10 @@
 .param grp   = 2
 .param rail  = 1
 .param trf   = 0
-* starting Vout by corner (ss_cold, tt, ff_hot), near the settled
-* values of the CI run of commit 94b9d40 and a 14 us run at tt (doc/top.rst)
+* starting Vout by corner (ss_cold, tt, ff_hot), near the settled values of
+* the second-stage power path (doc/rect.rst)
 .param cix = 'vdd < 1.14 ? 0 : vdd > 1.26 ? 2 : 1'
-.param vinit = 'cix == 0 ? 1.50 : cix == 2 ? 1.58 : 1.57'
+.param vinit = 'cix == 0 ? 1.48 : cix == 2 ? 1.68 : 1.7'
 .param rload = 1Meg
 .param trun  = 9u
 

@@ -13,7 +13,9 @@ XCh   hi   lo   cap_cmim      w=10u   l=10u         $ ripple only, small for the
 * rectifier diodes, well on gate and drain
 * The MOS junctions are zeroed on purpose. The drain junction is shorted to the well, and the
 * source junction is the emitter of the substrate PNP below, so it is not counted twice.
-XM1   mid  mid  lo   mid      sg13_hv_pmos  w=5u   l=0.45u  ng=2  as=1e-18 ad=1e-18 ps=0 pd=0
-XM2   hi   hi   mid  hi       sg13_hv_pmos  w=5u   l=0.45u  ng=2  as=1e-18 ad=1e-18 ps=0 pd=0
+* 10 um sizes for current at -5 and 0 dBm. At 12 uA and a 1.05 V peak a stage gives 0.62 V
+* against 0.54 V at 5 um, for 10 fF more on rf.
+XM1   mid  mid  lo   mid      sg13_hv_pmos  w=10u  l=0.45u  ng=4  as=1e-18 ad=1e-18 ps=0 pd=0
+XM2   hi   hi   mid  hi       sg13_hv_pmos  w=10u  l=0.45u  ng=4  as=1e-18 ad=1e-18 ps=0 pd=0
 
 .ends jab_dickson

@@ -6,9 +6,9 @@ RECT_CFG := benches/design/rect.toml
 # {vdd}, so each corner is its own run.
 RECT_SIM := signoff sim $(RECT_CFG) -j 1
 
-.PHONY: rect rect-stage rect-match rect-junction rect-limiter
+.PHONY: rect rect-stage rect-match rect-junction rect-limiter rect-power rect-boost
 
-rect: rect-stage rect-match rect-junction rect-limiter
+rect: rect-stage rect-match rect-junction rect-limiter rect-power rect-boost
 
 # one stage against rf peak at 0.28 uA
 rect-stage:
@@ -30,3 +30,16 @@ rect-junction:
 rect-limiter:
 	$(RECT_SIM) rect_limiter --corner ss_cold --out build/signoff/rect.limiter.ss_cold
 	$(RECT_SIM) rect_limiter --corner ff_hot --out build/signoff/rect.limiter.ff_hot
+
+# shares of the available power, branch by branch, at tt
+rect-power:
+	$(RECT_SIM) rect_power_m10 --corner tt --out build/signoff/rect.power_m10.tt
+	$(RECT_SIM) rect_power_m5 --corner tt --out build/signoff/rect.power_m5.tt
+	$(RECT_SIM) rect_power_0dbm --corner tt --out build/signoff/rect.power_0dbm.tt
+	$(RECT_SIM) rect_power_start --corner tt --out build/signoff/rect.power_start.tt
+
+# boosted rail draw, bound and toggle charge
+rect-boost:
+	$(RECT_SIM) rect_boost --corner ss_cold --out build/signoff/rect.boost.ss_cold
+	$(RECT_SIM) rect_boost --corner tt --out build/signoff/rect.boost.tt
+	$(RECT_SIM) rect_boost --corner ff_hot --out build/signoff/rect.boost.ff_hot

@@ -35,9 +35,12 @@ Rpb26   pb26   0     10k
 Rp1357  p1357  sel   10k
 Rpb1357 pb1357 selb  10k
 
-* load: divider only at 0 dBm, 1 Mohm at -10 dBm
+* output rail, load: divider only at 0 dBm, 1 Mohm at -10 dBm
+* The Vout clamp is in, because at 0 dBm it is the clamp, through the array, that
+* takes most of the power and bounds the rf swing.
+Xres  vout 0    jab_reservoir
+Xclmp vout 0    jab_clamp
 Rl    vout 0    {split > 0.5 ? 10meg : 1meg}
-Cl    vout 0    2p
 
 .ic v(vout)={vinit}
 .option method=gear reltol=1e-4
@@ -66,6 +69,9 @@ foreach case 1 2
   meas tran vmax max v(rf) from=1u to=2u
   meas tran vmin min v(rf) from=1u to=2u
   meas tran vo avg v(vout) from=1.5u to=2u
+  meas tran rlmax max v(rl) from=1u to=2u
+  meas tran rlmin min v(rl) from=1u to=2u
+  let rl_pp = rlmax - rlmin
   let vpp = vmax - vmin
   let plim_uw = pl*1e6
   let psrc_uw = ps*1e6
@@ -76,6 +82,7 @@ foreach case 1 2
     echo "rf_min_0dbm_v = $&vmin"
     echo "plim_0dbm_uw = $&plim_uw"
     echo "vout_0dbm_v = $&vo"
+    echo "limiter_node_pp_0dbm_v = $&rl_pp"
   else
     echo "rf_pp_m10_v = $&vpp"
     echo "rf_max_m10_v = $&vmax"

@@ -12,10 +12,11 @@ rect_match  match Thevenin at rf with the array and limiter attached, -10 dBm
 Vsrc  emf  0    dc 0  sin(0 {vemf} {frf})
 Rsrc  emf  rfin 50
 
-* match, sense, limiter and core in 2x4
+* match, sense, limiter, boosted rail and core in 2x4
 Xm    rfin rfm  0    jab_match
 Vsns  rfm  rf   0
 Xlim  rf   0    jab_limiter
+Xbst  rf   vout vbst 0  jab_boost
 Xc    rf   vout 0
 +     s4 sb4 s26 sb26 s1357 sb1357 pb4 pb26 pb1357 p4 p26 p1357  jab_array
 Rt    rf   0    {rtest}
