@@ -6,13 +6,13 @@
 .param grp   = 0
 .param rail  = 1
 .param trf   = 0
-* starting Vout by grouping (rows) and corner (ss_cold, tt, ff_hot), near the
-* settled Vout of each grouping with the second-stage power path (doc/rect.rst)
+* starting Vout by grouping (rows) and corner (ss_cold, tt, ff_hot), the settled
+* Vout of each grouping in the eff runs of 22 December 2026 (doc/rect.rst)
 .param cix = 'vdd < 1.14 ? 0 : vdd > 1.26 ? 2 : 1'
-.param vinit = 'grp == 0 ? (cix == 0 ? 0.72 : cix == 2 ? 0.74 : 0.74) :
-+               grp == 1 ? (cix == 0 ? 1.25 : cix == 2 ? 1.3 : 1.3) :
-+               grp == 2 ? (cix == 0 ? 1.5 : cix == 2 ? 1.55 : 1.58) :
-+               (cix == 0 ? 1.15 : cix == 2 ? 1.2 : 1.2)'
+.param vinit = 'grp == 0 ? (cix == 0 ? 0.607 : cix == 2 ? 0.734 : 0.680) :
++               grp == 1 ? (cix == 0 ? 1.120 : cix == 2 ? 1.337 : 1.242) :
++               grp == 2 ? (cix == 0 ? 1.573 : cix == 2 ? 1.741 : 1.736) :
++               (cix == 0 ? 1.405 : cix == 2 ? 1.682 : 1.564)'
 .param rload = 47k
 .param trun  = 5u
 .csparam pavail_uw = {1e3*pow(10, pdbm/10)}

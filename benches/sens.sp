@@ -9,7 +9,7 @@
 * starting Vout by corner (ss_cold, tt, ff_hot), near the settled values of
 * the second-stage power path (doc/rect.rst)
 .param cix = 'vdd < 1.14 ? 0 : vdd > 1.26 ? 2 : 1'
-.param vinit = 'cix == 0 ? 1.48 : cix == 2 ? 1.68 : 1.7'
+.param vinit = 'cix == 0 ? 1.48 : cix == 2 ? 1.73 : 1.82'
 .param rload = 1Meg
 .param trun  = 9u
 

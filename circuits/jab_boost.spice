@@ -1,9 +1,9 @@
 * ------------------------------------------------------------------------------
 * jab_boost.spice  boosted series-line rail above Vout
 * ------------------------------------------------------------------------------
-* One pump stage on Vout, not two. Two stages open near Vout + 1.6 V at -10 dBm,
-* which is past the 3.2 V bound, so their whole current would run through the
-* bound and be lost.
+* One pump stage on Vout, not two. With two stages the rail opens too far above
+* Vout, and the current through its bound took 2.4 to 3.8 uW at -10 dBm and let
+* vboost reach 3.6 V at 0 dBm (trial in doc/rect.rst).
 
 .subckt jab_boost rf vout vboost vss
 
@@ -35,7 +35,9 @@ XMk2  k1     k1     k2     vss    sg13_hv_nmos  w=0.5u  l=1u
 XMk3  k2     k2     vss    vss    sg13_hv_nmos  w=0.5u  l=1u
 
 * reservoir
-XCb   vboost vss    cap_cmim      w=57u  l=57u                   $ 4.9 pF, first charge of a toggle
+* Returned to Vout, not to vss, so that it rides up with Vout during a start-up and
+* the small pump only has to lift it by the boost itself.
+XCb   vboost vout   cap_cmim      w=57u  l=57u                   $ 4.9 pF, first charge of a toggle
 Xw_b  vboost vss    cparasitic    c=30f
 
 .ends jab_boost

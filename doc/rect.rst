@@ -99,17 +99,20 @@ XQ1, XQ2     pnpMPA, a 0.34 um2, ac 6 um2          substrate PNPs of the pump di
 XMbd         sg13_hv_pmos 4 um / 0.45 um           bound to Vout, carries the 0 dBm pump current
 XMfl         sg13_hv_pmos 20 um / 0.45 um, ng 4    floor at Vout, gives a toggle's charge
 XMk1 to 3    sg13_hv_nmos 0.5 um / 1 um, stacked   clamp to vss, leaks little at -10 dBm
-XCb          cap_cmim 57 x 57 um (4.9 pF)          first charge of a toggle
+XCb          cap_cmim 57 x 57 um (4.9 pF)          first charge of a toggle, vboost to Vout
 ============ ===================================== ===========================================
 
-Two pump stages, as first planned, open near Vout + 1.6 V at -10 dBm. That is past the bound, so
-their whole current runs through it. The rect_boost_two exploration (section 3.2) gave 2.4 to
-3.8 uW at -10 dBm and up to 3.6 V at 0 dBm, so one stage was kept. The bound diode then conducts
-only a fraction of a microampere at -10 dBm.
+Two pump stages, as first planned, open too far above Vout. A trial with two 20 fF stages and
+a bound of two stacked diodes (rect_boost_two, run by hand with plain ngspice and the corners'
+model sections, 22 December 2026) took 2.4, 2.5 and 3.8 uW at a 1.1 V peak with Vout at 1.55 V
+(ss_cold, tt, ff_hot), and let vboost reach 3.62, 3.53 and 3.42 V at a 1.6 V peak with Vout at
+2.4 V. One stage was kept. Its bound diode then carries a few hundred nanoamperes at -10 dBm.
 
 A shifter toggle takes more charge than the rail's reservoir holds, because each shifter carries
 two 3 pF power-up default capacitors. The floor diode takes the rest of that charge from Vout.
-Its well is on vboost, which is the higher side in normal running.
+Its well is on vboost, which is the higher side in normal running. The reservoir is returned to
+Vout, not to vss, so that it rides up with Vout in a start-up and the pump only has to lift it
+by the boost itself (section 3.4).
 
 3. Results
 ==========
@@ -142,12 +145,59 @@ BOOSTTABLE
 3.3 Limiter
 -----------
 
-LIMITERTEXT
+rect_limsize drives the limiter alone from an ideal source. Its draw against the rf peak is
+given in the next table for the first cut's 40 um stacks and the new 1 um ones.
+
+================= ========== ========== ========== ==========
+rf peak (V)       40 um      1 um       40 um      1 um
+                  ss_cold    ss_cold    ff_hot     ff_hot
+================= ========== ========== ========== ==========
+1.00              10.8 uW    0.13 uW    18.5 uW    0.57 uW
+1.15              14.4 uW    0.19 uW    49.6 uW    2.19 uW
+1.30              26.3 uW    0.94 uW    125 uW     5.97 uW
+1.50              104 uW     5.66 uW    324 uW     15.8 uW
+1.65              245 uW     13.4 uW    559 uW     27.4 uW
+================= ========== ========== ========== ==========
+
+No stack size holds the swing at 0 dBm by itself and stays under 2 uW at -10 dBm at ff_hot, as
+the first cut found. At 0 dBm the power goes into the array, which works into the Vout clamp,
+so rect_limiter now carries the reservoir and the clamp. LIMITERRUNS
 
 3.4 Stage width and match
 -------------------------
 
-WIDTHTEXT
+rect_width compares a bottom stage with 5, 10 and 15 um diodes against an ideal rf source. The
+results at tt are given in the next table.
+
+WIDTHTABLE
+
+A wider diode drops less at the same current, so its stage gives more output, but each step of
+5 um adds about 10 fF on rf. 10 um takes most of the gain. Note that this is a bottom stage, whose
+lower PNP conducts beside its channel (DR-21), so the PNP current here is not a loss to the
+substrate. The raised stages' PNP loss is in the power-flow split of section 3.1.
+
+The match was chosen on the start-up, which the first cut's 102 nH could not meet once the rail
+was fixed. The runs are given in the next table, all at the stated corner with the new core and
+limiter. Every line but the last had the rail's reservoir on vss.
+
+============================================ ========== ========================================
+Match and rail                               Corner     Result
+============================================ ========== ========================================
+102 nH, 24 fF shunt                          tt         startup: 0.949 V at 6 us, not reached
+75 nH, 139 fF shunt                          tt         rect_power_start: Vout 0.80 V (2 to 3 us)
+60 nH, 240 fF shunt                          tt         rect_power_start: Vout 0.83 V (2 to 3 us)
+60 nH                                        tt         startup: 3.69 us
+60 nH                                        ss_cold    sens: 1.17 V at 9 us and falling
+75 nH                                        tt         startup: 4.16 us
+75 nH                                        ss_cold    startup: 0.981 V at 6 us, not reached
+75 nH                                        ss_cold    sens: 1.445 V at 9 us and rising
+75 nH, reservoir on Vout                     ss_cold    startup: 4.52 us
+============================================ ========== ========================================
+
+60 nH left sens_2x4 short of its 20% margin at ss_cold, so 75 nH was kept. Moving the rail's
+reservoir from vss to Vout then brought the ss_cold start-up inside 5 us, because the pump no
+longer has to charge 4.9 pF as Vout rises, and vboost stays far enough above Vout to drive the
+series NMOS of the middle junctions.
 
 3.5 Rows
 --------
@@ -157,7 +207,25 @@ ROWSTABLE
 4. Review cases
 ===============
 
-REVIEWTEXT
+**DR-12, boosted rail.** The rail's net share at tt fell from 24.8% to BOOSTM10 at -10 dBm and
+from 16.1% to BOOSTM5 at -5 dBm (section 3.1). rect_boost gives its draw from rf at each corner
+in section 3.2.
+
+**DR-13, vboost against the 3.2 V bound.** With Vout held at 2.4 V and a 1.6 V rf peak (the
+0 dBm case of rect_boost) vboost sat at BOOST0DBM V at tt. The bound diode and the vss clamp share
+the pump current there. ss_cold and ff_hot were not run on the final rail, and the stress row,
+which has Vout at the clamp, was not run here.
+
+**DR-14, core conversion in an 8x1 start-up.** The core's output share between 2 and 3 us rose
+from 2.0% to STARTOUT of the available power, and startup_8x1 now crosses 1.0 V at 3.21 us at tt
+(section 3.5). The channels still take the largest share, because every stage carries only an
+eighth of a low Vout while its pump swings the whole rf peak.
+
+**DR-15, limiter.** The limiter's share at -10 dBm at tt fell from 8.8% to 0.10% (section 3.1),
+and its draw at ff_hot is in section 3.3.
+
+**DR-21, bottom and raised stages.** rect_width is a bottom stage only. The power-flow bench
+keeps every stage in its place in the array, so its PNP share covers both kinds.
 
 5. Design failures met
 ======================
@@ -200,4 +268,23 @@ and no share.
 7. Commands and CPU time
 ========================
 
-COMMANDS
+Every figure above was made by one of the commands below, from the project root, one corner a
+run (the design decks have no logic rail, and a corner list is refused on a deck without
+{vdd}). The rows were run with ``signoff sim signoff/jabrect.toml ROW --corner C -j 1 --out
+build/signoff/pw.ROW.C``.
+
+================= ==================================================================================
+Bench             Command
+================= ==================================================================================
+rect_power_*      ``signoff sim benches/design/rect.toml rect_power_m10 --corner tt --out build/signoff/rect.power_m10.tt``
+                  (and m5, 0dbm, start), ``make rect-power``
+rect_boost        ``signoff sim benches/design/rect.toml rect_boost --corner C --out build/signoff/rect.boost.C``
+rect_limiter      ``signoff sim benches/design/rect.toml rect_limiter --corner C --out build/signoff/rect.limiter.C``
+rect_limsize      ``signoff sim benches/design/rect.toml rect_limsize --corner C --out build/signoff/rect.limsize.C``
+rect_width        ``signoff sim benches/design/rect.toml rect_width --corner C --out build/signoff/rect.width.C``
+rect_match        ``signoff sim benches/design/rect.toml rect_match --corner C --out build/signoff/rect.match.C``
+================= ==================================================================================
+
+The CPU time of one ngspice thread is given in the next table.
+
+CPUTABLE

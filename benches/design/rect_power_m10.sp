@@ -6,7 +6,7 @@ rect_power_m10  power flow, -10 dBm into 1 Mohm in 2x4
 .param grp   = 2
 .param rload = 1Meg
 .param cload = 1f
-.param vinit = 1.57
+.param vinit = 1.82
 .param pre   = 1
 .param tstop = 3.5u
 .param tw0   = 2.5u
