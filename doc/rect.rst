@@ -126,11 +126,40 @@ charge Vout and vboost for 1.5 us and are averaged from 2.5 to 3.5 us. The start
 from zero and is averaged from 2 to 3 us. The shares of the available power at tt are given in
 the next table, first cut against second stage.
 
-POWERTABLE
+===================================== ======= ======= ======= ======= ======= ======= ======= =======
+Share of available power (%)          -10 dBm -10 dBm -5 dBm  -5 dBm  0 dBm   0 dBm   start   start
+                                      first   second  first   second  first   second  first   second
+===================================== ======= ======= ======= ======= ======= ======= ======= =======
+Reflected at the source               6.2     2.5     25.2    6.6     49.2    32.2    35.8    22.0
+Inductor series resistance            45.4    75.2    20.8    36.7    9.4     14.9    15.4    22.5
+Limiter                               8.8     0.1     3.8     0.2     1.5     0.1     2.3     0.0
+Boosted rail, net                     24.8    0.3     16.1    0.4     6.7     0.0     4.2     0.3
+Core                                  11.9    17.7    24.9    35.6    28.1    39.4    40.5    51.4
+Core, rectifier channels              3.4     3.9     18.2    25.2    18.1    28.0    36.0    44.4
+Core, substrate PNPs                  8.0     12.2    6.2     9.3     9.2     10.3    4.2     4.9
+Core, switch networks                 0.5     1.7     0.4     1.1     0.8     1.1     0.3     2.1
+Core output into Vout                 2.9     4.0     9.5     20.4    5.2     13.4    2.0     3.8
+Load with divider                     2.7     3.7     9.1     20.4    5.2     13.6    1.2     2.5
+Vout (V)                              1.57    1.84    1.16    1.74    0.72    1.16    0.62    0.89
+vboost (V)                            2.23    2.43    1.87    2.35    1.45    1.85    1.24    1.06
+rf peak (V)                           0.95    1.00    1.06    1.18    1.10    1.19    0.86    0.88
+===================================== ======= ======= ======= ======= ======= ======= ======= =======
+
+The -10 and -5 dBm cases are in 2x4 into 1 Mohm and 47 kohm, the 0 dBm case in 2x4 into
+10 kohm, and the start-up in 8x1 at -5 dBm into 20 pF with 100 kohm. The first-cut runs were
+pre-charged to the first cut's settled Vout (1.57 and 1.165 V), the second-stage runs to the new
+one (1.82 and 1.736 V), as the committed decks now hold. Both 0 dBm runs start from 1.6 V, which
+is not their settled level, so those two columns show a Vout still moving.
 
 The core is split into its rectifier channels (with the stage capacitors), the substrate PNPs
 and the switch networks. The boosted rail's share is its draw from rf less what it returns to
 Vout. The load share includes the divider.
+
+The rail and the limiter now take under 0.5% in every case, and the load share at -5 dBm rose
+from 9.1% to 20.4%. The inductor's share at -10 dBm rose to 75%, because the 75 nH match was set
+for the low array resistance of a start-up, while at -10 dBm the array is light, so the budget's
+40% is missed there. The substrate PNPs take 9 to 12% in the steady cases, the largest single
+loss inside the core.
 
 3.2 Boosted rail
 ----------------
@@ -140,7 +169,33 @@ run from vboost, as after the three-line rework, each driving the switch-network
 the core. Class 1357 splits at 1 us (ser, then par 200 ns later) and joins at 3 us. The results
 are given in the next table.
 
-BOOSTTABLE
+================================================= ========== ========== ==========
+Figure (tt)                                       -10 dBm    -5 dBm     0 dBm
+================================================= ========== ========== ==========
+rf peak, Vout held (V)                            1.10       1.30       1.60
+                                                  1.55       1.20       2.40
+Draw from rf before the split (uW)                1.32       3.14       12.6
+vboost above Vout before the split (V)            0.539      0.610      0.706
+Charge from the rail in 200 ns after the split    8.02       6.20       18.7
+(pC)
+Lowest vboost above Vout after the split (V)      -0.684     -0.450     -0.772
+vboost above Vout 200 ns after the split (V)      -0.437     -0.192     -0.336
+ser 1357 line 200 ns after the split (V)          0.832      0.594      2.037
+serb 1357 line 400 ns after the join (V)          1.178      1.081      2.304
+vboost above Vout at 4.5 to 5 us (V)              0.317      0.576      0.708
+================================================= ========== ========== ==========
+
+The draw is 1.3% and 1.0% of the available power at -10 and -5 dBm, and vboost holds 3.11 V at
+0 dBm with Vout at 2.4 V. The ss_cold and ff_hot runs of this bench were not made. The rail
+gives about 8 pC in the 200 ns after a split at -10 dBm, most of it from Vout through the floor
+diode. Of that, only the reservoir's 4.9 pF times its 0.54 V of boost (2.6 pC) comes while
+vboost stays above Vout. The split's shifter draws its outb capacitor's charge at once, so
+vboost falls 0.68 V below Vout and the ser line reaches only 0.83 V in 200 ns at -10 dBm,
+against 1.55 V of Vout. The join leaves serb 0.37 V below Vout after 400 ns, and the boost is
+back to 0.32 V above Vout after about 1.5 us. The rail meets the 2% draw, but it does not carry
+a full toggle of shifters with 3 pF default capacitors within the 200 ns step. The 0 dBm case
+of the tt run printed its figures with the suffix _0, because ngspice read the tag 0dbm as a
+number. The tag is now dbm0.
 
 3.3 Limiter
 -----------
@@ -161,7 +216,24 @@ rf peak (V)       40 um      1 um       40 um      1 um
 
 No stack size holds the swing at 0 dBm by itself and stays under 2 uW at -10 dBm at ff_hot, as
 the first cut found. At 0 dBm the power goes into the array, which works into the Vout clamp,
-so rect_limiter now carries the reservoir and the clamp. LIMITERRUNS
+so rect_limiter now carries the reservoir and the clamp. The results are given in the next table.
+
+=================================================== ========== ==========
+Figure (rect_limiter)                               ss_cold    ff_hot
+=================================================== ========== ==========
+Limiter draw at -10 dBm, 2x4 into 1 Mohm (uW)       0.10       0.29
+rf peak at -10 dBm (V)                              0.92       0.96
+rf peak at 0 dBm, 1x8 from 2.6 V, 10 Mohm (V)       2.14       1.80
+rf negative peak at 0 dBm (V)                       -2.00      -1.67
+Vout at 0 dBm (V)                                   2.42       1.98
+Limiter draw at 0 dBm (uW)                          62.5       33.1
+=================================================== ========== ==========
+
+The draw at -10 dBm at ff_hot is 0.29% of the available power, so that target is met. At 0 dBm
+the array and the clamp bound rf at 2.14 V at ss_cold, above the 1.65 V at which a floating
+group of one stage keeps its diodes within 3.3 V (two rf peaks across a diode). That target is
+not met (section 5). The limiter node swings 4.1 V peak to peak at ss_cold, about 1 V a device
+in each stack of two, within the 3.3 V rating.
 
 3.4 Stage width and match
 -------------------------
@@ -169,7 +241,16 @@ so rect_limiter now carries the reservoir and the clamp. LIMITERRUNS
 rect_width compares a bottom stage with 5, 10 and 15 um diodes against an ideal rf source. The
 results at tt are given in the next table.
 
-WIDTHTABLE
+============================================== ========== ========== ==========
+Figure (tt, bottom stage)                      5 um       10 um      15 um
+============================================== ========== ========== ==========
+Output at 0.95 V peak, 1 uA (V)                0.755      0.786      0.782
+Output at 1.05 V peak, 12 uA (V)               0.539      0.620      0.639
+Output at 0.80 V peak, 10 uA (V)               0.127      0.208      0.233
+Output at 1.10 V peak, 0.3 uA (V)              1.169      1.176      1.157
+Substrate current at 1.05 V, 12 uA (uA)        -7.67      -6.61      -6.03
+rf-side capacitance at 0.95 V (fF)             17.9       28.2       38.2
+============================================== ========== ========== ==========
 
 A wider diode drops less at the same current, so its stage gives more output, but each step of
 5 um adds about 10 fF on rf. 10 um takes most of the gain. Note that this is a bottom stage, whose
@@ -202,22 +283,52 @@ series NMOS of the middle junctions.
 3.5 Rows
 --------
 
-ROWSTABLE
+The rows that the power path serves were run one corner at a time with ``signoff sim``
+(reduced top, forced grouping, schematic) on 22 December 2026 with the final netlist, except
+that the sens and eff runs at tt had the rail's reservoir on vss. Both are steady-state runs,
+where the reservoir's return does not set the level. The results are given in the next table.
+
+==================================== ================ ================ ================ =========
+Row                                  ss_cold          tt               ff_hot           Limit
+==================================== ================ ================ ================ =========
+sens_2x4, Vout (V)                   1.484            1.817            1.731            1.0, aim
+                                                                                        1.2
+eff_m5, best grouping (%)            16.64 (2x4)      20.28 (2x4)      20.39 (2x4)      10, aim 20
+startup_8x1 (us)                     4.52             3.21             2.60             5, aim 3
+cold_start (us)                      4.41             3.08             2.51             5, aim 3
+==================================== ================ ================ ================ =========
+
+The settled Vout of each grouping in the eff runs is given in the next table. It is also the
+starting value in benches/eff.sp.
+
+================ ========== ========== ==========
+Grouping         ss_cold    tt         ff_hot
+================ ========== ========== ==========
+8x1              0.607      0.680      0.734
+4x2              1.120      1.242      1.337
+2x4              1.573      1.736      1.741
+1x8              1.405      1.564      1.682
+================ ========== ========== ==========
+
+sens_2x4 keeps 48% margin at ss_cold, against the 20% asked. The first cut's Vout at -10 dBm
+was 1.50 V (ss_cold) to 1.58 V (ff_hot) in the CI run of commit 94b9d40, so the wider diodes and the smaller match gave back a
+little of what the rail and the limiter had taken. benches/sens15.sp keeps its first-cut
+starting values, since no sens15 run was made on the new path.
 
 4. Review cases
 ===============
 
-**DR-12, boosted rail.** The rail's net share at tt fell from 24.8% to BOOSTM10 at -10 dBm and
-from 16.1% to BOOSTM5 at -5 dBm (section 3.1). rect_boost gives its draw from rf at each corner
+**DR-12, boosted rail.** The rail's net share at tt fell from 24.8% to 0.3% at -10 dBm and
+from 16.1% to 0.4% at -5 dBm (section 3.1). rect_boost gives its draw from rf at each corner
 in section 3.2.
 
 **DR-13, vboost against the 3.2 V bound.** With Vout held at 2.4 V and a 1.6 V rf peak (the
-0 dBm case of rect_boost) vboost sat at BOOST0DBM V at tt. The bound diode and the vss clamp share
+0 dBm case of rect_boost) vboost sat at 3.11 V at tt. The bound diode and the vss clamp share
 the pump current there. ss_cold and ff_hot were not run on the final rail, and the stress row,
 which has Vout at the clamp, was not run here.
 
 **DR-14, core conversion in an 8x1 start-up.** The core's output share between 2 and 3 us rose
-from 2.0% to STARTOUT of the available power, and startup_8x1 now crosses 1.0 V at 3.21 us at tt
+from 2.0% to 3.8% of the available power, and startup_8x1 now crosses 1.0 V at 3.21 us at tt and cold_start at 3.08 us
 (section 3.5). The channels still take the largest share, because every stage carries only an
 eighth of a low Vout while its pump swings the whole rf peak.
 
@@ -254,7 +365,12 @@ The following failures were met on the way, each with its cause and fix.
   0.05 V above Vout, so the series NMOS of the middle junctions had little drive and the switch
   networks took 6.5% of the available power (rect_power_start). A second pump stage would give
   more, but it overruns the 3.2 V bound at 0 dBm and the 2% draw at -10 dBm (section 2.5). This
-  is left open.
+  is left open. Moving the rail's reservoir from vss to Vout brought the ss_cold start-up
+  inside 5 us.
+* rf peak of 2.14 V at 0 dBm at ss_cold in 1x8 with Vout at the clamp (rect_limiter), above the
+  1.65 V that keeps a floating one-stage group within 3.3 V. The limiter was cut to 1 um to meet
+  its -10 dBm draw, and no passive stack does both (section 3.3). This is left open for the
+  architecture. The first cut gave 1.78 V there, without the clamp in the bench.
 
 6. Measurement tests
 ====================
@@ -287,4 +403,16 @@ rect_match        ``signoff sim benches/design/rect.toml rect_match --corner C -
 
 The CPU time of one ngspice thread is given in the next table.
 
-CPUTABLE
+=================================================== ============
+Run (wall seconds, one thread, two runs at once)     Seconds
+=================================================== ============
+rect_power_*, one case                               110 to 165
+rect_boost, three cases, tt                          542
+rect_limiter, one corner                             170 to 180
+rect_limsize, one corner                             66 to 82
+rect_width, tt                                       36
+sens, one corner                                     103 to 314
+eff, one corner                                      483 to 719
+startup, one corner                                  101 to 242
+coldstart, one corner                                99 to 179
+=================================================== ============

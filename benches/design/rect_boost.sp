@@ -59,7 +59,7 @@ foreach case 1 2 3
     alterparam vo=1.2
   end
   if $case = 3
-    set tag = 0dbm
+    set tag = dbm0
     alterparam vpk=1.6
     alterparam vo=2.4
   end
