@@ -28,7 +28,7 @@ jab_substrate lo mid hi vss                                           the two su
                                                                       stage
 jab_swnet     hi lo vout vss ser serb parhb parl                      series transmission gate,
                                                                       parallel PMOS and NMOS
-jab_match     rfin rf vss                                             L 60 nH, R 23 ohm, cap_cmim
+jab_match     rfin rf vss                                             L 75 nH, R 28.7 ohm, cap_cmim
 jab_limiter   rf vss                                                  cap_cmim, two stacks of two
                                                                       sg13_hv_nmos
 jab_boost     rf vout vboost vss                                      one pump stage on Vout, bound
@@ -69,8 +69,8 @@ junction node.
 2.3 Match
 ---------
 
-The inductor is a plain 60 nH element with 23.0 ohm in series (Q of 15 at 915 MHz), because the
-PDK has no inductor model. The shunt cap_cmim is 12.6 x 12.6 um (about 240 fF) beside the 260 fF
+The inductor is a plain 75 nH element with 28.7 ohm in series (Q of 15 at 915 MHz), because the
+PDK has no inductor model. The shunt cap_cmim is 9.6 x 9.6 um (about 140 fF) beside the 260 fF
 of the array, limiter and rail. The first cut's 102 nH gave the highest voltage at -10 dBm, but
 in an 8x1 start-up the array's resistance falls to a few kohm and a third of the power was
 reflected (section 3.1). 75 nH and 60 nH were compared on the start-up case (section 3.4).
