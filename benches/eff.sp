@@ -6,13 +6,13 @@
 .param grp   = 0
 .param rail  = 1
 .param trf   = 0
-* starting Vout by grouping (rows) and corner (ss_cold, tt, ff_hot), the Vout
-* of each grouping at 6 us in the CI run of commit 94b9d40
+* starting Vout by grouping (rows) and corner (ss_cold, tt, ff_hot), the settled
+* Vout of each grouping in the eff runs of 22 December 2026 (doc/rect.rst)
 .param cix = 'vdd < 1.14 ? 0 : vdd > 1.26 ? 2 : 1'
-.param vinit = 'grp == 0 ? (cix == 0 ? 0.48 : cix == 2 ? 0.48 : 0.5) :
-+               grp == 1 ? (cix == 0 ? 0.87 : cix == 2 ? 0.89 : 0.9) :
-+               grp == 2 ? (cix == 0 ? 1.16 : cix == 2 ? 1.13 : 1.165) :
-+               (cix == 0 ? 0.87 : cix == 2 ? 0.83 : 0.87)'
+.param vinit = 'grp == 0 ? (cix == 0 ? 0.607 : cix == 2 ? 0.734 : 0.680) :
++               grp == 1 ? (cix == 0 ? 1.120 : cix == 2 ? 1.337 : 1.242) :
++               grp == 2 ? (cix == 0 ? 1.573 : cix == 2 ? 1.741 : 1.736) :
++               (cix == 0 ? 1.405 : cix == 2 ? 1.682 : 1.564)'
 .param rload = 47k
 .param trun  = 5u
 .csparam pavail_uw = {1e3*pow(10, pdbm/10)}
