@@ -1,0 +1,56 @@
+Jabrect core: extracted core in 2x4 at rf, 1 Mohm
+* ------------------------------------------------------------------------------
+* core_2x4.sp  drawn core alone, forced 2x4, rf from a bench source
+* ------------------------------------------------------------------------------
+.param vpk   = 0.95
+.param rsrc  = 10
+.param vline = 2.0
+.param vinit = 1.5
+.param rload = 1Meg
+
+.include circuits/jab_array.spice
+.include circuits/jab_substrate.spice
+
+* rf source
+Vrf    src   0     sin(0 {vpk} {frf})
+Rsrc   src   rf    {rsrc}
+
+* switch lines at the shifters' levels, through 10 kohm
+* Class 1357 in series, classes 26 and 4 split. The high level stands in for the
+* boosted rail.
+Vline  nline 0     {vline}
+Rs1    s1357  0     10k
+Rsb1   sb1357 nline 10k
+Rph1   ph1357 nline 10k
+Rpl1   pl1357 0     10k
+Rs2    s26    nline 10k
+Rsb2   sb26   0     10k
+Rph2   ph26   0     10k
+Rpl2   pl26   nline 10k
+Rs4    s4     nline 10k
+Rsb4   sb4    0     10k
+Rph4   ph4    0     10k
+Rpl4   pl4    nline 10k
+
+Xarray rf vout 0 s4 sb4 s26 sb26 s1357 sb1357 ph4 ph26 ph1357 pl4 pl26 pl1357  jab_array
+Rload  vout  0     {rload}
+
+.ic v(vout)={vinit}
+.option method=gear reltol=1e-4
+.csparam frf={frf}
+
+.control
+set noaskquit
+tran 50p 2u 0 50p
+meas tran vend avg v(vout) from=1.5u to=2u
+meas tran vprev avg v(vout) from=1u to=1.5u
+meas tran rfpk max v(rf) from=1.5u to=2u
+let drift_mv = (vend - vprev) * 1e3
+* Vout starts high and climbs; a falling end would overstate it, so none is printed
+if drift_mv > -5 * vend
+  echo "vout_v = $&vend"
+end
+echo "drift_mv = $&drift_mv"
+echo "rf_peak_v = $&rfpk"
+.endc
+.end
