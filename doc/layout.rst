@@ -50,7 +50,8 @@ pump array      96.2 to 119.8  32 units of 10 x 10 um, two rows of 16 at 13.6 um
 =============== ============== ==========================================================
 
 Each stage has three Metal4 lines: lo leaves downwards to the switch network below and to the
-left, hi downwards to the one below and to the right, and mid upwards to its channel track. Stage
+left, hi downwards to the one below and to the right, and mid upwards to its channel track. The
+mid line is placed clear of the pump drops that share the channel. Stage
 1's lo line ends on the vss bus and stage 8's hi line on the vout bus. Inside a switch network
 every net has one Metal4 line, and each device terminal is a Metal3 bar across its strips that is
 joined to its net's line by a via3 where they cross. The gate lines run down to their class's
@@ -67,8 +68,9 @@ centre of the array:
 
 Each unit's bottom plate (Metal5) drops on Metal4 to its stage's track, through the plate for
 the first row and through a tab in the 2.4 um gap for the second. The top plates are joined by
-one TopMetal1 sheet, which is rf. The script checks that no two lines in the channel or in a
-switch network come closer than 0.8 um, so a resize that would short them stops the script.
+one TopMetal1 sheet, which is rf. Every Metal4 line is placed at least 1.2 um from the lines of
+other nets, and the script stops with an error where a resize leaves no room for a line or
+brings two channel lines closer than 0.8 um.
 
 3. Sizes
 ========
@@ -85,6 +87,13 @@ hold_*         XCh of jab_dickson                  10 x 10 um
 series_*       XMsn, XMsp of jab_swnet             sg13_hv 225 / 0.45 um, ng 20
 par_*          XMpp, XMpn of jab_swnet             sg13_hv 10 / 0.45 um, ng 2
 ============== =================================== ================================
+
+The stage pitch, the switch lines and the channel follow from the table. Three resizes were
+drawn on copies of the script and passed DRC and LVS against schematics edited to match: diodes
+of 8 um with ng 4, pump units of 12 x 12 um and a 12 x 12 um hold capacitor; diodes of 10 um
+with pump units of 15 x 15 um; and the pump split as 1 x 2 units of 20 x 10 um. A series gate of
+ng 32 drew, but Magic reported 132 problems while writing its GDS, and it was not taken
+further.
 
 Each MOS has the generator's guard ring as its body tie. A rectifier diode has its gate, its
 inner strip and its n-well on one node, so its outer strips are the source and the emitter of

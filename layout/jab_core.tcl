@@ -35,10 +35,7 @@ set cap_gap       2.4          ;# between pump units in a row, holds one drop
 set row_gap       1.2
 set device_gap    2.0
 
-# stage-local x of the stage lines, and swnet-local x of the switch lines
-set stage_x(lo)   1.0
-set stage_x(mid)  9.2
-set stage_x(hi)   [expr {$stage_x(mid) + 1.0 + $size(hold_w) + 1.2 + 1.7}]
+set line_clear    1.2          ;# between metal4 lines of different nets
 
 set classes {1357 26 1357 4 1357 26 1357}
 set buses {vss vout ser1357 serb1357 ser26 serb26 ser4 serb4
@@ -73,6 +70,22 @@ proc line {x y1 y2} {
 
 proc tap3 {x y} {
     via via3 $x $y
+}
+
+# First x from start on that keeps clear of every x in avoid.
+proc free_x {start avoid clear} {
+    set x $start
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach other $avoid {
+            if {abs($x - $other) < $clear - 1e-6} {
+                set x [expr {$other + $clear}]
+                set moved 1
+            }
+        }
+    }
+    return $x
 }
 
 proc pin {name layer x y} {
@@ -151,26 +164,37 @@ proc capacitor {w l x y} {
 }
 
 # ==== Dickson stage ===========================================================
-# Two diodes stacked on the left, the hold capacitor on the right. Returns the
-# ends of its three lines: lo and hi leave downwards, mid upwards.
+# Two diodes stacked on the left, the hold capacitor on the right. The mid line
+# rises into the channel, so it keeps clear of the pump drops there.
 
-proc stage {x0 y0} {
-    global size stage_x
+proc stage_plan {x0 drops} {
+    global size line_clear
+    set span  [expr {$size(diode_ng) / 2.0 * ($size(diode_l) + 0.38)}]
+    set x_lo  [expr {$x0 + 1.0}]
+    set xd    [expr {$x_lo + 0.7 + $span + 1.5}]
+    set x_mid [free_x [expr {$xd + $span + 1.5 + 0.8}] $drops $line_clear]
+    set x_hi  [expr {$x_mid + 1.0 + $size(hold_w) + 1.2 + 1.7}]
+    return [dict create lo $x_lo diode $xd mid $x_mid hi $x_hi]
+}
+
+# Returns the ends of the three lines: lo and hi leave downwards, mid upwards.
+proc stage {x0 y0 drops} {
+    global size
+    set plan  [stage_plan $x0 $drops]
     set hw    [expr {$size(diode_w) / $size(diode_ng)}]
     set dhalf [expr {$hw / 2.0 + 1.5}]
-    set xd    [expr {$x0 + $stage_x(lo) + 0.7 + $size(diode_ng) / 2.0 * ($size(diode_l) + 0.38) + 1.5}]
+    set xd    [dict get $plan diode]
     set y1    [expr {$y0 + $dhalf}]
     set y2    [expr {$y1 + 2 * $dhalf + 2.0}]
-    set x_lo  [expr {$x0 + $stage_x(lo)}]
-    set x_mid [expr {$x0 + $stage_x(mid)}]
+    set x_lo  [dict get $plan lo]
+    set x_mid [dict get $plan mid]
+    set x_hi  [dict get $plan hi]
 
     # hold capacitor
     set plate_x [expr {$size(hold_w) / 2.0 + 0.6}]
-    set plate_y [expr {$size(hold_l) / 2.0 + 0.6}]
     set xc      [expr {$x_mid + 1.0 + $plate_x}]
     set yc      [expr {($y1 + $y2) / 2.0}]
     capacitor $size(hold_w) $size(hold_l) $xc $yc
-    set x_hi    [expr {$x0 + $stage_x(hi)}]
 
     # lower diode: mid from lo
     set m1 [diode $xd $y1]
@@ -178,9 +202,16 @@ proc stage {x0 y0} {
     strap $m1 even s [list $x_lo [expr {$xc - $plate_x + 0.3}]]
     tap3 $x_mid [dict get $m1 d]
     tap3 $x_lo  [dict get $m1 s]
-    via via4 [expr {$xc - $plate_x + 0.3}] [dict get $m1 s]
-    via via3 [expr {$xc - $plate_x + 0.3}] [dict get $m1 s]
-    via m4 [expr {$xc - $plate_x + 0.3}] [dict get $m1 s] 0.4 0.4
+
+    # bottom plate to the source bar, through the plate's left margin
+    set x_plate [expr {$xc - $plate_x + 0.3}]
+    set plate_y [expr {$size(hold_l) / 2.0 + 0.6}]
+    set y_plate [expr {min(max([dict get $m1 s], $yc - $plate_y + 0.3), $yc + $plate_y - 0.3)}]
+    via via4 $x_plate $y_plate
+    via m4 $x_plate $y_plate 0.4 0.4
+    line $x_plate $y_plate [dict get $m1 s]
+    via via3 $x_plate [dict get $m1 s]
+    via m4 $x_plate [dict get $m1 s] 0.4 0.4
 
     # upper diode: hi from mid
     set m2 [diode $xd $y2]
@@ -205,21 +236,26 @@ proc stage {x0 y0} {
 
 # ==== junction switch network =================================================
 # Stacked from the bottom: lo to vss, hi to vout, series NMOS, series PMOS.
-# Every net has one metal4 line; the bars reach it and a via3 joins them.
+# Every net has one metal4 line; the bars reach it and a via3 joins them. hi and
+# lo come from the stages; the other lines take the free places from the left,
+# the series gates' within their gate bar and the parallel devices' where the
+# device fits in the network's width.
 
-proc swnet {xc y0 x_hi x_lo lines} {
-    global size device_gap
-    set x(vss)   [expr {$xc - 8.0}]
-    set x(vout)  [expr {$xc - 6.0}]
-    set x(parl)  [expr {$xc - 2.6}]
-    set x(parhb) [expr {$xc + 3.0}]
-    set x(ser)   [expr {$xc + 5.0}]
-    set x(serb)  [expr {$xc + 7.0}]
-    set x(hi)    $x_hi
-    set x(lo)    $x_lo
-    set taken [lsort -real [lmap net [array names x] {set x($net)}]]
-    foreach a [lrange $taken 0 end-1] b [lrange $taken 1 end] {
-        if {$b - $a < 0.8} {error "switch lines closer than 0.8 um at $a and $b"}
+proc swnet {xc y0 half x_hi x_lo lines} {
+    global size device_gap line_clear
+    set series_span [expr {$size(series_ng) / 2.0 * ($size(series_l) + 0.38)}]
+    set par_reach   [expr {$size(par_ng) / 2.0 * ($size(par_l) + 0.38) + 1.5}]
+    set taken [list $x_hi $x_lo]
+    foreach {net from to} [list \
+            ser   [expr {$xc - $series_span + 0.3}] [expr {$xc + $series_span - 0.3}] \
+            serb  [expr {$xc - $series_span + 0.3}] [expr {$xc + $series_span - 0.3}] \
+            parl  [expr {$xc - $half + $par_reach}] [expr {$xc + $half - $par_reach}] \
+            parhb [expr {$xc - $half + $par_reach}] [expr {$xc + $half - $par_reach}] \
+            vss   [expr {$xc - $half + 0.5}]        [expr {$xc + $half - 0.5}] \
+            vout  [expr {$xc - $half + 0.5}]        [expr {$xc + $half - 0.5}]] {
+        set x($net) [free_x $from $taken $line_clear]
+        if {$x($net) > $to} {error "no place for the $net line of the switch network at $xc"}
+        lappend taken $x($net)
     }
 
     set par_half    [expr {$size(par_w) / $size(par_ng) / 2.0 + 1.5}]
@@ -298,7 +334,16 @@ set plate_y     [expr {$unit_l / 2.0 + 0.6}]
 set cap_pitch   [expr {2 * $plate_x + $cap_gap}]
 set columns     [expr {4 * $units}]
 set width       [expr {$columns * $cap_pitch}]
-set stage_pitch [expr {max($stage_x(hi) + 3.0, $width / 8.0)}]
+
+# drops of the pump units, which the mid risers must keep clear of
+set drops {}
+for {set c 0} {$c < $columns} {incr c} {
+    lappend drops [expr {$c * $cap_pitch + $cap_gap / 2.0}] [expr {$c * $cap_pitch + $cap_gap + $plate_x}]
+}
+
+# A stage needs room for a shifted mid line and the next stage's lo line.
+set stage_width [expr {[dict get [stage_plan 0 {}] hi] + $line_clear + 3.0}]
+set stage_pitch [expr {max($stage_width, $width / 8.0)}]
 set right       [expr {max(8 * $stage_pitch, $width)}]
 
 # ---- buses -------------------------------------------------------------------
@@ -321,8 +366,9 @@ for {set j 1} {$j <= 7} {incr j} {
     set lines [dict create vss $bus_y(vss) vout $bus_y(vout) \
                    ser $bus_y(ser$class) serb $bus_y(serb$class) \
                    parhb $bus_y(parhb$class) parl $bus_y(parl$class)]
-    set sw($j) [swnet $xc $y_switch [expr {$xc - $stage_pitch + $stage_x(hi)}] \
-                    [expr {$xc + $stage_x(lo)}] $lines]
+    set x_hi  [dict get [stage_plan [expr {$xc - $stage_pitch}] $drops] hi]
+    set x_lo  [dict get [stage_plan $xc $drops] lo]
+    set sw($j) [swnet $xc $y_switch [expr {$stage_pitch / 2.0 - 0.5}] $x_hi $x_lo $lines]
     set y_stage [expr {max($y_stage, [dict get $sw($j) top] + 2.0)}]
 }
 
@@ -330,7 +376,7 @@ for {set j 1} {$j <= 7} {incr j} {
 
 set y_channel 0
 for {set k 1} {$k <= 8} {incr k} {
-    set st($k) [stage [expr {($k - 1) * $stage_pitch}] $y_stage]
+    set st($k) [stage [expr {($k - 1) * $stage_pitch}] $y_stage $drops]
     set y_channel [expr {max($y_channel, [dict get $st($k) top] + 1.5)}]
 }
 
