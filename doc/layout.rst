@@ -118,7 +118,7 @@ lvs                       ``circuits/`` as committed      refused: the schematic
                                                           Xw_l8), which are ideal elements
 lvs                       ``circuits/`` with the two      84 devices and 37 ports match
                           changes of section 5
-pex                       either                          1629 fF of wiring capacitance
+pex                       either                          1646 fF of wiring capacitance
 faults, pump_unit_swapped ``circuits/`` with the two      caught: Xs2/XCp1 has 200 um2 in the
                           changes of section 5            layout, Xs3/XCp1 600 um2
 ========================= =============================== =====================================
@@ -136,15 +136,15 @@ Net     Schematic    To vss    To rf or a mid    To the lines  To others   Total
         estimate
 ======= ============ ========= ================= ============= =========== ==========
 rf      40           21.5      61.8              0             0           83.3
-vout    none         40.4      2.6               33.6          14.8        91.5
-hi1     4            7.4       2.7               34.3          62.8        107.2
-lo2     4            6.7       2.6               16.6          62.8        88.6
+vout    none         32.9      2.6               45.5          14.1        95.2
+hi1     4            6.8       2.7               34.9          62.7        107.1
+lo2     4            7.8       2.6               15.9          62.7        89.0
 mid1    none         19.9      17.3              0             4.8         42.0
 mid4    none         11.5      23.9              0.1           5.0         40.5
 mid8    none         13.3      16.2              0.1           4.9         34.5
 ======= ============ ========= ================= ============= =========== ==========
 
-The 62 fF from hi to lo of each junction lies across the series gate, mostly between its drain
+The 63 fF from hi to lo of each junction lies across the series gate, mostly between its drain
 and source strips. The coupling from rf to the mid nodes (about 8 fF each) comes from the rf
 sheet over the drops and tabs, and adds to the pump capacitors. Note that vout has no estimate
 inside jab_core; jab_harvest holds 60 fF for the rail across the core.
@@ -163,14 +163,16 @@ the last 0.5 us.
 =========== ===================== ===================== =============
 Corner      Extracted             Schematic             Limit
 =========== ===================== ===================== =============
-tt          1.529 (+18.7 mV)      1.663 (+17.5 mV)      at least 1.0
+tt          1.529 (+18.8 mV)      1.663 (+17.5 mV)      at least 1.0
 ss_cold     1.333 (+20.3 mV)      1.461 (+19.2 mV)      at least 1.0
-ff_hot      1.831 (+12.7 mV)      1.972 (+13.0 mV)      at least 1.0
+ff_hot      1.831 (+12.8 mV)      1.972 (+13.0 mV)      at least 1.0
 =========== ===================== ===================== =============
 
-The row is met at every corner. A 3 us run at tt of an earlier form of the deck (Vout started at
-1.2 V, same drive and load) gave 1.540 V with a rise of 3.1 mV on the extracted core, so the
-2 us figure is about 0.7% below the settled one.
+The row is met at every corner. The whole run of the configuration took 12 minutes on two
+cores (19 CPU-minutes), most of it the three corners of the row, since the extracted core has a
+device for every finger. A 3 us run at tt of an earlier form of the deck (Vout started at
+1.2 V, same drive and load, first committed layout) gave 1.540 V with a rise of 3.1 mV on the
+extracted core, so the 2 us figure is about 0.7% below the settled one.
 
 5. Schematic changes needed
 ===========================
@@ -204,10 +206,11 @@ The failures met while drawing, with their causes and fixes, are listed below.
 4. NW.b1, 8 violations: the two diode wells of a stage were closer than 1.8 um. Fixed by a 2.0 um
    gap between the diode outlines.
 5. LVS against the committed schematic is refused (section 5). Open until the schematic changes.
-6. The extracted core gives 8.0%, 8.8% and 7.1% less Vout than the schematic at tt, ss_cold and
-   ff_hot. Two runs at tt on edited copies of the extracted netlist show where it goes: with every
-   wiring capacitor removed Vout is 1.636 V, and with the rectifier PMOS junctions zeroed as in
-   the schematic it is 1.565 V, against 1.529 V as extracted. Most of the loss is the 12 to 20 fF
+6. The extracted core gives 8.0%, 8.8% and 7.2% less Vout than the schematic at tt, ss_cold and
+   ff_hot. Two runs at tt on edited copies of the extracted netlist of the first committed layout
+   (commit 8ba66a4, the same 1.529 V as extracted) show where it goes: with every wiring
+   capacitor removed Vout is 1.636 V, and with the rectifier PMOS junctions zeroed as in the
+   schematic it is 1.565 V. Most of the loss is the 12 to 20 fF
    from each mid node to vss (bottom plates, drops and the long channel tracks that common
    centroid needs), which divides the pump swing. The rest is the diodes' source junctions,
    which the extracted netlist keeps while jab_array's pnpMPA models the same junction, so that
@@ -219,17 +222,17 @@ The failures met while drawing, with their causes and fixes, are listed below.
 =======
 
 The figures above come from the runs below, all on 22 December 2026 from the worktree of
-branch core.
+branch core:
 
-================================================================== ==============================
-Command                                                            Figures
-================================================================== ==============================
-``make core-layout`` then ``signoff run signoff/jab_core.toml -j   DRC, LVS refusal, pex, core
-2``                                                                row extracted, section 4.2
-``signoff sim signoff/jab_core.toml core_2x4 --corner              core row, schematic
-tt,ss_cold,ff_hot --schematic -j 2``
-``signoff run`` (drc, lvs, pex, faults) on a copy of the           LVS match, fault caught
-configuration with the section 5 schematic in ``build/``
-``signoff sim`` core_2x4 at tt on that copy, 3 us deck             settled extracted figure
-ngspice on the tt run folder, cells.spice edited                   wiring and junction runs
-================================================================== ==============================
+1. ``make core-layout``, then ``signoff run signoff/jab_core.toml -j 2``: DRC, the LVS refusal,
+   pex, the extracted core row and the capacitance of section 4.2.
+2. ``signoff sim signoff/jab_core.toml core_2x4 --corner tt,ss_cold,ff_hot --schematic -j 2``:
+   the core row on the schematic.
+3. ``signoff run --only drc,lvs,pex,faults -j 2`` on a copy of the configuration whose schematic
+   has the changes of section 5, in ``build/``: the LVS match and the caught fault.
+4. ``signoff sim`` of core_2x4 at tt on that copy, with the 3 us deck: the settled figure.
+5. ngspice on copies of the tt run folder of run 1 with cells.spice edited: the wiring and
+   junction runs of section 6.
+6. ``signoff run --only drc,lvs`` on copies of the script and schematic in ``build/``: the
+   resizes of section 3.
+7. ``make core-png``: the picture of section 1.
