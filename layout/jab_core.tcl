@@ -412,6 +412,11 @@ while {[llength $row_pattern] < $columns} {
 }
 set row(0) [lrange $row_pattern 0 [expr {$columns - 1}]]
 set row(1) [lreverse $row(0)]
+foreach k {1 2 3 4 5 6 7 8} {
+    if {[llength [lsearch -all [concat $row(0) $row(1)] $k]] != $units} {
+        error "the pump pattern gives stage $k other than $units units; use an even unit count"
+    }
+}
 
 set y_track(1) [expr {$y_channel + 0.5}]
 for {set k 2} {$k <= 8} {incr k} {
