@@ -69,8 +69,8 @@ centre of the array:
 Each unit's bottom plate (Metal5) drops on Metal4 to its stage's track, through the plate for
 the first row and through a tab in the 2.4 um gap for the second. The top plates are joined by
 one TopMetal1 sheet, which is rf. Every Metal4 line is placed at least 1.2 um from the lines of
-other nets, and the script stops with an error where a resize leaves no room for a line or
-brings two channel lines closer than 0.8 um.
+other nets, and the script stops with an error where a resize leaves no room for a line, brings
+two channel lines closer than 0.8 um, or gives a stage other than its share of pump units.
 
 3. Sizes
 ========
@@ -119,8 +119,10 @@ lvs                       ``circuits/`` as committed      refused: the schematic
 lvs                       ``circuits/`` with the two      84 devices and 37 ports match
                           changes of section 5
 pex                       either                          1646 fF of wiring capacitance
-faults, pump_unit_swapped ``circuits/`` with the two      caught: Xs2/XCp1 has 200 um2 in the
-                          changes of section 5            layout, Xs3/XCp1 600 um2
+faults,                   ``circuits/`` with the two      caught: 22 sg13_hv_pmos in the layout
+diode_source_on_hi        changes of section 5            against 30 in the schematic (parallel
+                                                          ones as one), every mid lacking one
+                                                          source or drain
 ========================= =============================== =====================================
 
 4.2 Extracted capacitance
@@ -206,6 +208,7 @@ The failures met while drawing, with their causes and fixes, are listed below.
 4. NW.b1, 8 violations: the two diode wells of a stage were closer than 1.8 um. Fixed by a 2.0 um
    gap between the diode outlines.
 5. LVS against the committed schematic is refused (section 5). Open until the schematic changes.
+   Until then the planted fault cannot show a catch in the committed configuration either.
 6. The extracted core gives 8.0%, 8.8% and 7.2% less Vout than the schematic at tt, ss_cold and
    ff_hot. Two runs at tt on edited copies of the extracted netlist of the first committed layout
    (commit 8ba66a4, the same 1.529 V as extracted) show where it goes: with every wiring
@@ -217,6 +220,11 @@ The failures met while drawing, with their causes and fixes, are listed below.
    part is counted twice and errs on the pessimistic side. Open: turning the pump capacitors
    over (bottom plate on rf) would move about 9 fF a stage from mid to rf, but needs a schematic
    change and a match retuned for the added rf capacitance.
+7. The first planted fault was a typo in the pump-unit pattern, which moved two units from stage
+   2 to stage 3 and was caught by LVS. Once the script counted each stage's units, the build
+   itself refused that typo, which signoff counts as no catch, so the planted fault is now the
+   upper diode's source bar run to hi instead of mid (``tests/faults/diode_source_on_hi.patch``),
+   a wiring slip that only LVS sees.
 
 7. Runs
 =======
