@@ -4,11 +4,12 @@
 SHELL       := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-CONFIG := signoff/jabrect.toml
+CONFIG  := signoff/jabrect.toml
+CONFIGS := $(CONFIG) signoff/jab_core.toml
 LEAVES := jab_dickson jab_substrate jab_swnet jab_match jab_limiter jab_boost jab_clamp jab_reservoir \
           jab_divider jab_hold jab_comp jab_lshift
 TOP_NETS := rfin vout 0 vdd vref strobe hold ser0 ser1 ser2 parh0 parh1 parh2 parl0 parl1 parl2 pg_raw up_raw
-STRESS_PAIRS := benches/common/stress_pairs.spice
+STRESS_PAIRS := build/stress_pairs.spice
 GEN_STRESS = python3 tools/gen_stress.py --root . --top circuits/jabrect.spice --cell jabrect \
              --instance xdut --nets "$(TOP_NETS)" --leaves $(LEAVES:%=circuits/%.spice)
 
@@ -18,25 +19,23 @@ all: build
 
 # ---- build ---------------------------------------------------------------------
 
-build: ctrl-vvp
+# The stress bench's device list is generated from the circuits, never committed.
+build: ctrl-vvp stress-pairs core-layout
 
 stress-pairs:
+	@mkdir -p build
 	$(GEN_STRESS) --out $(STRESS_PAIRS)
 
 # ---- tests ---------------------------------------------------------------------
 
-# The committed device-pair list must match the circuits as they are now.
 tool-tests:
 	python3 -m unittest discover -s tests/tools -v
-	mkdir -p build
-	$(GEN_STRESS) --out build/stress_pairs.spice
-	cmp build/stress_pairs.spice $(STRESS_PAIRS) || \
-	  { echo "$(STRESS_PAIRS) is out of date: run make stress-pairs"; exit 1; }
 
 test: build tool-tests rtl-test signoff
 
+# Every configuration runs even when one fails, and the pending list is printed after them.
 signoff:
-	status=0; signoff run $(CONFIG) || status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "==== signoff/pending ===="; cat signoff/pending; exit $$status
 
 pending:

@@ -42,8 +42,11 @@ Xbl2   parl2  in_l2  vdd  0  sg13g2_buf_1
 Xbst   strobe 0      vdd  0  sg13g2_buf_1
 Xbhd   hold   0      vdd  0  sg13g2_buf_1
 
-* gear, because trap stopped on the stage-1 substrate PNP at the first parh edge
-.option method=gear reltol=1e-4
+* trap with the whole run's charge tolerance
+* Under trap with the default tolerances the run stopped on the stage-1 substrate PNP at the
+* first parh edge. With these settings it runs through, and over the first 2.4 us at tt it gave
+* a Vout 0.25% lower than gear with reltol 1e-4 in a quarter of the time (doc/top.rst).
+.option method=trap chgtol=3e-14 abstol=1e-10 vntol=1e-5
 .csparam t1 = {t1}
 .csparam t2 = {t2}
 .csparam t3 = {t3}
@@ -347,7 +350,7 @@ let vout_dip_v = dip_max
 print vout_dip_v dip_step
 .endc
 
-.include benches/common/stress_pairs.spice
+.include build/stress_pairs.spice
 
 .control
 print peak_pct_of_rating

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
 * jab_core.spice  eight Dickson stages and seven junction switches
 * ------------------------------------------------------------------------------
-* The drawn block. Every stage node is a port so that the substrate PNPs can sit
-* one level above it.
+* The drawn block. Every stage node is a port so that the substrate PNPs, which
+* have no drawn device, can sit one level above it.
 
 .subckt jab_core rf vout vss ser4 serb4 ser26 serb26 ser1357 serb1357
 +               parhb4 parhb26 parhb1357 parl4 parl26 parl1357
@@ -27,22 +27,5 @@ Xj4  hi4  lo5  vout  vss  ser4    serb4    parhb4    parl4    jab_swnet
 Xj5  hi5  lo6  vout  vss  ser1357 serb1357 parhb1357 parl1357 jab_swnet
 Xj6  hi6  lo7  vout  vss  ser26   serb26   parhb26   parl26   jab_swnet
 Xj7  hi7  lo8  vout  vss  ser1357 serb1357 parhb1357 parl1357 jab_swnet
-
-* wire loads, estimated
-Xw_rf   rf   vss  cparasitic  c=40f                 $ rf tree to eight pump caps
-Xw_h1   hi1  vss  cparasitic  c=4f
-Xw_h2   hi2  vss  cparasitic  c=4f
-Xw_h3   hi3  vss  cparasitic  c=4f
-Xw_h4   hi4  vss  cparasitic  c=4f
-Xw_h5   hi5  vss  cparasitic  c=4f
-Xw_h6   hi6  vss  cparasitic  c=4f
-Xw_h7   hi7  vss  cparasitic  c=4f
-Xw_l2   lo2  vss  cparasitic  c=4f
-Xw_l3   lo3  vss  cparasitic  c=4f
-Xw_l4   lo4  vss  cparasitic  c=4f
-Xw_l5   lo5  vss  cparasitic  c=4f
-Xw_l6   lo6  vss  cparasitic  c=4f
-Xw_l7   lo7  vss  cparasitic  c=4f
-Xw_l8   lo8  vss  cparasitic  c=4f
 
 .ends jab_core

@@ -7,7 +7,10 @@
 .subckt jab_dickson rf lo mid hi
 
 * pump and hold
-XCp   rf   mid  cap_cmim      w=20u   l=20u         $ 600 fF, about 35x node mid
+XCp1  rf   mid  cap_cmim      w=10u   l=10u         $ pump, four units of 150 fF
+XCp2  rf   mid  cap_cmim      w=10u   l=10u         $ for the core's common centroid
+XCp3  rf   mid  cap_cmim      w=10u   l=10u
+XCp4  rf   mid  cap_cmim      w=10u   l=10u
 XCh   hi   lo   cap_cmim      w=10u   l=10u         $ ripple only, small for the reservoir ratio
 
 * rectifier diodes, well on gate and drain

@@ -9,9 +9,9 @@
 # drawn as split(x) by split(y) units of pump_w/split(x) by pump_l/split(y).
 
 array set size {
-    diode_w       5.0
+    diode_w       10.0
     diode_l       0.45
-    diode_ng      2
+    diode_ng      4
     pump_w        20.0
     pump_l        20.0
     pump_split    {2 2}

@@ -8,7 +8,6 @@ Jabrect core: extracted core in 2x4 at rf, 1 Mohm
 .param vinit = 1.5
 .param rload = 1Meg
 
-.include circuits/jab_array.spice
 .include circuits/jab_substrate.spice
 
 * rf source
@@ -32,7 +31,19 @@ Rsb4   sb4    0     10k
 Rph4   ph4    0     10k
 Rpl4   pl4    nline 10k
 
-Xarray rf vout 0 s4 sb4 s26 sb26 s1357 sb1357 ph4 ph26 ph1357 pl4 pl26 pl1357  jab_array
+* core and the substrate PNPs of its stages, as in jab_array but without its
+* estimated wire loads, which the extraction replaces
+Xcore  rf vout 0 s4 sb4 s26 sb26 s1357 sb1357 ph4 ph26 ph1357 pl4 pl26 pl1357
++      mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8
++      hi1 hi2 hi3 hi4 hi5 hi6 hi7 lo2 lo3 lo4 lo5 lo6 lo7 lo8  jab_core
+Xq1    0    mid1  hi1   0  jab_substrate
+Xq2    lo2  mid2  hi2   0  jab_substrate
+Xq3    lo3  mid3  hi3   0  jab_substrate
+Xq4    lo4  mid4  hi4   0  jab_substrate
+Xq5    lo5  mid5  hi5   0  jab_substrate
+Xq6    lo6  mid6  hi6   0  jab_substrate
+Xq7    lo7  mid7  hi7   0  jab_substrate
+Xq8    lo8  mid8  vout  0  jab_substrate
 Rload  vout  0     {rload}
 
 .ic v(vout)={vinit}

@@ -18,10 +18,10 @@ Vbst  nb   0    {vtop + boost}
 * series lines on, parallel lines off
 Rser   ser   0     10k
 Rserb  serb  nb    10k
-Rpar   par   0     10k
-Rparb  parb  vout  10k
+Rparl  parl  0     10k
+Rparhb parhb vout  10k
 
-Xj    hi   lo   vout 0    ser  serb  par  parb  jab_swnet
+Xj    hi   lo   vout 0    ser  serb  parhb parl  jab_swnet
 
 .option method=gear reltol=1e-4
 
