@@ -135,46 +135,142 @@ on the shortest simulation that could show it.
    * - 1
      - At 0 dBm into 10 kohm, 8x1 holds Vout under about 0.83 V, where the
        shifters are not guaranteed, so the array may never leave 8x1.
-     - It held at ss_cold. At 0 dBm into 10 kohm 8x1 settles near 0.25 V and
-       4x2 near 0.39 V (make top-case1), both below the 0.9 V down to which
-       the shifters are designed. The shifters are still fed from Vout alone.
-     - Still open, listed as review2_case1.
+     - It held at ss_cold: 8x1 settles near 0.25 V. Every shifter now runs
+       from the boosted rail, so a step from settled 8x1 to 4x2 at ss_cold
+       drives every line fully and Vout rises from 0.255 to 0.387 V
+       (top_step, run by hand before the power path was merged).
+     - Fixed.
    * - 2
      - The capacitor default is lost on a slow Vout ramp with the logic rail
        absent, and a parallel line can rise while its series line stays low.
-     - It held: on a copy with the capacitors alone, 25 of 30 samples at ff_hot
-       woke with a shorted junction on a 100 s ramp. A dc default now holds
-       out low while the logic rail is absent (make support-coldramp). After
-       a field loss from 1x8 with the rail gone the lines do not return to
-       8x1 at tt, because the rail-absent detector is too weak once the
-       latch is set (make support-fieldloss).
-     - Fixed for slow ramps. The field loss is still open, listed as
-       review2_case2_fieldloss.
+     - It held on a copy with the capacitors alone. The shifter has a dc
+       default that holds its output low while the logic rail is absent. On a
+       100 ms ramp with 10 mismatch seeds at ff_hot every line woke low, and
+       after a field loss from 1x8 with the rail gone the array came back as
+       8x1 at tt (doc/support.rst). A high line draws 34 to 49 nA while the
+       rail is up, which is listed as lshift_default_current.
+     - Fixed.
    * - 3
      - A forward-biased rectifier well injects into the substrate through the
        vertical PNP, which the MOS model returns to the output.
-     - The kit's pnpMPA now sits under every rectifier PMOS, with the MOS
-       source junction removed so it is not counted twice. The substrate
-       current is lost to the substrate in every bench. On the first circuit
-       8x1 reached 1.56 V at 0 dBm with no load with the PNPs and 1.68 V
-       without them. A start-up at -5 dBm (tt) on a copy without the PNPs was
-       slower, 0.15 V against 0.68 V at 3 us, because the match is tuned with
-       the well capacitance in place, so the PNPs do not cause the slow
-       start-up.
-     - Fixed in the benches. eff_m5, startup_8x1 and cold_start stay unmet
-       and listed.
+     - The kit's pnpMPA sits under every rectifier PMOS, with the MOS source
+       junction removed so it is not counted twice. The PNPs now sit in
+       jab_substrate one level above the drawn core, so they stay in every
+       simulation of the extracted core too. They take 9 to 12% of the
+       available power in the steady cases of the power-flow bench (tt).
+     - Already handled.
    * - 4
      - The limiter's n+ diffusions on rf clip the negative half-wave.
-     - It held: tied to rf the limiter clipped near -0.85 V at ss_cold. It now
-       hangs on a 1 pF cap_cmim and its node biases itself, so rf swings evenly.
-       The limiter still misses both of its targets (make rect-limiter).
-     - Fixed at the cause; the limiter targets stay open and listed.
+     - It held on the first circuit. The limiter hangs on a coupling
+       cap_cmim, and its stacks are now 1 um wide, drawing 0.29 uW at
+       -10 dBm at ff_hot. At 0 dBm the rf peak still reaches 2.14 V at
+       ss_cold against the 1.65 V that a floating one-stage group allows.
+     - Fixed at the cause; the 0 dBm bound is listed as limiter_targets.
    * - 5
      - Break-before-make floats the junction nodes at 0 dBm and the open
        series gate sees about 4.1 V.
-     - Not seen at present levels. With the divider as the only load Vout
-       reaches about 2 V at 0 dBm, not the clamp, and the largest voltage in
-       the stress run is 94% of rating at ss_cold, across a series gate. The
-       separate hi and lo lines are not built, and an array that reaches the
-       clamp would raise the stress.
-     - Still open, listed as review2_case5.
+     - Each class now has three lines. A split runs parl, ser, parh and a
+       join parh, ser, parl, so only a hi node floats, and the clamp holds
+       Vout at 2.36 V with 0.5 mA at ss_cold. In the stress run at tt the
+       largest open-gate voltage was 2.95 V (run by hand before the power
+       path was merged). The controller's testbench fails on a copy that
+       raises parh before parl.
+     - Fixed; stress runs at every corner in CI.
+
+3. Findings of the review of the first cut
+==========================================
+
+The first cut was read as netlists and waveforms and its power flow was
+measured. The table gives each finding and the run that now covers it.
+Figures are from the schematic and were made by hand with ``signoff sim`` on
+22 December 2026 unless a CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 28 20 16
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-12
+     - The boosted rail burns a quarter of the power at -10 dBm.
+     - high
+     - jab_boost: one pump stage with a 20 fF pump, a diode bound to Vout, a
+       floor diode, a clamp to vss and a 4.9 pF reservoir on Vout.
+     - make rect-power and make rect-boost; eff, startup, cold_start.
+     - Fixed. The rail takes 1.3% at -10 dBm and 1.0% at -5 dBm (tt), and
+       eff reaches 16.6, 20.3 and 20.4% (ss_cold, tt, ff_hot).
+   * - DR-13
+     - vboost on an open series gate's PMOS nears its rating.
+     - high
+     - The rail's clamp holds it under 3.2 V; 3.11 V at 0 dBm at tt.
+     - stress with Vout at the clamp, every open gate on every edge.
+     - Covered by stress at every corner in CI.
+   * - DR-14
+     - The core converts about 4% in 8x1 during start-up.
+     - high
+     - Rectifier PMOS of 10 um with four fingers, the match at 75 nH.
+     - make rect-power in 8x1 start-up; startup and cold_start.
+     - Fixed. The core's output share rose from 2.0 to 3.8%. startup_8x1
+       gives 3.21, 4.996 and 2.60 us (tt, ss_cold, ff_hot), so ss_cold has
+       4 ns of margin.
+   * - DR-15
+     - The limiter draws 9% of the power at -10 dBm.
+     - medium
+     - Stacks of 1 um.
+     - make rect-limiter, make rect-power.
+     - Draw met (0.29 uW at ff_hot). The 0 dBm bound is listed.
+   * - DR-16
+     - Power good has no margin at ss_cold and misses at ff_hot.
+     - high
+     - The power-path repairs above.
+     - whole at every corner.
+     - Judged by the CI run recorded in the whole-array record.
+   * - DR-17
+     - CI runs the longest benches last.
+     - medium
+     - The locked rows list the longest benches first.
+     - The CI wall time and each bench's minutes.
+     - The order holds; the time is listed as ci_time until it meets 30
+       minutes.
+   * - DR-18
+     - The divider taps lag Vout by microseconds.
+     - high
+     - Lighter tap loads and a settled first probe.
+     - A tap-tracking design bench; whole.
+     - Not reworked yet, listed as dr18_tap_lag.
+   * - DR-19
+     - Releasing lo before hi puts 3.6 V across the open gate's PMOS.
+     - high
+     - Split parl, ser, parh and join parh, ser, parl.
+     - The controller's testbench; stress.
+     - Fixed. The testbench checks the order of every split and join.
+   * - DR-20
+     - The clamp's two targets exclude each other.
+     - medium
+     - A gain stage between the stack and a PMOS shunt, with Miller
+       compensation (doc/clamp.rst).
+     - make support-clamp, the clamp bench (clamp_stability).
+     - Met: 2.357 V at 0.5 mA at ss_cold, 22 nA at 1.6 V at ff_hot, and at
+       least 69.8 deg of margin at every corner.
+   * - DR-21
+     - One stage table cannot model bottom and raised stages.
+     - high
+     - Tabulate both.
+     - model_2x4_m10, model_settled_0.
+     - Not built yet; the model comes with the next stage.
+   * - DR-22
+     - A two-PMOS selector leaves the shifters unpowered near the logic rail.
+     - medium
+     - No selector; every shifter runs from vboost.
+     - The step from settled 8x1 at 0 dBm into 10 kohm at ss_cold.
+     - Fixed; the step leaves 8x1 (second review, case 1).
+   * - DR-23
+     - The CI budget did not reach the specification's aim.
+     - medium
+     - Time the runs and list the aim until it is met.
+     - The recorded CI wall time.
+     - Listed as ci_time.

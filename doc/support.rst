@@ -22,7 +22,7 @@ The blocks and their ports are listed in the next table.
 =============== ================================ =============================================
 Block           Ports                            Devices
 =============== ================================ =============================================
-jab_clamp       vout vss                         two hv PMOS diodes, rhigh sense, hv NMOS shunt
+jab_clamp       vout vss                         hv PMOS stack, rhigh sense, gain stage, PMOS shunt
 jab_reservoir   vout vss                         four cap_cmim units
 jab_divider     vout vss t40 t22 t20             50 equal rhigh units
 jab_hold        in out hold vdd vss              lv transmission gate, cap_cmim               
@@ -36,11 +36,8 @@ jab_lshift      in vdd vboost vss out outb       hv cross-coupled shifter, keepe
 2.1 Clamp
 ---------
 
-Two diode-connected sg13_hv PMOS (1u/4u each) pass current into an rhigh sense resistor of about
-6 Mohm, whose voltage drives a 200u/0.5u sg13_hv NMOS shunt. The long diodes keep the stack's own
-current at ff_hot and 1.2 V near 25 nA. The sense resistor turns the shunt on at a stack current
-of about 0.1 uA, so the knee is set by two diode drops and one threshold, and the wide shunt
-takes 0.5 mA with little more than a threshold of drive. No logic rail is used.
+The clamp was reworked in the second cut, with a gain stage between its stack and a PMOS shunt.
+Its design, results and failures are in the clamp record (doc/clamp.rst).
 
 2.2 Reservoir
 -------------
@@ -144,20 +141,7 @@ the same commands.
 3.1 Clamp
 ---------
 
-Vout is swept from 1.0 to 3.2 V through 10 ohm (``signoff sim benches/design/support.toml
-support_clamp --corner tt,ss_cold,ff_hot -j 2``). The results are in the next table.
-
-=========== =========== =========== ============ ============== ==============
-Corner      I at 1.2 V  I at 1.6 V  V at 1 uA    V at 0.3 mA    V at 0.5 mA
-=========== =========== =========== ============ ============== ==============
-tt          3.4 nA      30 nA       1.97 V       2.29 V         2.34 V
-ss_cold     0.42 nA     13.5 nA     2.21 V       2.49 V         2.53 V
-ff_hot      25.4 nA     698 nA      1.63 V       2.05 V         2.10 V
-=========== =========== =========== ============ ============== ==============
-
-The targets (under 2.9 V at 0.3 mA at ss_cold, aimed near 2.5 V, and under 50 nA at 1.2 V at
-ff_hot) are met. Note that at ff_hot the knee is low: the clamp takes 0.7 uA at 1.6 V, which is
-inside the climb comparator's trip region (1.65 V) and loads the array there.
+The clamp's figures are in the clamp record (doc/clamp.rst).
 
 3.2 Comparator
 --------------

@@ -176,6 +176,34 @@ shown that every grouping then settles. eff at tt settled in every grouping
 (3.5 to 4.5 us): 0.497, 0.898, 1.163 and 0.867 V from 8x1 to 1x8, so 2x4 is
 best at 9.10%, in 18 minutes.
 
+2.9 Stress too slow under gear
+------------------------------
+
+With the three control lines the stress run stopped under trap with the default tolerances on
+the stage-1 substrate PNP at the first parh edge, so it was moved to gear with reltol 1e-4, where
+it took 50 minutes at tt on one thread. The whole run's trap settings (chgtol 3e-14, abstol
+1e-10, vntol 1e-5) run through that edge. Over the first 2.4 us at tt (trial decks run by hand
+with ``signoff sim``, 22 December 2026) they gave a peak Vout of 1.3086 V against 1.3119 V under
+gear with reltol 1e-4 (-0.25%) in 3.3 minutes against 13, and gear with the default tolerances
+gave 1.2927 V (-1.5%) in 4.2 minutes. The stress bench now runs under trap with those settings.
+
+2.10 Longer step limit rejected
+-------------------------------
+
+sens at tt was run with a 70 ps and a 100 ps step limit on the merged second cut (trial decks by
+hand, 22 December 2026). 70 ps settled at 3.5 us at 1.8315 V. 100 ps settled only at 7.5 us, at
+1.7229 V, 5.9% lower. The agreement asked for is 0.5%, so every rf bench keeps 70 ps.
+
+2.11 The shifter fault is not caught by cold start
+--------------------------------------------------
+
+The planted fault lshift_default_swapped makes every shifter wake with its output high. On a
+patched copy (``signoff sim`` by hand, 22 December 2026) cold start reached 1.0 V at 0.92, 0.77
+and 1.07 us at tt, ss_cold and ff_hot, against 3.24 us at tt for the product, because the lines
+that wake high put the array in a grouping that charges 20 pF into 100 kohm faster than 8x1. The
+cold_start row therefore cannot see this slip. The fault stays listed until it is aimed at a
+row that does.
+
 3. Results
 ==========
 

@@ -13,16 +13,16 @@ The diagram below shows the analog blocks and the controller. Each block is one 
 in `circuits/`, and the controller is `rtl/jab_ctrl.sv`.
 
 ```
- 50 ohm --L(Q 15)--+-- rf ----------------------------------------+
-                   |     |                                        |
-               Cmatch  limiter    8 x jab_dickson + 7 x jab_swnet +-- vout --+------+-------+------+
-                   |     |         ^ series and parallel lines      |        |      |       |      |
-                  vss   vss        |                              boost    clamp  reservoir divider load
-                            6 x jab_lshift (vdd to vout or vboost)  stages                t40 t22 t20
-                                   ^ ser[2:0] par[2:0]                                     |   |   |
- clk 10 MHz, rst_n, force, dbn --> jab_ctrl <-- pg_raw -- jab_comp <-----------------------+   |   |
-                                   | strobe, hold  <-- up_raw -- jab_comp <--- jab_hold -------+   |
-                                   +--> pgood, cfg[1:0], kept               ^----------------------+
+ 50 ohm --L(Q 15)--+-- rf ---------------------------------------------+
+                   |     |       |                                     |
+               Cmatch  limiter  jab_boost (vboost)   jab_array: 8 x jab_dickson + 7 x jab_swnet
+                   |     |       |                     ^ ser, parh (vboost), parl (vdd)  |
+                  vss   vss      |                     |                                 +-- vout --+------+-------+------+
+                                 +--> 6 x jab_lshift + 3 x kit buffer                               |      |       |      |
+                                        ^ ser[2:0] parh[2:0] parl[2:0]                            clamp reservoir divider load
+ clk 10 MHz, rst_n, force, dbn --> jab_ctrl <-- pg_raw -- jab_comp <-------------------------------------------- t40 |
+                                   | strobe, hold  <-- up_raw -- jab_comp <--- jab_hold <--------------------------- t22 |
+                                   +--> pgood, cfg[1:0], kept             ^------------------------------------------- t20
 ```
 
 ## 2. Results
@@ -59,7 +59,8 @@ mostly in the whole-circuit runs, which start after every other bench.
 
 ## 3. Use
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout, the IHP SG13G2
+kit under `PDK_ROOT`
 and `signoff`, the sign-off command that judges the benches against the locked limits. Only
 `SIGNOFF PASS`, the last line of a `signoff run`, is signed off. `SIGNOFF OPEN` means that every
 failure is on the pending list, `signoff/pending`, which CI prints.
@@ -69,9 +70,9 @@ minutes on one core):
 
     make whole
 
-The tests (the controller's Icarus testbench, the tests of the stress-pair generator and of the
-steady-state measurement, and `signoff run signoff/jabrect.toml` with every bench at every
-corner):
+The tests (the controller's Icarus testbench, the tests of the project's measurements, the drawn
+core's Magic script, `signoff run signoff/jabrect.toml` with every bench at every corner, and
+`signoff run signoff/jab_core.toml` with the core's DRC, LVS, extraction and row):
 
     make test
 
@@ -89,5 +90,6 @@ The table below lists where each part lives.
 | `benches/design/` | design benches without a locked row, run by make targets |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the Icarus testbench, tool tests, planted faults and test cases |
+| `layout/` | the Magic script that draws the rectifier core |
 | `tools/` | the generator of the stress bench's device list |
 | `doc/` | the datasheet, the design review and the design records |
