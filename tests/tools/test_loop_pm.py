@@ -5,12 +5,11 @@
 # a known margin, through benches/common/loop_pm.spice as the clamp bench does.
 import cmath
 import math
-import re
 import shutil
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
+
+from ngspice_deck import run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 TOY = ROOT / "tests/cases/loop_pm_toy.spice"
@@ -40,16 +39,7 @@ def run(loops, probe="lp_s"):
                   f"alterparam fbsign = {sign}", "reset", "ac dec 40 1 10g",
                   "set pm_plots = ( $pm_plots $curplot )"]
     lines += [".endc", f".include {LOOP_PM}", ".end", ""]
-    with tempfile.TemporaryDirectory() as tmp:
-        (Path(tmp) / "toy.spice").write_text(toy)
-        (Path(tmp) / "t.sp").write_text("\n".join(lines))
-        res = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp, capture_output=True,
-                             text=True, timeout=120)
-    text = res.stdout + res.stderr
-    values = {}
-    for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
-        values[m.group(1)] = float(m.group(2))
-    return text, values
+    return run_deck("\n".join(lines), files={"toy.spice": toy}, timeout=120)
 
 
 class LoopMarginTest(unittest.TestCase):

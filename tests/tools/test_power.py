@@ -4,18 +4,16 @@
 # Each test runs ngspice on tests/cases/power_toy.spice, a resistor network with
 # the probes of benches/design/rect_power.spice, through the same
 # rect_power_meas.spice that the rect_power benches include.
-import re
 import shutil
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
+
+from ngspice_deck import run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 TOY = ROOT / "tests/cases/power_toy.spice"
 MEAS = ROOT / "benches/design/rect_power_meas.spice"
 
-NUM = r"([-+0-9.eE]+)"
 
 
 def par(*rs):
@@ -75,15 +73,7 @@ def run(pdbm=-10, rload="1k", tstop="30n", tw0="20n", drop_limiter_probe=False, 
     if not drop_rload:
         params.append(f".param rload = {rload}")
     deck = "\n".join(["* power measurement test", *params, toy, f".include {MEAS}", ".end", ""])
-    with tempfile.TemporaryDirectory() as tmp:
-        (Path(tmp) / "t.sp").write_text(deck)
-        res = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp, capture_output=True,
-                             text=True, timeout=300)
-    text = res.stdout + res.stderr
-    values = {}
-    for m in re.finditer(r"^\s*(\w+)\s*=\s*" + NUM + r"\s*$", text, re.M):
-        values[m.group(1)] = float(m.group(2))
-    return text, values
+    return run_deck(deck)
 
 
 class PowerTest(unittest.TestCase):

@@ -4,18 +4,16 @@
 # Each test runs ngspice on tests/cases/settle_toy.spice, a Thevenin source in
 # place of the array, through the same settle.spice that sens, sens15 and eff
 # include, and reads what it prints.
-import re
 import shutil
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
+
+from ngspice_deck import run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 TOY = ROOT / "tests/cases/settle_toy.spice"
 SETTLE = ROOT / "benches/common/settle.spice"
 
-NUM = r"([-+0-9.eE]+)"
 
 
 def run(groups, va=1.0, vb=1.0, da=0.0, db=0.0, rip=0.0, vinit=None, rload="1Meg", trun="6u",
@@ -37,15 +35,7 @@ def run(groups, va=1.0, vb=1.0, da=0.0, db=0.0, rip=0.0, vinit=None, rload="1Meg
         f".include {SETTLE}",
         ".control", "if bestok = 1", "  let vout_v = vbest", "  print vout_v", "  print gbest",
         "end", ".endc", ".end", ""])
-    with tempfile.TemporaryDirectory() as tmp:
-        (Path(tmp) / "t.sp").write_text(deck)
-        res = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp, capture_output=True,
-                             text=True, timeout=300)
-    text = res.stdout + res.stderr
-    values = {}
-    for m in re.finditer(r"^\s*(\w+)\s*=\s*" + NUM + r"\s*$", text, re.M):
-        values[m.group(1)] = float(m.group(2))
-    return text, values
+    return run_deck(deck)
 
 
 class SettleTest(unittest.TestCase):
