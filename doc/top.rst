@@ -288,3 +288,53 @@ spec took 4500 s and the planted fault 379 s. The whole runs started 37 minutes 
 about 33 minutes. That run gave sens_2x4 1.566 V (tt), 1.471 V (ss_cold) and 1.580 V (ff_hot),
 main_pgood_tt 9.15 us and main_kept 1 at every corner; the stress, lshift, trip and overhead
 figures did not change. Its other figures have not yet been copied into section 3.1.
+
+4. Second cut
+=============
+
+4.1 Changes
+-----------
+
+The second cut reworked the power path, the control lines and the clamp, and drew the rectifier
+core. The substrate PNPs moved out of ``jab_dickson`` into ``jab_substrate``, which
+``jab_array`` places one level above the drawn ``jab_core`` together with the core's estimated
+wire loads, so that the core's schematic matches its layout while every bench keeps the PNPs.
+The boosted rail is the block ``jab_boost`` (doc/rect.rst). Each junction class has three lines,
+ser, parh and parl (doc/support.rst and doc/ctrl.rst), and the clamp has a gain stage
+(doc/clamp.rst). The core is drawn by ``layout/jab_core.tcl`` and signed off on its own in
+``signoff/jab_core.toml`` (doc/layout.rst).
+
+4.2 CI run
+----------
+
+The clean-clone CI run of this landing (``.ci/run`` with an empty HOME, 22 December 2026) gave
+the figures in the README's table. The next table gives the minutes of one run of each bench in
+that run, with eight single-threaded ngspice runs sharing the 8 cores, taken from the run
+folders' files.
+
+=================== ============ ============ ============
+Bench               tt           ss_cold      ff_hot
+=================== ============ ============ ============
+whole               24.1         25.4         27.1
+sens15              15.9         16.0         14.3
+eff                 13.5         11.4         14.5
+stress              13.0         13.6         12.5
+sens                2.7          2.6          6.2
+startup             3.3          4.7          2.9
+coldstart           2.7          3.2          2.8
+lshift              0.1          0.1          0.1
+clamp               under 0.1    under 0.1    under 0.1
+trip_pg, 30 runs    1.4          1.6          1.6
+trip_up, 30 runs    1.8          1.5          1.8
+overhead            OVERHEAD_MIN
+=================== ============ ============ ============
+
+The whole run now takes about 25 minutes a corner against 33 to 51 in the first cut, and stress
+13 minutes under trap (failure 2.9). CI_WALL
+
+In the whole run the first probe starts at 0.45 us and its step to 4x2 is kept at 2.75 us at
+every corner. Power good rises at 9.15 us at tt and 7.55 us at ff_hot, and not within the run at
+ss_cold, where Vout averages 2.28 V over the last 0.5 us. The taps' lag (DR-18) is the cause that
+remains, since Vout passes 1.5 V early at every corner. In the stress run the deepest Vout dip below its
+level before a step is on the fourth step, the join from 1x8 to 2x4: 0.373 V at tt, 0.370 V at
+ss_cold and 0.458 V at ff_hot.

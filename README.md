@@ -28,34 +28,37 @@ in `circuits/`, and the controller is `rtl/jab_ctrl.sv`.
 ## 2. Results
 
 The table below gives each row of the specification at the three corners (tt, ss_cold and
-ff_hot). Every figure is from the schematic; no layout is drawn yet. The latest clean-clone CI
-run (`.ci/run` with an empty HOME, commit b64dbfc, 22 December 2026) ended SIGNOFF OPEN in 82.5
-minutes on 8 cores, with main_pgood_tt and main_kept_tt met; it gave sens_2x4 1.566 / 1.471 /
-1.580 V, main_kept 1 at every corner and main_pgood_tt 9.15 us, and the rest of its figures are
-in section 3 of the whole-array design record. The table itself is still the CI run of commit
-94b9d40, before the benches were cut down; where they differ, the design record says so. Rows
-that are unmet or not built are listed with their reasons in `signoff/pending`.
+ff_hot), from the clean-clone CI run of this landing (`.ci/run` with an empty HOME, 22 December
+2026). Every figure is from the schematic except core_vout_2x4, the drawn core's own row, which is
+from its extracted layout. The run's time and each bench's minutes are in section 4 of the
+whole-array record (doc/top.rst). Rows that are unmet or not built are listed with their reasons
+in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| sens_2x4, Vout at -10 dBm into 1 Mohm | at least 1.0 V | 1.555 V | 1.481 V | 1.568 V | met |
-| sens_m15, Vout at -15 dBm (stretch) | at least 1.0 V | none settled (2x4 0.469 V) | none settled | none settled | unmet, gates nothing |
-| eff_m5, efficiency at -5 dBm | at least 10% | none (2x4 9.1%, two groupings unsettled) | none settled | none (2x4 8.6%, two groupings unsettled) | unmet |
-| startup_8x1, time to 1.0 V | at most 5 us | over 8 us (0.946 V) | over 8 us (0.912 V) | over 8 us (0.916 V) | unmet |
-| cold_start, time to 1.0 V | at most 5 us | over 8 us (0.947 V) | over 8 us (0.913 V) | over 8 us (0.918 V) | unmet |
-| vout_max | at most 3.0 V | 2.060 V | 2.034 V | 1.858 V | met |
-| device_stress | at most 100% | 92.3% | 94.1% | 83.6% | met |
-| lshift_hold | at most 1.0 V | 0.9 V | 1.0 V | 0.75 V | met |
-| trip_pgood, 3 sigma band of 30 samples | -30 to 30 mV | 4.7 to 18.2 mV | 7.0 to 22.2 mV | 0.5 to 15.5 mV | met |
-| trip_climb, 3 sigma band of 30 samples | -12 to 12 mV | 0.4 to 9.2 mV | 2.8 to 10.7 mV | -2.9 to 8.0 mV | met |
-| overhead_analog | at most 8 uW | 2.42 uW | | | met |
-| main_pgood_tt and main_pgood, power good | at most 10 us | 9.15 us | 9.95 us | no rise | met at tt and ss_cold, unmet at ff_hot |
-| main_kept_tt and main_kept, kept steps | at least 1 | 1 | 1 | no value | met at tt and ss_cold, unmet at ff_hot |
+| sens_2x4, Vout at -10 dBm into 1 Mohm | at least 1.0 V | 1.832 V | 1.470 V | 1.871 V | met |
+| core_vout_2x4, drawn core alone (extracted) | at least 1.0 V | 1.529 V | 1.333 V | 1.831 V | met |
+| sens_m15, Vout at -15 dBm (stretch) | at least 1.0 V | none settled | none settled | none settled | unmet, gates nothing |
+| eff_m5, efficiency at -5 dBm | at least 10% | 19.8% | 16.4% | 23.5% | met |
+| eff_m5_stretch | at least 20% | 19.8% | 16.4% | 23.5% | met at ff_hot only, gates nothing |
+| startup_8x1, time to 1.0 V | at most 5 us | 3.83 us | 4.996 us | 3.74 us | met |
+| cold_start, time to 1.0 V | at most 5 us | 3.24 us | 3.67 us | 3.38 us | met |
+| vout_max | at most 3.0 V | 2.247 V | 2.147 V | 2.079 V | met |
+| device_stress | at most 100% | 93.8% | 91.9% | 94.2% | met |
+| lshift_hold | at most 1.0 V | 0.75 V | 0.85 V | 0.60 V | met |
+| clamp_stability | at least 45 deg | 69.8 deg | 69.9 deg | 72.9 deg | met |
+| trip_pgood, 3 sigma band of 30 samples | -30 to 30 mV | TRIPPG_TT | TRIPPG_SS | TRIPPG_FF | met |
+| trip_climb, 3 sigma band of 30 samples | -12 to 12 mV | TRIPUP_TT | TRIPUP_SS | TRIPUP_FF | met |
+| overhead_analog | at most 8 uW | OVERHEAD | | | met |
+| main_pgood_tt and main_pgood, power good | at most 10 us | 9.15 us | no rise | 7.55 us | unmet at ss_cold |
+| main_kept_tt and main_kept, kept steps | at least 1 | 1 | 1 | 1 | met |
 
-The model, logic and flow rows (power_ratio, model_2x4_m10, model_settled_0, overhead_logic,
-logic_bench, logic_reset, flow_violations, flow_setup and flow_hold) and the overhead goal are not
-built yet. CI took 82.5 minutes on 8 cores in the run of b64dbfc, against its aim of 30 minutes,
-mostly in the whole-circuit runs, which start after every other bench.
+At ss_cold Vout reaches 2.28 V but power good does not rise within the 10 us run, because the
+divider taps still lag Vout by microseconds (DR-18). The model, logic and flow rows
+(power_ratio, model_2x4_m10, model_settled_0, overhead_logic, logic_bench, logic_reset,
+flow_violations, flow_setup and flow_hold) and the overhead goal are not built yet. The drawn
+core passes DRC and LVS in `signoff/jab_core.toml`, but the main configuration still simulates
+its schematic, because its extraction runs about seven times slower (see `signoff/pending`).
 
 ## 3. Use
 
@@ -92,4 +95,4 @@ The table below lists where each part lives.
 | `tests/` | the Icarus testbench, tool tests, planted faults and test cases |
 | `layout/` | the Magic script that draws the rectifier core |
 | `tools/` | the generator of the stress bench's device list |
-| `doc/` | the datasheet, the design review and the design records |
+| `doc/` | the design review and the design records |
