@@ -326,7 +326,7 @@ lshift              0.1          0.1          0.1
 clamp               under 0.1    under 0.1    under 0.1
 trip_pg, 30 runs    1.4          1.6          1.6
 trip_up, 30 runs    1.8          1.5          1.8
-overhead            OVERHEAD_MIN
+overhead            23
 =================== ============ ============ ============
 
 The whole run now takes about 25 minutes a corner against 33 to 51 in the first cut, and stress

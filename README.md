@@ -47,9 +47,9 @@ in `signoff/pending`.
 | device_stress | at most 100% | 93.8% | 91.9% | 94.2% | met |
 | lshift_hold | at most 1.0 V | 0.75 V | 0.85 V | 0.60 V | met |
 | clamp_stability | at least 45 deg | 69.8 deg | 69.9 deg | 72.9 deg | met |
-| trip_pgood, 3 sigma band of 30 samples | -30 to 30 mV | TRIPPG_TT | TRIPPG_SS | TRIPPG_FF | met |
-| trip_climb, 3 sigma band of 30 samples | -12 to 12 mV | TRIPUP_TT | TRIPUP_SS | TRIPUP_FF | met |
-| overhead_analog | at most 8 uW | OVERHEAD | | | met |
+| trip_pgood, 3 sigma band of 30 samples | -30 to 30 mV | 4.7 to 18.2 mV | 7.0 to 22.2 mV | 0.5 to 15.5 mV | met |
+| trip_climb, 3 sigma band of 30 samples | -12 to 12 mV | 0.4 to 9.2 mV | 2.8 to 10.7 mV | -2.9 to 8.0 mV | met |
+| overhead_analog | at most 8 uW | 0.68 uW (Vout 0.74 V) | | | met, see pending |
 | main_pgood_tt and main_pgood, power good | at most 10 us | 9.15 us | no rise | 7.55 us | unmet at ss_cold |
 | main_kept_tt and main_kept, kept steps | at least 1 | 1 | 1 | 1 | met |
 
