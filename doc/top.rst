@@ -330,7 +330,7 @@ overhead            23
 =================== ============ ============ ============
 
 The whole run now takes about 25 minutes a corner against 33 to 51 in the first cut, and stress
-13 minutes under trap (failure 2.9). CI_WALL
+13 minutes under trap (failure 2.9). The run took 57.7 minutes from start to end on 8 cores (20:30:36 to 21:28:18 UTC), of which the main configuration's spec check took 48.3 minutes. It ended SIGNOFF FAIL for the main configuration only because main_pgood at ss_cold gave no value, which was not yet listed, and SIGNOFF PASS for ``signoff/jab_core.toml``. The row was listed after the run, and CI was not run again.
 
 In the whole run the first probe starts at 0.45 us and its step to 4x2 is kept at 2.75 us at
 every corner. Power good rises at 9.15 us at tt and 7.55 us at ff_hot, and not within the run at
