@@ -6,4 +6,5 @@
 * shifters' own power-up state can give 8x1.
 .param rail = 0
 .include benches/common/rise_1v.spice
+.include benches/common/shift_low.spice
 .end

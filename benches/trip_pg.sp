@@ -4,9 +4,9 @@
 * ------------------------------------------------------------------------------
 
 * strobe 1.25 MHz, rising at 0.4 us + k 0.8 us, with logic-gate edges through the kit buffer
-* A 2 ns edge held the buffer's first stage mid-swing for a nanosecond, where a few samples stopped on
-* 'timestep too small'.
-Vclk   csrc  0     pulse 0 {vdd} 0.4u 0.1n 0.1n 0.3999u 0.8u
+* Both a 2 ns and a 0.1 ns edge stopped a few samples on 'timestep too small' in the buffer's first
+* stage; 0.5 ns runs through.
+Vclk   csrc  0     pulse 0 {vdd} 0.4u 0.5n 0.5n 0.3995u 0.8u
 Rclk   csrc  cin   1k
 Xw_cin cin   0     cparasitic c=2f
 Xbclk  strobe cin  vdd   0     sg13g2_buf_1
@@ -33,9 +33,8 @@ Xdiv   vout  0     t40   t22   t20   jab_divider
 Xhold  t22   h22   hld   vdd   0     jab_hold
 Xcpg   t40   vref  strobe pg   vdd   0     jab_comp
 Xbpg   pgbuf pg    vdd   0     sg13g2_buf_1
-* climb comparator, its input caps only
-XCup   t20   0     cap_cmim  w=13u  l=13u
-XCuh   h22   0     cap_cmim  w=13u  l=13u
+* climb comparator, strobed with it
+Xcup   t20   h22   strobe up   vdd   0     jab_comp
 Xw_t40 t40   0     cparasitic c=4f
 Xw_t22 t22   0     cparasitic c=4f
 Xw_t20 t20   0     cparasitic c=4f

@@ -4,9 +4,9 @@
 * ------------------------------------------------------------------------------
 
 * strobe 1.25 MHz, rising at 0.4 us + k 0.8 us, with logic-gate edges through the kit buffer
-* A 2 ns edge held the buffer's first stage mid-swing for a nanosecond, where a few samples stopped on
-* 'timestep too small'.
-Vclk   csrc  0     pulse 0 {vdd} 0.4u 0.1n 0.1n 0.3999u 0.8u
+* Both a 2 ns and a 0.1 ns edge stopped a few samples on 'timestep too small' in the buffer's first
+* stage; 0.5 ns runs through.
+Vclk   csrc  0     pulse 0 {vdd} 0.4u 0.5n 0.5n 0.3995u 0.8u
 Rclk   csrc  cin   1k
 Xw_cin cin   0     cparasitic c=2f
 Xbclk  strobe cin  vdd   0     sg13g2_buf_1
@@ -32,9 +32,8 @@ Xbhld  hld   hin   vdd   0     sg13g2_buf_1
 Xdiv   vout  0     t40   t22   t20   jab_divider
 Xhold  t22   h22   hld   vdd   0     jab_hold
 Xcup   t20   h22   strobe up   vdd   0     jab_comp
-* power-good comparator, its input caps only
-XCpg   t40   0     cap_cmim  w=13u  l=13u
-XCpr   vref  0     cap_cmim  w=13u  l=13u
+* power-good comparator, strobed with it
+Xcpg   t40   vref  strobe pg   vdd   0     jab_comp
 Xbup   upbuf up    vdd   0     sg13g2_buf_1
 Xw_t40 t40   0     cparasitic c=4f
 Xw_t22 t22   0     cparasitic c=4f

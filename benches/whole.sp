@@ -69,7 +69,7 @@ Xo_parl0 parl0    a_parl0  vdd 0  sg13g2_buf_1
 .control
 save v(vout) v(pgood) v(kept) v(hold) v(ser0) v(ser1) v(ser2) v(parh0) v(parh1) v(parh2)
 +    v(parl0) v(parl1) v(parl2)
-+    v(xdut.xsense.h22)
++    v(xdut.xsense.h22) v(pg_raw) v(xdut.xsense.t40) v(vref)
 tran 70p 10u 0 70p
 let half = vdd / 2
 
@@ -103,6 +103,7 @@ while k <= probes
   meas tran tp_on when v(hold)=half rise=$&k
   let tsample = tp_on + 100n
   meas tran held find v(xdut.xsense.h22) at=$&tsample
+  meas tran vout_sample find v(vout) at=$&tp_on
   let held_vout = held / 0.22
   let start_us = tp_on * 1e6
   if k <= ends
@@ -111,7 +112,7 @@ while k <= probes
   else
     let end_us = 10
   end
-  echo "probe $&k from $&start_us us to $&end_us us, held tap $&held V (Vout $&held_vout V)"
+  echo "probe $&k from $&start_us us to $&end_us us, held tap $&held V (Vout $&held_vout V, $&vout_sample V at the sampling edge)"
   let k = k + 1
 end
 let k = 1
@@ -119,6 +120,30 @@ while k <= kept_steps
   meas tran tk when v(kept)=half rise=$&k
   let tk_us = tk * 1e6
   echo "kept step $&k at $&tk_us us"
+  let k = k + 1
+end
+* each pg_raw edge: the 0.40 tap against vref
+let pg_level = v(pg_raw) gt half
+let pg_edges = pg_level[1,n_points-1] - pg_level[0,n_points-2]
+let pg_rises = floor(mean(pg_edges gt 0.5) * length(pg_edges) + 0.5)
+let pg_falls = floor(mean(pg_edges lt -0.5) * length(pg_edges) + 0.5)
+let k = 1
+while k <= pg_rises
+  meas tran te when v(pg_raw)=half rise=$&k
+  meas tran tap_edge find v(xdut.xsense.t40) at=$&te
+  meas tran ref_edge find v(vref) at=$&te
+  meas tran vout_edge find v(vout) at=$&te
+  let te_us = te * 1e6
+  echo "pg_raw rise $&k at $&te_us us, tap $&tap_edge V, vref $&ref_edge V, Vout $&vout_edge V"
+  let k = k + 1
+end
+let k = 1
+while k <= pg_falls
+  meas tran te when v(pg_raw)=half fall=$&k
+  meas tran tap_edge find v(xdut.xsense.t40) at=$&te
+  meas tran ref_edge find v(vref) at=$&te
+  let te_us = te * 1e6
+  echo "pg_raw fall $&k at $&te_us us, tap $&tap_edge V, vref $&ref_edge V"
   let k = k + 1
 end
 meas tran vout_end avg v(vout) from=9.5u to=10u

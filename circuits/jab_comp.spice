@@ -9,23 +9,23 @@
 XMc1n  clkb  clk   vss   vss   sg13_lv_nmos  w=0.3u   l=0.13u
 XMc1p  clkb  clk   vdd   vdd   sg13_lv_pmos  w=0.6u   l=0.13u
 
-* input caps, equal on both sides
-* They hold the residual kick of the latch near 0.5 mV on a 1.6 Mohm tap at tt.
-XCip   inp   vss   cap_cmim  w=13u  l=13u                        $ 0.25 pF
-XCin   inn   vss   cap_cmim  w=13u  l=13u
-
 * preamp bias
 XMb    nb    nb    vdd   vdd   sg13_lv_pmos  w=2u     l=2u
 XRbias nb    vss   vss         rhigh         w=0.5u   l=100u  b=26   $ about 8 Mohm
-XMt    cs    nb    vdd   vdd   sg13_lv_pmos  w=2u     l=2u
+XMt    cs    nb    vdd   vdd   sg13_lv_pmos  w=6u     l=2u          $ 1:3
 
-* preamp, gain about 9
-XM1    pa    inp   cs    cs    sg13_lv_pmos  w=6u     l=1.5u         $ offset
-XM2    pb    inn   cs    cs    sg13_lv_pmos  w=6u     l=1.5u
-XRa    pa    vss   vss         rhigh         w=0.5u   l=100u  b=19   $ about 6 Mohm
-XRb    pb    vss   vss         rhigh         w=0.5u   l=100u  b=19
-XCa    pa    vss   cap_cmim  w=7u  l=7u                             $ absorbs latch kick
-XCb    pb    vss   cap_cmim  w=7u  l=7u
+* preamp, gain about 7, output pole near 0.1 us
+XM1    da    inp   cs    cs    sg13_lv_pmos  w=6u     l=1.5u         $ offset
+XM2    db    inn   cs    cs    sg13_lv_pmos  w=6u     l=1.5u
+
+* cascodes, gates on vss
+* They keep the latch's kick on pa and pb off the input gates, so the taps need no input caps.
+XM1c   pa    vss   da    vdd   sg13_lv_pmos  w=2u     l=0.5u
+XM2c   pb    vss   db    vdd   sg13_lv_pmos  w=2u     l=0.5u
+XRa    pa    vss   vss         rhigh         w=0.5u   l=100u  b=6    $ about 2 Mohm
+XRb    pb    vss   vss         rhigh         w=0.5u   l=100u  b=6
+XCa    pa    vss   cap_cmim  w=4u  l=4u                             $ absorbs latch kick
+XCb    pb    vss   cap_cmim  w=4u  l=4u
 
 * latch
 XMt2   cs2   clkb  vdd   vdd   sg13_lv_pmos  w=1u     l=0.13u

@@ -17,6 +17,6 @@ XMn    in    hb1   out   vss   sg13_lv_nmos  w=0.5u   l=0.3u
 XMp    in    h2    out   vdd   sg13_lv_pmos  w=0.5u   l=0.3u
 
 * hold cap
-XCh    out   vss   cap_cmim  w=26u  l=26u                      $ 1.01 pF
+XCh    out   vss   cap_cmim  w=8u  l=8u                        $ 0.1 pF, the largest load on the taps
 
 .ends jab_hold

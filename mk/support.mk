@@ -5,9 +5,9 @@
 SUPPORT_SIM := signoff sim benches/design/support.toml -j 2
 SUPPORT_ALL := tt,ss_cold,ff_hot
 
-.PHONY: support support-clamp support-comp support-lshift support-coldramp support-fieldloss support-trip
+.PHONY: support support-clamp support-comp support-lshift support-coldramp support-fieldloss support-trip support-track
 
-support: support-clamp support-comp support-lshift support-coldramp
+support: support-clamp support-comp support-lshift support-coldramp support-track
 
 # clamp current from 1.0 to 3.0 V
 support-clamp:
@@ -35,3 +35,7 @@ support-fieldloss:
 # both trip rows, 30 samples at every corner (about 13 CPU-minutes)
 support-trip:
 	$(SUPPORT_SIM) trip_pg trip_up --corner $(SUPPORT_ALL) --samples 30
+
+# taps after reset, after a probe and on a ramp, with power good's edge (DR-18)
+support-track:
+	$(SUPPORT_SIM) sense_track --corner $(SUPPORT_ALL)

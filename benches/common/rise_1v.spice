@@ -19,6 +19,7 @@ Rload  vout  0  100k
 
 .control
 save v(vout) v(xdut.vboost) v(xdut.xharv.rf) v(xdut.s1357) v(xdut.sb1357)
++    v(xdut.ser4) v(xdut.ser26) v(xdut.xshift.parh4) v(xdut.xshift.parh26) v(xdut.xshift.parh1357)
 stop when v(vout) > 1.05
 tran 70p 6u 0 70p
 let vtrace = v(vout)
