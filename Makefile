@@ -4,8 +4,9 @@
 SHELL       := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-CONFIG  := signoff/jabrect.toml
-CONFIGS := $(CONFIG) signoff/jab_core.toml
+CONFIG      := signoff/jabrect.toml
+CORE_CONFIG := signoff/jab_core.toml
+MAIN_CORES  := $(shell n=$$(nproc); [ $$n -gt 1 ] && echo $$((n - 1)) || echo 1)
 LEAVES := jab_dickson jab_substrate jab_swnet jab_match jab_limiter jab_boost jab_clamp jab_reservoir \
           jab_divider jab_hold jab_comp jab_lshift
 TOP_NETS := rfin vout 0 vdd vref strobe hold ser0 ser1 ser2 parh0 parh1 parh2 parl0 parl1 parl2 pg_raw up_raw
@@ -33,9 +34,16 @@ tool-tests:
 
 test: build tool-tests rtl-test signoff
 
-# Every configuration runs even when one fails, and the pending list is printed after them.
+# The core's configuration runs on one core beside the main one, whose last
+# quarter hour leaves cores idle; its log is printed when both are done. Both
+# run even when one fails, and the pending list is printed after them.
 signoff:
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build
+	status=0; \
+	signoff run -j 1 $(CORE_CONFIG) > build/core_signoff.log 2>&1 & core_pid=$$!; \
+	signoff run -j $(MAIN_CORES) $(CONFIG) || status=1; \
+	wait $$core_pid || status=1; \
+	echo; cat build/core_signoff.log; \
 	echo; echo "==== signoff/pending ===="; cat signoff/pending; exit $$status
 
 pending:

@@ -239,9 +239,13 @@ Figures are from the schematic and were made by hand with ``signoff sim`` on
    * - DR-18
      - The divider taps lag Vout by microseconds.
      - high
-     - Lighter tap loads and a settled first probe.
-     - A tap-tracking design bench; whole.
-     - Not reworked yet, listed as dr18_tap_lag.
+     - No comparator input caps, a cascoded preamp with a 0.1 us output
+       pole, and a 0.1 pF hold (doc/support.rst, sections 2.3 to 2.5).
+     - make support-track; whole prints the held value at each probe and
+       the tap and vref at each pg_raw edge.
+     - Power good at 6.75 us at tt and ss_cold (whole rerun by hand). The
+       pg_raw excess is removed. The 0.3 us time constant and the first
+       probe's 2% are out of reach and listed as dr18_tap_lag.
    * - DR-19
      - Releasing lo before hi puts 3.6 V across the open gate's PMOS.
      - high

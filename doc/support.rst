@@ -53,42 +53,48 @@ The divider has 50 equal rhigh units of 0.5u x 67.6u (about 200 kohm each, 10 Mo
 taps count units from vss: t20 at 10, t22 at 11 and t40 at 20, so the ratios are exact whatever
 the sheet resistance. The units are narrow on purpose. A 1u-wide unit halves the ratio mismatch
 but quadruples the distributed capacitance, and at the trip benches' ramp rate it doubled the
-tap lag (section 5).
+tap lag (section 5). The units' own capacitance (about 6.6 fF each in the kit's model) sets a
+floor on the lag. With nothing on the taps, the 0.40 tap reached 63% of a Vout step 0.51 us after
+it at tt (a trial deck by hand, 22 December 2026), so no tap load can bring the divider under
+the 0.3 us that DR-18 asks for. Section 3.6 gives the lag with the loads.
 
 2.4 Hold
 --------
 
-The switch is an sg13_lv NMOS and PMOS pair (0.5u/0.3u) with a 26u x 26u cap_cmim (1.01 pF) on
-the held side. Two inverters on vdd make the phases. The switch has no dummies. The first cut had
+The switch is an sg13_lv NMOS and PMOS pair (0.5u/0.3u) with an 8u x 8u cap_cmim (0.1 pF) on
+the held side. The cap was 1.01 pF in the first cut, where it gave the 0.22 tap a lag of about
+2 us (DR-18). At 0.1 pF the pedestal is about ten times larger (section 4.2), and trip_climb still
+holds. Two inverters on vdd make the phases. The switch has no dummies. The first cut had
 half-size lv dummies, which are on while the switch holds, and the NMOS dummy's gate current
 (about 90 pA at ff_hot, with vdd across its oxide) lifted the held tap by about 2 mV in 20 us
-(section 5, item 8). Without them the pedestal is -0.15 to -0.43 mV (section 4.2), and the held
-tap drifts by about 0.02 mV/us at ff_hot (one sample, source not traced to a device).
+(section 5, item 8).
 
 2.5 Comparator
 --------------
 
-The comparator is a static PMOS preamp in front of a PMOS-input StrongARM with a NOR output
-latch. The devices are listed in the next table.
+The comparator is a cascoded static PMOS preamp in front of a PMOS-input StrongARM with a NOR
+output latch. The devices are listed in the next table.
 
 =================== ================================== =========================================
 Device              Size                               Reason
 =================== ================================== =========================================
-input caps          13u x 13u cap_cmim, 0.25 pF        equal on both inputs, limit the kick
 preamp pair         lv PMOS 6u/1.5u, well on cs        offset, about 0.7 mV each
-preamp loads        rhigh about 6 Mohm                 gain about 9 at 35 nA a side
-preamp bias         lv PMOS 2u/2u, rhigh 8 Mohm        about 70 nA at tt, mirrored 1:1
-preamp output caps  7u x 7u cap_cmim                   absorb the latch's kick
+preamp cascodes     lv PMOS 2u/0.5u, gate on vss       keep the latch's kick off the inputs
+preamp loads        rhigh about 2 Mohm                 gain about 7, output pole near 0.1 us
+preamp bias         lv PMOS 2u/2u, rhigh 8 Mohm        about 70 nA at tt, mirrored 1:3
+preamp output caps  4u x 4u cap_cmim                   absorb the latch's kick
 latch input pair    lv PMOS 1u/0.5u                    offset divided by the preamp gain
 latch               lv PMOS 1u/0.26u, NMOS 0.6u/0.26u  longer than minimum for offset
 =================== ================================== =========================================
 
 The preamp is the isolation of DR-4. Its input devices carry a constant current, so the common
-source of the latch never reaches the taps. What remains is the kick of the latch on the preamp
-outputs, which comes back through the preamp's gate-drain overlap, and the equal input caps hold
-it below 1 mV at the comparator bench. The decision is made on the rising edge of clk, and the
-output is high when inp is above inn. One comparator with its strobe and output buffers draws
-262 nA from vdd at tt (0.31 uW), so the pair sits near the 0.8 uW budget.
+source of the latch never reaches the taps. The cascodes, with their wells on vdd, hold the kick
+of the latch on the preamp outputs away from the input pair's drains, so the inputs need no
+caps. In the first cut equal 0.25 pF input caps did that job, and together with the 6 Mohm loads
+they made the sensing path slow (section 5, item 18). The decision is made on the rising edge of
+clk, and the output is high when inp is above inn. One comparator with its strobe and output
+buffers draws 434 nA from vdd at tt (0.52 uW), so the pair takes about 1.0 uW of the 1.5 uW
+that the overhead budget gives the two comparators.
 
 2.6 Level shifter and line drivers
 ----------------------------------
@@ -156,15 +162,17 @@ contains the lag of the source and the 0.8 mV step.
 =========== ============ ============ ============ ============ ===============
 Corner      Kick inp     Kick inn     Offset       At the gates vdd current
 =========== ============ ============ ============ ============ ===============
-tt          0.45 mV      0.47 mV      2.0 mV       1.37 mV      262 nA
-ss_cold     0.29 mV      0.30 mV      2.8 mV       1.95 mV      170 nA
-ff_hot      0.79 mV      0.74 mV      1.2 mV       0.81 mV      495 nA
+tt          0.30 mV      0.20 mV      0.40 mV      0.28 mV      434 nA
+ss_cold     0.05 mV      0.04 mV      0.40 mV      0.25 mV      275 nA
+ff_hot      6.36 mV      4.84 mV      0.40 mV      0.19 mV      808 nA
 =========== ============ ============ ============ ============ ===============
 
 With 30 mismatch samples at tt (``signoff sim benches/design/support.toml support_comp --corner
-tt --samples 30 -j 2``), 29 runs gave an offset of 1.97 mV mean and 1.39 mV sigma at the
-sources (1.34 mV mean and 1.38 mV sigma at the gates), and the largest kick was 0.48 mV. One run
-stopped on 'timestep too small' at the strobe buffer's input.
+tt --samples 30 -j 2``), the offset at the sources spread from -2.0 to 2.8 mV with a sigma of
+1.31 mV, and the largest kick was 0.52 mV. At ff_hot the preamp runs at about three times its tt
+current, its outputs rise towards the cascodes' sources, and the kick on 1.6 Mohm grows to
+6.4 mV. It has decayed by the next decision, and trip_pg and trip_climb hold there (section
+4.2). These figures are from ``make support-comp`` on the second cut, 22 December 2026.
 
 3.3 Level shifter power-up and switching
 ----------------------------------------
@@ -240,6 +248,33 @@ through the unpowered buffer's output junction.
 Both cases return to 8x1, so the second review's case 2 is closed at tt for a field loss. The
 other corners and the make target's five samples have not been run.
 
+3.6 Tap tracking
+----------------
+
+``make support-track`` drives jab_sense (divider, hold and both comparators, strobed at 1.25 MHz)
+from an ideal Vout. Vout steps from 0 to 2.0 V at 0.3 us, steps to 2.2 V at 4.5 us while the hold
+is open from 4 to 6 us, drops to 0 at 8 us and ramps up at 0.3 V/us from 9 us, so 0.40 x Vout
+passes 0.6 V at 14 us. The next table gives, for the second cut, the time for each tap to reach
+63% of the step and to settle within 2%, the time for the held tap to come back within 2% after
+the probe, and on the ramp the delay of the 0.40 tap's crossing of vref and of pg_raw's rising
+edge behind 0.40 x Vout, with the tap's excess over vref at that edge.
+
+=========== =================== =================== ========== ============= =============== ======
+Corner      63%: t40, t22, t20  2%: t40, t22, t20   Hold back  Tap crossing  pg_raw edge     Excess
+=========== =================== =================== ========== ============= =============== ======
+tt          0.77, 1.02, 1.03 us 2.43, 2.65, 2.66 us 0.26 us    0.65 us       0.80 us         18 mV
+ss_cold     0.92, 1.26, 1.27 us 3.18, 3.49, 3.50 us 0.57 us    0.86 us       1.60 us         86 mV
+ff_hot      0.59, 0.76, 0.77 us 1.67, 1.80, 1.81 us 0.10 us    0.45 us       0.80 us         46 mV
+=========== =================== =================== ========== ============= =============== ======
+
+pg_raw rises at the first strobe after the tap crosses vref at every corner, so the comparator no
+longer adds a lag of its own, and the excess at the edge is the tap's slope times the wait for
+that strobe. With the first cut's sensing path (0.25 pF input caps, 1 pF hold, 6 Mohm preamp
+loads), a first version of this deck with a 0.3 V/us ramp from 6 us gave a tap crossing 2.4 us
+late at tt, and pg_raw did not rise at all in the 3 us that followed, with the tap 100 mV over
+vref. The 0.3 us time constant of DR-18 is not reached, because the divider alone takes 0.51 us
+(section 2.3). The lag that remains is listed in signoff/pending as dr18_tap_lag.
+
 4. Row benches
 ==============
 
@@ -266,8 +301,8 @@ ff_hot      0.60 V            1.0 V max
 -----------------------
 
 Both decks drive Vout through 10 kohm into the real divider, strobe through sg13g2_buf_1 at
-1.25 MHz from a source with 0.1 ns edges behind 1 kohm, and take vref from {vref} through
-10 kohm. The comparator that is not under test is represented by its input caps. The decks run
+1.25 MHz from a source with 0.5 ns edges behind 1 kohm, and take vref from {vref} through
+10 kohm. The comparator that is not under test is in the deck and strobed with the other. The decks run
 under gear with a 20 ns maximum step. The strobes at 0.4 and 1.2 us see a still Vout and give
 the kick figures, and the ramp corners sit between strobe edges. trip_pg starts 12 mV below the
 trip at the tap and ramps 2.5 mV a strobe from 1.4 us. trip_up holds the 0.22 tap at 1.5 V,
@@ -276,30 +311,31 @@ then ramps it 1 mV a strobe, up to 12.25 mV above the trip at the last strobe (1
 the first strobe of the window (2.0 us), a comparator already high before it, or no trip at all
 fails the run.
 
-The statistics in the next table are from ``signoff sim benches/design/support.toml trip_pg
-trip_up --corner tt,ss_cold,ff_hot --samples 30 -j 2``, run on the decks and circuits as they
-stand. Every one of the 180 runs completed.
+The statistics in the next table are from ``make support-trip`` (30 samples at each corner) on
+the second cut's sensing path, 22 December 2026. Every one of the 180 runs completed.
 
 =========== ======= ======== ======== ================ ============== ============ =========
 Row         Corner  Mean     Sigma    Mean -/+ 3 sigma Gate offset    Tap lag mean Runs
                                                        mean, sigma
 =========== ======= ======== ======== ================ ============== ============ =========
-trip_pg     tt      11.5 mV  2.25 mV  4.7 to 18.2 mV   4.6, 1.6 mV    6.8 mV       30
-trip_pg     ss_cold 14.6 mV  2.54 mV  7.0 to 22.2 mV   5.5, 1.7 mV    9.1 mV       30
-trip_pg     ff_hot  8.0 mV   2.51 mV  0.5 to 15.5 mV   3.8, 2.0 mV    4.3 mV       30
-trip_up     tt      4.8 mV   1.46 mV  0.4 to 9.2 mV    2.4, 1.5 mV    2.1 mV       30
-trip_up     ss_cold 6.8 mV   1.31 mV  2.8 to 10.7 mV   3.3, 1.3 mV    3.1 mV       30
-trip_up     ff_hot  2.6 mV   1.83 mV  -2.9 to 8.0 mV   1.5, 1.8 mV    1.2 mV       30
+trip_pg     tt      4.0 mV   2.05 mV  -2.1 to 10.1 mV  2.0, 1.8 mV    1.9 mV       30
+trip_pg     ss_cold 4.9 mV   1.75 mV  -0.4 to 10.1 mV  2.2, 1.4 mV    2.7 mV       30
+trip_pg     ff_hot  3.4 mV   2.26 mV  -3.4 to 10.2 mV  2.3, 2.0 mV    1.1 mV       30
+trip_up     tt      3.3 mV   1.65 mV  -1.6 to 8.3 mV   0.8, 1.4 mV    0.7 mV       30
+trip_up     ss_cold 4.6 mV   1.43 mV  0.3 to 8.9 mV    0.9, 1.2 mV    1.0 mV       30
+trip_up     ff_hot  1.8 mV   2.67 mV  -6.2 to 9.8 mV   0.9, 2.0 mV    0.4 mV       30
 =========== ======= ======== ======== ================ ============== ============ =========
 
-trip_pgood is inside its 30 mV and trip_climb inside its 12 mV at every corner. The gate offset
-is the comparator's own error at the trip strobe, including the step of the ramp. The tap lag is
-the rest, the divider's mismatch and the lag of the tap behind Vout at the bench's ramp rate. The
-lag grew with the faster ramps of the shorter decks (trip_pg 3.1 mV at tt in the first cut,
-trip_up 0.8 mV), and it is now the largest systematic term. The kick on the tap over one strobe
-is 0.49 mV (trip_pg, tt), 0.74 mV (trip_pg, ff_hot), 0.43 mV (trip_up, tt) and 1.27 mV (trip_up,
-ff_hot), against 0.07 to 0.67 mV on the other input. The hold's pedestal, from 0.15 us to 1.35
-us, is -0.29 mV at tt, -0.15 mV at ss_cold and -0.43 mV at ff_hot, with a sigma of 0.01 mV.
+trip_pgood is inside its 30 mV and trip_climb inside its 12 mV at every corner, with the least
+margin for trip_climb at ff_hot (2.2 mV). The gate offset is the comparator's own error at the
+trip strobe, including the step of the ramp. The tap lag is the rest, the divider's mismatch and
+the lag of the tap behind Vout at the bench's ramp rate. Against the first cut (mean 11.5 mV for
+trip_pg at tt) the lighter taps and the faster preamp took most of the systematic part away. The
+hold's pedestal is now -3.3 mV at tt, -1.8 mV at ss_cold and -5.4 mV at ff_hot, ten times the
+first cut's with a tenth of the cap. The kick on the 0.20 tap over the first still strobe is up
+to 3.0 mV at tt and 13.6 mV at ff_hot in trip_up, most of it the hold switch's opening at 0.2 us
+still decaying through the divider, and at most 1.1 mV (tt) and 6.9 mV (ff_hot) on the 0.40 tap
+in trip_pg.
 
 One sample takes 4.2 s of CPU for trip_pg and 3.4 s for trip_up at tt on one thread (tt sample
 1 of each, rerun from the deck of that run and timed with /usr/bin/time).
@@ -490,21 +526,42 @@ Each failure met during the first cut is listed below with its cause and fix.
     the node between them had no dc path while Mg was off, and in simulation it went to -16.5 V
     during the power-up ramp, which the stress bench reported as 688% of the rating on Mq and
     Mg. With Mg on the rail side the node stays between 0 and vboost.
+18. Power good late in the whole run (DR-18). At ss_cold in the second cut's CI run power good
+    did not rise within 10 us. A rerun of that whole run with its sensing nodes saved (trial
+    deck by hand, 22 December 2026) showed Vout passing 1.5 V at 4.16 us, the 0.40 tap reaching
+    0.6 V only at 8.03 us, and pg_raw rising at about 10 us. The tap carried 0.25 pF of input
+    cap, the 0.22 tap 1 pF of hold cap, and the preamp's 6 Mohm loads gave it an output pole
+    near 0.6 us, so on a rising tap the comparator decided late as well (the 76 mV excess of
+    the first cut). Fixed with the cascoded preamp of section 2.5, no input caps and a 0.1 pF
+    hold. The same rerun on the fixed circuits gave power good at 6.75 us at tt and at ss_cold.
+19. Speed-up ladder. A first try kept every load and put cap_cmim across each divider segment,
+    sized as 1/R less the tap loads (0.31, 0.96, 3.0 and 0.26 pF). At a step the 0.40 tap
+    jumped to 93% of its value, then sagged to 82% within 0.3 us as the units' inner nodes,
+    still at 0 V, drew on it, and then crept back with the ladder's own time constant of
+    several microseconds. The ladder was removed.
+20. Cascode wells on cs. With the cascodes' wells on the pair's common source, the latch's kick
+    reached that node through the cascodes' drain junctions and came back through the input
+    pair: 16 to 21 mV on the 0.20 tap at ff_hot in trip_up. With the wells on vdd it fell to
+    the figures of section 4.2.
+21. 'timestep too small' with both comparators strobed. When the trip decks gained the second
+    comparator in place of its input caps, one trip_pg sample (ss_cold, sample 19, at 14.8 us)
+    and two trip_up samples at ss_cold stopped in the strobe buffer's first stage with the
+    0.1 ns source edge. The same sample ran through with a 0.5 ns edge and with a 5 ns step
+    limit, and gave the same trip. The decks now use 0.5 ns edges.
 
 6. Open items
 =============
 
 The following items are not closed by this cut.
 
-- trip_climb's margin is smallest at ss_cold (mean plus 3 sigma 10.7 mV against 12 mV), where
-  the comparator's systematic offset (3.3 mV) and the tap lag (3.1 mV) are largest.
-- The held tap still drifts by about 0.02 mV/us at ff_hot, and the source was not traced.
-- The tap lag is part of every trip figure and grows with the ramp rate, so the trip figures
-  depend on the bench's ramp (2.5 mV a strobe for trip_pg, 1 mV for trip_up). The hold tracks
-  the 0.22 tap with a time constant of about 1.7 Mohm x 1.3 pF, or 2.2 us.
+- trip_climb's margin is smallest at ff_hot (mean plus 3 sigma 9.8 mV against 12 mV), where the
+  hold's pedestal (-5.4 mV) and the sigma (2.7 mV) are largest.
+- The taps lag Vout by 0.6 to 0.9 us at the 0.40 tap and 0.8 to 1.3 us at the 0.22 tap (section
+  3.6), against the 0.3 us of DR-18, and the first probe samples while Vout still rises fast.
+  Both are listed as dr18_tap_lag.
 - The series line's gate load (about 2 pF for four junctions) lifts the line on a fast ramp
-  (section 3.3) until the keeper takes it back. The cold start on the whole array (section 4.4)
-  came up in 8x1 at tt only.
+  (section 3.3) until the keeper takes it back. In the cold start the series lines peak at 0.22
+  to 0.65 V and end low at every corner (row cold_start_8x1, doc/top.rst, section 2.11).
 - A high ser or parh line draws about 50 nA from vboost at 3.2 V while the rail is up (section
   2.6), about 0.3 uA in 1x8.
 - The Vout dip of 0.78 V at the 4x2 to 2x4 step in stress (section 4.4) is not traced.

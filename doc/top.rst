@@ -201,8 +201,16 @@ The planted fault lshift_default_swapped makes every shifter wake with its outpu
 patched copy (``signoff sim`` by hand, 22 December 2026) cold start reached 1.0 V at 0.92, 0.77
 and 1.07 us at tt, ss_cold and ff_hot, against 3.24 us at tt for the product, because the lines
 that wake high put the array in a grouping that charges 20 pF into 100 kohm faster than 8x1. The
-cold_start row therefore cannot see this slip. The fault stays listed until it is aimed at a
-row that does.
+cold_start row therefore cannot see this slip, and that fault entry stays as a listed miss.
+
+The coldstart bench now also prints the highest of the six ser and parh shifter outputs at the
+run's last point, just past 1.0 V (``benches/common/shift_low.spice``, with its tests in
+``tests/tools/test_shift_low.py``). The project's own row cold_start_8x1 holds it under 0.3 V,
+and a second fault entry runs the same patch against that row. The product gave 0.034, 0.032 and
+0.037 V at tt, ss_cold and ff_hot, and the patched copy 1.41, 1.36 and 1.41 V (``signoff sim`` by
+hand on the product and on a patched copy, 22 December 2026). Each line's peak is printed beside
+it. In the product the series lines of the three classes peak at 0.22 to 0.65 V on the fast
+start of vboost and then fall, class 1357 (four junctions of gate load) highest.
 
 3. Results
 ==========
