@@ -338,3 +338,113 @@ ss_cold, where Vout averages 2.28 V over the last 0.5 us. The taps' lag (DR-18) 
 remains, since Vout passes 1.5 V early at every corner. In the stress run the deepest Vout dip below its
 level before a step is on the fourth step, the join from 1x8 to 2x4: 0.373 V at tt, 0.370 V at
 ss_cold and 0.458 V at ff_hot.
+
+4.3 Overhead at the settled state
+---------------------------------
+
+The overhead bench (``benches/overhead.sp``, row overhead_analog) measures at the 0 dBm steady
+state in 8x1 with no external load. Bench switches hold Vout and vboost at their settled levels
+until 0.8 us while the rf pumps the stages' own nodes, which takes about 0.6 us. The static power
+is the mean over one strobe period from 1.0 us, and the probe energy is the energy over the next
+two strobe periods, in which the hold opens and class 4 splits and joins back, less the static
+power over the same time. The overhead is the static power plus one probe's energy every 837 us.
+The measurement is ``benches/common/overhead_meas.spice``. It prints no figure when Vout or
+vboost over the static window is more than 0.15 V from its settled level, or when Vout is below
+1.8 V.
+
+Each window holds a whole number of rf periods and starts on one. The rf ripple on vboost (36 mV
+peak to peak at ss_cold) drives about 330 uA peak through the shifters' pin, mostly into the
+lines' gate capacitance, and a window that ends partway through a period keeps part of it. At
+ss_cold, where one strobe period is 721.6 rf periods, the static power read 0.39 uW with a window
+of exactly 0.8 us and 0.60 uW with one of 722 periods.
+
+The settled levels come from a scratch copy of the same deck with the static window moved to
+7.0 us, which gives the clamp's loop time to settle from its start (``signoff sim`` on the copy,
+22 December 2026, schematic). Over that window Vout moved by less than 1 mV and vboost by less
+than 0.5 mV at every corner. The levels are listed in the next table.
+
+========= ========== ==========
+Corner    Vout       vboost
+========= ========== ==========
+tt        2.150 V    2.602 V
+ss_cold   2.332 V    2.805 V
+ff_hot    1.899 V    2.299 V
+========= ========== ==========
+
+The bench gave the figures in the next table (``signoff sim signoff/jabrect.toml overhead
+--corner C -j 1``, 23 December 2026, schematic). The minutes are wall time with about eight
+other single-threaded runs on the machine's 8 cores. The bench took 22 to 23 minutes at tt under
+gear before, with 4.2 us simulated against 3.4 us now.
+
+========= ============ ============ ============ ============ ==========
+Corner    vout_mean    Static       Probe        Overhead     Minutes
+========= ============ ============ ============ ============ ==========
+tt        2.159 V      0.957 uW     15.6 pJ      0.976 uW     4.2
+ss_cold   2.337 V      0.600 uW     22.0 pJ      0.626 uW     4.5
+ff_hot    1.901 V      1.694 uW     11.2 pJ      1.707 uW     4.1
+========= ============ ============ ============ ============ ==========
+
+The row's limit is 8 uW at tt, which is met with 0.976 uW. The bench also prints the static power
+by supply, which is listed in the next table. The divider is the Vout term, and the comparators'
+preamps make most of the logic-rail term.
+
+========= ============ ============ ============
+Corner    Vout         vboost       Logic rail
+========= ============ ============ ============
+tt        0.426 uW     -0.053 uW    0.584 uW
+ss_cold   0.375 uW     -0.116 uW    0.340 uW
+ff_hot    0.503 uW     -0.006 uW    1.197 uW
+========= ============ ============ ============
+
+The bench reads 0.03 uW (3%) below the settled run at tt, which gave 1.007 uW. After the release
+Vout still falls by about 3 mV over the static window and vboost by 1.3 mV with it, and the high
+lines' gates return that charge through the shifters. The shifters' vboost term is negative at
+every corner. It is tied to the rf ripple on the lines against vboost: with vboost held stiff by
+the bench switch through the static window it became -1.0 uW at tt. Its path was not traced.
+
+The probe's energy is almost all drawn from vboost by the class 4 shifters (15.2 of the 17.1 pJ
+in the window at tt), and at one probe every 837 us it adds 0.03 uW or less. Note that the probe
+window ends while vboost is still 0.3 to 0.5 V below its level, because the boost pump refills
+it over about 2 us. The charge that the high lines' gates take back from vboost as it recovers
+is therefore not counted. It is a few pJ, under 0.01 uW at the probe rate.
+
+Three starts were tried before the bench held the settled levels. Each is listed below with what
+it gave at tt.
+
+1. ``.ic`` on Vout alone (the CI run of this landing). The pump caps and the other stage nodes
+   started at zero and took their charge from Vout, which averaged 0.74 V over the static window.
+2. Vout held at 2.17 V and vboost at 2.82 V until 0.8 us. Released, Vout fell to 1.86 V within
+   0.2 us and took about 4 us to come back, because the clamp's shunt, conducting about 170 uA
+   at the hold, turns off only through its 12 Mohm pull-up. The run gave 0.48 uW at a mean Vout
+   of 1.91 V, with vboost falling through the static window.
+3. Vout held 50 mV low, at 2.10 V. The array lifted Vout to 2.58 V within 0.4 us before the
+   clamp's gate came down, and it settled after about 4 us. This is the start of the settled runs
+   above.
+
+The held levels are part of the deck, by corner, and must be taken again from a settled run
+when the array, the clamp, the boost or the sensing level moves Vout or vboost by more than
+about 20 mV. A larger move makes the bench fail rather than read low.
+
+4.4 Measurement tests
+---------------------
+
+The stress bench's per-edge measurement (``benches/common/stress_meas.spice``) is tested by
+``tests/tools/test_stress_meas.py`` on PWL sources placed on the node names the bench reads
+(``tests/cases/stress_meas_toy.spice``). The toy has a ladder of stage voltages, one gate spike
+in the parh window of step 1 on junction 4 and one in the parl window of step 4 on junction 2,
+Vout dips after steps 2, 4 and 5 and a rise after step 3. The tests check every printed edge
+line against a hand calculation, the worst gate and the worst dip with the larger value in
+either place, that a rise is not a dip, and that a missing node, step times out of order and a
+run that ends early each print an error and no figure. The stress bench printed the figures of
+the CI run again at tt with the include (vout_max_v 2.2475 V, peak_pct_of_rating 93.78%,
+vout_dip_v 0.3726 V at step 4, ``signoff sim signoff/jabrect.toml stress --corner tt -j 1``,
+16.3 minutes, schematic).
+
+The overhead measurement is tested by ``tests/tools/test_overhead_meas.py`` on resistors and one
+current pulse behind the bench's five sense sources (``tests/cases/overhead_meas_toy.spice``). The
+tests check the static power, by supply and in all, the probe energy and the mean against a hand
+calculation, that a pulse moved into the static window is counted as static, that Vout or vboost
+away from its level in either direction and Vout below 1.8 V make the run fail, and that a missing
+sense source, windows out of order and a short run each print an error and no figure.
+
+Both are run by ``make tool-tests``.

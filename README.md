@@ -49,9 +49,14 @@ in `signoff/pending`.
 | clamp_stability | at least 45 deg | 69.8 deg | 69.9 deg | 72.9 deg | met |
 | trip_pgood, 3 sigma band of 30 samples | -30 to 30 mV | 4.7 to 18.2 mV | 7.0 to 22.2 mV | 0.5 to 15.5 mV | met |
 | trip_climb, 3 sigma band of 30 samples | -12 to 12 mV | 0.4 to 9.2 mV | 2.8 to 10.7 mV | -2.9 to 8.0 mV | met |
-| overhead_analog | at most 8 uW | 0.68 uW (Vout 0.74 V) | | | met, see pending |
+| overhead_analog | at most 8 uW | 0.68 uW (Vout 0.74 V) | | | met, retaken below |
 | main_pgood_tt and main_pgood, power good | at most 10 us | 9.15 us | no rise | 7.55 us | unmet at ss_cold |
 | main_kept_tt and main_kept, kept steps | at least 1 | 1 | 1 | 1 | met |
+
+The overhead bench now starts from the settled 0 dBm state, with Vout at the clamp. Run outside
+CI after that run (`signoff sim`, schematic, doc/top.rst section 4.3), it gave overhead_analog
+0.976 uW at tt with Vout at 2.159 V, and 0.626 and 1.707 uW at ss_cold and ff_hot, in 4 to 5
+minutes a corner.
 
 At ss_cold Vout reaches 2.28 V but power good does not rise within the 10 us run, because the
 divider taps still lag Vout by microseconds (DR-18). The model, logic and flow rows
