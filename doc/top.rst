@@ -448,3 +448,57 @@ away from its level in either direction and Vout below 1.8 V make the run fail, 
 sense source, windows out of order and a short run each print an error and no figure.
 
 Both are run by ``make tool-tests``.
+
+4.5 Vout dip at the join from 1x8 to 2x4
+----------------------------------------
+
+The dip was traced at tt on a scratch copy of the stress deck that builds the top from its
+three levels with 0 V sources in each branch of Vout (array, reservoir, clamp, boost rail and
+sensing level) and in the shifters' vboost pin, run to 6.0 us (``signoff sim`` on the copy,
+22 December 2026, schematic). The charge through each branch in the three 200 ns windows of the
+join (parh edge at 4.8 us, ser edge at 5.0 us, parl edge at 5.2 us) is listed in the next table
+with Vout at the start of each window. The array's charge is counted into Vout and the others'
+out of it.
+
+=============== ============ ============ ============ ============ ============
+Window          Vout         Array        Clamp        Boost rail   Reservoir
+=============== ============ ============ ============ ============ ============
+parh, 4.8 us    1.912 V      24.5 pC      21.8 pC      2.6 pC       0.1 pC
+ser, 5.0 us     1.928 V      0.6 pC       1.1 pC       1.9 pC       -2.4 pC
+parl, 5.2 us    1.539 V      17.6 pC      14.0 pC      0.9 pC       2.6 pC
+=============== ============ ============ ============ ============ ============
+
+The dip falls wholly in the ser window, from 1.93 to 1.54 V, and Vout starts to recover within
+25 ns of the parl edge. Its cause is a short through the junctions during the dead time between
+the two edges. Once the series gates of class 1357 close, the parallel NMOS of the same
+junctions still ties each lo to vss, so the output of stage 1 is held at 30 mV, and those of
+stages 3, 5 and 7 lie on the same path (only stage 1's was recorded). The shorted stages load the
+rf node, whose swing on the pump nodes of stages 1 and 2 falls from 3.55 to 1.71 V peak to peak,
+and no stage can then lift a full Vout in 1x8. The array delivers 0.6 pC in the 200 ns against
+about 25 pC before the edge.
+
+While the array is cut off, Vout carries two loads on its reservoir, which is 6 pF (two 3.0 pF
+units). The shifter of serb1357 takes 1.9 pC from vboost for the series NMOS gates of four
+junctions, and vboost falls from 2.68 to 1.93 V. Because the boost rail's 4.9 pF reservoir is
+returned to Vout, that charge comes out of Vout. The clamp takes 1.1 pC more. These 3.0 pC less
+the array's 0.6 pC, over the 6.07 pF that the reservoir's own charge gives (2.36 pC for the
+0.389 V fall), account for the fall within 10 mV.
+
+The split from 2x4 to 1x8 (step 3) has the same short between its parl and ser edges, and the
+array delivers 0.8 pC in that window. No shifter toggles from vboost there, and the clamp's
+2.6 pC takes Vout down by 0.29 V. The ser edge that follows draws 3.7 pC from vboost for the
+series PMOS gates and takes Vout 0.06 V lower, for the step's dip of 0.35 V. The joins of
+classes 26 and 4 short fewer stages, which fits their smaller dips.
+
+The clamp takes most of the array's current throughout the stress run, 131 of 144 uA at a Vout
+of 1.9 V just before the join, against 15.6 nA at 1.8 V in its dc sweep (doc/clamp.rst). Vout is
+still climbing at about 0.24 V/us in this run. The likely cause is that the shunt's gate follows
+Vout only through the 12 Mohm pull-up, so the shunt conducts while Vout rises. This would slow
+every climb that starts from a low Vout. It was not examined further here.
+
+A break-before-make order in the controller is proposed as the fix, so that the series gates and
+the parallel NMOS of one junction are never on together. A split would open the series gates
+before it raises parl, and a join would lower parl before it closes the series gates. Each lo
+then floats for one dead time on its stage's hold cap. This has not been simulated, and the
+stress bench must be rerun with it for the gate voltages of the floating lo nodes. A larger Vout
+reservoir would reduce the dip in proportion, and a shorter dead time would shorten the outage.
