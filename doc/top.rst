@@ -502,11 +502,25 @@ The clamp takes most of the array's current throughout the stress run, 131 of 14
 of 1.9 V just before the join, against 15.6 nA at 1.8 V in its dc sweep (doc/clamp.rst). Vout is
 still climbing at about 0.24 V/us in this run. The likely cause is that the shunt's gate follows
 Vout only through the 12 Mohm pull-up, so the shunt conducts while Vout rises. This would slow
-every climb that starts from a low Vout. It was not examined further here.
+every climb that starts from a low Vout. The clamp has since gained a gate bootstrap (section
+4.6, doc/clamp.rst, section 3.3).
 
-A break-before-make order in the controller is proposed as the fix, so that the series gates and
-the parallel NMOS of one junction are never on together. A split would open the series gates
-before it raises parl, and a join would lower parl before it closes the series gates. Each lo
-then floats for one dead time on its stage's hold cap. This has not been simulated, and the
-stress bench must be rerun with it for the gate voltages of the floating lo nodes. A larger Vout
-reservoir would reduce the dip in proportion, and a shorter dead time would shorten the outage.
+A break-before-make order in the controller would keep the series gates and the parallel NMOS of
+one junction from being on together, but a split would then open the series gates before it
+raises parl, and each lo would float for one dead time while its series gate is open, which is
+the case that DR-19 forbids. It has not been simulated. A larger Vout reservoir would reduce the
+dip in proportion, and a shorter dead time would shorten the outage. The dip is listed as
+stress_dip.
+
+4.6 Sensing path and clamp
+--------------------------
+
+Two reworks followed the traces above. The sensing path lost its comparator input caps and most
+of its hold cap, and its preamp is cascoded and about six times faster (doc/support.rst, sections
+2.3 to 2.5 and 3.6, failure 18). A rerun of the whole run with the sensing nodes saved (trial
+deck by hand, 22 December 2026, schematic) gave power good at 6.75 us at tt and at ss_cold,
+against 9.15 us and no rise in the CI run of the second cut, and the tap now crosses vref 0.72 us
+after 0.40 x Vout does at tt, against 3.9 us at ss_cold before. The bench whole now prints, at
+each probe, the held value with Vout at the sampling edge, and at each pg_raw edge, the tap,
+vref and Vout. The clamp's shunt gate now follows fast moves of Vout through a 0.6 pF bootstrap
+cap (doc/clamp.rst, section 3.3), with the Miller cap raised to 0.33 pF to keep the margin.
