@@ -108,8 +108,8 @@ model sections, 22 December 2026) took 2.4, 2.5 and 3.8 uW at a 1.1 V peak with 
 (ss_cold, tt, ff_hot), and let vboost reach 3.62, 3.53 and 3.42 V at a 1.6 V peak with Vout at
 2.4 V. One stage was kept. Its bound diode then carries a few hundred nanoamperes at -10 dBm.
 
-A shifter toggle takes more charge than the rail's reservoir holds, because each shifter carries
-two 3 pF power-up default capacitors. The floor diode takes the rest of that charge from Vout.
+A shifter toggle takes more charge than the rail's reservoir holds, most of it the gate charge of
+the four series gates of class 1357. The floor diode takes the rest of that charge from Vout.
 Its well is on vboost, which is the higher side in normal running. The reservoir is returned to
 Vout, not to vss, so that it rides up with Vout in a start-up and the pump only has to lift it
 by the boost itself (section 3.4).
@@ -166,36 +166,52 @@ loss inside the core.
 
 rect_boost holds Vout with a source and drives the rail from an ideal rf source. All six shifters
 run from vboost, as after the three-line rework, each driving the switch-network gates it has in
-the core. Class 1357 splits at 1 us (ser, then par 200 ns later) and joins at 3 us. The results
-are given in the next table.
+the core. Class 1357 splits at 1 us (ser, then par 200 ns later) and joins at 3 us. The figures
+are from the schematic with the shifters' 0.5 pF default caps (``make rect-boost``, 22 December
+2026). The results at tt are given in the next table.
 
 ================================================= ========== ========== ==========
 Figure (tt)                                       -10 dBm    -5 dBm     0 dBm
 ================================================= ========== ========== ==========
 rf peak, Vout held (V)                            1.10       1.30       1.60
                                                   1.55       1.20       2.40
-Draw from rf before the split (uW)                1.32       3.14       12.6
-vboost above Vout before the split (V)            0.539      0.610      0.706
-Charge from the rail in 200 ns after the split    8.02       6.20       18.7
+Draw from rf before the split (uW)                1.33       3.18       12.6
+vboost above Vout before the split (V)            0.537      0.606      0.707
+Charge from the rail in 200 ns after the split    3.90       3.22       7.77
 (pC)
-Lowest vboost above Vout after the split (V)      -0.684     -0.450     -0.772
-vboost above Vout 200 ns after the split (V)      -0.437     -0.192     -0.336
-ser 1357 line 200 ns after the split (V)          0.832      0.594      2.037
-serb 1357 line 400 ns after the join (V)          1.178      1.081      2.304
-vboost above Vout at 4.5 to 5 us (V)              0.317      0.576      0.708
+Lowest vboost above Vout after the split (V)      -0.235     0.029      -0.424
+vboost above Vout 200 ns after the split (V)      -0.058     0.185      -0.010
+ser 1357 line 200 ns after the split (V)          1.489      1.380      2.381
+serb 1357 line 400 ns after the join (V)          1.589      1.529      2.720
+vboost above Vout at 4.5 to 5 us (V)              0.367      0.610      0.710
 ================================================= ========== ========== ==========
 
-The draw is 1.3% and 1.0% of the available power at -10 and -5 dBm, and vboost holds 3.11 V at
-0 dBm with Vout at 2.4 V. The ss_cold and ff_hot runs of this bench were not made. The rail
-gives about 8 pC in the 200 ns after a split at -10 dBm, most of it from Vout through the floor
-diode. Of that, only the reservoir's 4.9 pF times its 0.54 V of boost (2.6 pC) comes while
-vboost stays above Vout. The split's shifter draws its outb capacitor's charge at once, so
-vboost falls 0.68 V below Vout and the ser line reaches only 0.83 V in 200 ns at -10 dBm,
-against 1.55 V of Vout. The join leaves serb 0.37 V below Vout after 400 ns, and the boost is
-back to 0.32 V above Vout after about 1.5 us. The rail meets the 2% draw, but it does not carry
-a full toggle of shifters with 3 pF default capacitors within the 200 ns step. The 0 dBm case
-of the tt run printed its figures with the suffix _0, because ngspice read the tag 0dbm as a
-number. The tag is now dbm0.
+The same bench at the other two corners gives the figures in the next table.
+
+================================================= ========== ========== ==========
+Figure                                            ss_cold    tt         ff_hot
+================================================= ========== ========== ==========
+Draw from rf before the split, -10 dBm (uW)       1.11       1.33       2.04
+Draw from rf before the split, -5 dBm (uW)        2.71       3.18       4.59
+vboost at 0 dBm, Vout at 2.4 V (V)                3.159      3.107      3.040
+Lowest vboost above Vout after the split,         -0.254     -0.235     -0.242
+-10 dBm (V)
+ser 1357 line 200 ns after the split, -10 dBm (V) 1.466      1.489      1.476
+serb 1357 line 400 ns after the join, -10 dBm (V) 1.512      1.589      1.664
+================================================= ========== ========== ==========
+
+With 0.5 pF default caps a split at -10 dBm takes 3.9 pC from the rail in 200 ns, against
+8.0 pC with the former 3 pF caps. vboost now dips 0.24 V below Vout instead of 0.68 V, and the
+ser line reaches 1.49 V of the 1.55 V Vout in 200 ns at tt instead of 0.83 V. The join leaves
+serb within 2 mV of vboost after 400 ns. Of the split's charge the reservoir still gives only its
+4.9 pF times the 0.54 V boost (2.6 pC), and the floor diode takes the rest from Vout. vboost
+stays under the 3.2 V bound at 0 dBm at every corner.
+
+The draw is 1.3% and 1.0% of the available power at -10 and -5 dBm at tt. At ff_hot it is 2.04%
+at -10 dBm, just over the 2% target. The bench drives a 1.1 V peak at every corner, while the
+array at -10 dBm at ff_hot gives about 0.96 V (section 3.3), so the figure is an upper bound.
+The 0 dBm case of the first tt run printed its figures with the suffix _0, because ngspice read
+the tag 0dbm as a number. The tag is now dbm0.
 
 3.3 Limiter
 -----------
