@@ -13,9 +13,16 @@ cross: cross-clamp cross-sens cross-start cross-lshift cross-trip cross-boost cr
 cross-clamp:
 	$(CROSS_SIM) clamp support_clamp --corner $(CROSS_CORNERS) --out build/signoff/cross.clamp
 
+# The rf decks pick their starting Vout (cix) from the logic rail, which does not
+# tell the crossing corners apart. Each run therefore starts from the normal corner
+# whose passives it shares: cix=0 (ss_cold) for wcs, cix=2 (ff_hot) for bcs. Only
+# ff_pwcs needs it in sens, where from the ff_hot start Vout was still falling by
+# 1.3% at the 9 us cap.
+
 # -10 dBm in 2x4 into 1 Mohm
 cross-sens:
-	$(CROSS_SIM) sens --corner $(CROSS_CORNERS) --out build/signoff/cross.sens
+	$(CROSS_SIM) sens --corner ss_hot,ff_cold,ss_pbcs --out build/signoff/cross.sens
+	$(CROSS_SIM) sens --corner ff_pwcs --at cix=0 --out build/signoff/cross.sens.ff_pwcs
 
 # start-up in 8x1, logic rail up and held at 0 V
 cross-start:
@@ -24,9 +31,9 @@ cross-start:
 cross-lshift:
 	$(CROSS_SIM) lshift --corner $(CROSS_CORNERS) --out build/signoff/cross.lshift
 
-# five fixed seeds a corner, not the rows' thirty
+# thirty fixed seeds a corner (about 7 minutes in all)
 cross-trip:
-	$(CROSS_SIM) trip_pg trip_up --corner $(CROSS_CORNERS) --samples 5 --out build/signoff/cross.trip
+	$(CROSS_SIM) trip_pg trip_up --corner $(CROSS_CORNERS) --out build/signoff/cross.trip
 
 cross-boost:
 	$(CROSS_SIM) rect_boost --corner $(CROSS_CORNERS) --out build/signoff/cross.boost
@@ -40,4 +47,5 @@ cross-limiter:
 
 # -5 dBm into 47 kohm, four groupings a corner (about 15 minutes a run)
 cross-eff:
-	$(CROSS_SIM) eff --corner $(CROSS_CORNERS) --out build/signoff/cross.eff
+	$(CROSS_SIM) eff --corner ss_hot,ff_pwcs --at cix=0 --out build/signoff/cross.eff.wcs
+	$(CROSS_SIM) eff --corner ff_cold,ss_pbcs --at cix=2 --out build/signoff/cross.eff.bcs
