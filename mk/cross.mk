@@ -47,5 +47,5 @@ cross-limiter:
 
 # -5 dBm into 47 kohm, four groupings a corner (about 15 minutes a run)
 cross-eff:
-	$(CROSS_SIM) eff --corner ss_hot,ff_pwcs --at cix=0 --out build/signoff/cross.eff.wcs
-	$(CROSS_SIM) eff --corner ff_cold,ss_pbcs --at cix=2 --out build/signoff/cross.eff.bcs
+	$(CROSS_SIM) cross_eff --corner ss_hot,ff_pwcs --at cix=0 --out build/signoff/cross.eff.wcs
+	$(CROSS_SIM) cross_eff --corner ff_cold,ss_pbcs --at cix=2 --out build/signoff/cross.eff.bcs
