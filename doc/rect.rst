@@ -251,6 +251,13 @@ group of one stage keeps its diodes within 3.3 V (two rf peaks across a diode). 
 not met (section 5). The limiter node swings 4.1 V peak to peak at ss_cold, about 1 V a device
 in each stack of two, within the 3.3 V rating.
 
+The table predates the clamp's gain stage. Rerun on the present circuits at ss_cold (``signoff sim
+benches/design/rect.toml rect_limiter --corner ss_cold``, 22 December 2026, schematic), the 0 dBm
+case gives an rf peak of 1.48 V and a Vout of 1.06 V, with the limiter drawing 3.7 uW. The clamp
+pulls Vout from the bench's 2.6 V start down to about 1.05 V within 20 ns and then holds its
+gate near vss, so that case no longer shows the limiter's bound (doc/crossings.rst, section 4.3).
+The -10 dBm case gives a limiter draw of 0.10 uW, as before.
+
 3.4 Stage width and match
 -------------------------
 
