@@ -1,10 +1,51 @@
 # ------------------------------------------------------------------------------
 # cross.mk  crossing-corner runs outside CI
 # ------------------------------------------------------------------------------
-CROSS_SIM     := signoff sim benches/design/cross.toml -j 2
+CROSS_CFG     := benches/design/cross.toml
+CROSS_SIM     := signoff sim $(CROSS_CFG) -j 2
 CROSS_CORNERS := ss_hot,ff_cold,ss_pbcs,ff_pwcs
 
-.PHONY: cross-clamp
+.PHONY: cross cross-clamp cross-sens cross-start cross-lshift cross-trip cross-boost cross-limiter \
+        cross-eff
+
+cross: cross-clamp cross-sens cross-start cross-lshift cross-trip cross-boost cross-limiter
 
 cross-clamp:
 	$(CROSS_SIM) clamp support_clamp --corner $(CROSS_CORNERS) --out build/signoff/cross.clamp
+
+# The rf decks pick their starting Vout (cix) from the logic rail, which does not
+# tell the crossing corners apart. Each run therefore starts from the normal corner
+# whose passives it shares: cix=0 (ss_cold) for wcs, cix=2 (ff_hot) for bcs. Only
+# ff_pwcs needs it in sens, where from the ff_hot start Vout was still falling by
+# 1.3% at the 9 us cap.
+
+# -10 dBm in 2x4 into 1 Mohm
+cross-sens:
+	$(CROSS_SIM) sens --corner ss_hot,ff_cold,ss_pbcs --out build/signoff/cross.sens
+	$(CROSS_SIM) sens --corner ff_pwcs --at cix=0 --out build/signoff/cross.sens.ff_pwcs
+
+# start-up in 8x1, logic rail up and held at 0 V
+cross-start:
+	$(CROSS_SIM) startup coldstart --corner $(CROSS_CORNERS) --out build/signoff/cross.start
+
+cross-lshift:
+	$(CROSS_SIM) lshift --corner $(CROSS_CORNERS) --out build/signoff/cross.lshift
+
+# thirty fixed seeds a corner (about 7 minutes in all)
+cross-trip:
+	$(CROSS_SIM) trip_pg trip_up --corner $(CROSS_CORNERS) --out build/signoff/cross.trip
+
+cross-boost:
+	$(CROSS_SIM) rect_boost --corner $(CROSS_CORNERS) --out build/signoff/cross.boost
+
+# The deck has no logic rail, so signoff takes one corner a run.
+cross-limiter:
+	$(CROSS_SIM) rect_limiter --corner ss_hot --out build/signoff/cross.limiter.ss_hot
+	$(CROSS_SIM) rect_limiter --corner ff_cold --out build/signoff/cross.limiter.ff_cold
+	$(CROSS_SIM) rect_limiter --corner ss_pbcs --out build/signoff/cross.limiter.ss_pbcs
+	$(CROSS_SIM) rect_limiter --corner ff_pwcs --out build/signoff/cross.limiter.ff_pwcs
+
+# -5 dBm into 47 kohm, four groupings a corner (about 15 minutes a run)
+cross-eff:
+	$(CROSS_SIM) cross_eff --corner ss_hot,ff_pwcs --at cix=0 --out build/signoff/cross.eff.wcs
+	$(CROSS_SIM) cross_eff --corner ff_cold,ss_pbcs --at cix=2 --out build/signoff/cross.eff.bcs
