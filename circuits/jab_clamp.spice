@@ -22,12 +22,7 @@ XRs    sense  vss    vss           rhigh         w=0.5u  l=100u  b=60   $ about 
 * This stage makes the knee sharp, so the stack can sit higher.
 XMa    gate   sense  vss    vss    sg13_hv_nmos  w=1u    l=1u
 XRp    vout   gate   vss           rhigh         w=0.5u  l=100u  b=40   $ about 12 Mohm pull-up
-XCm    sense  gate   cap_cmim      w=15u   l=15u                        $ Miller, 70 deg at 10 uA
-
-* gate bootstrap
-* Without it the gate trailed a rising Vout through the 12 Mohm pull-up, and the
-* shunt drew most of the array's current during start-up.
-XCb    vout   gate   cap_cmim      w=20u   l=20u                        $ 0.6 pF
+XCm    sense  gate   cap_cmim      w=10u   l=10u                        $ Miller, 70 deg at 10 uA
 
 .ends jab_clamp_sense
 

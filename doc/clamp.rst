@@ -13,10 +13,8 @@ The clamp bounds Vout when the array delivers more than the load takes, at 0 dBm
 charge steps of a regrouping. Two long diode-connected sg13_hv PMOS (0.5u/8u) pass a small current
 into an rhigh sense resistor of about 18 Mohm. The sense node drives a 1u/1u sg13_hv NMOS against
 a 12 Mohm rhigh pull-up from Vout, and that node is the gate of a 40u/0.45u sg13_hv PMOS shunt from
-Vout to vss. A 0.33 pF cap_cmim from the sense node to the shunt gate compensates the loop, and
-a 0.6 pF cap_cmim from Vout to the shunt gate keeps the gate with Vout when Vout moves fast, so
-the shunt stays off while the array charges the output (section 3.3). No logic rail is used, so
-the clamp works during a cold start.
+Vout to vss. A 0.15 pF cap_cmim from the sense node to the shunt gate compensates the loop. No
+logic rail is used, so the clamp works during a cold start.
 
 The gain stage is what lets one stack meet both targets. Without it the shunt's current follows
 the stack's own exponential, so the knee spans several hundred millivolts at each corner, and the
@@ -55,14 +53,10 @@ The worst case is at 10 uA in 1x8 at every corner.
 ========= ================ ================ ================ ============
 Corner    Vout at 10 uA    Crossover        Loop gain (dc)   Margin
 ========= ================ ================ ================ ============
-tt        2.145 V          43.7 kHz         20.3 dB          63.6 deg
-ss_cold   2.328 V          40.0 kHz         22.9 dB          63.3 deg
-ff_hot    1.889 V          41.9 kHz         15.2 dB          66.8 deg
+tt        2.145 V          83.7 kHz         20.3 dB          69.8 deg
+ss_cold   2.328 V          77.5 kHz         22.9 dB          69.9 deg
+ff_hot    1.889 V          79.9 kHz         15.2 dB          72.9 deg
 ========= ================ ================ ================ ============
-
-These margins are for the clamp with its gate bootstrap and the 0.33 pF Miller cap (22 December
-2026). Before the bootstrap, with a 0.15 pF Miller cap, they were 69.8, 69.9 and 72.9 deg at
-crossovers of 78 to 84 kHz. The dc figures above do not depend on either cap.
 
 The margin is computed by ``benches/common/loop_pm.spice``, whose tests in
 ``tests/tools/test_loop_pm.py`` run it on two-pole loops of known margin.
@@ -98,12 +92,19 @@ A trace of the stress run at tt (``doc/top.rst``, section 4.5) found the clamp s
 array's 144 uA at a Vout of 1.9 V while Vout rose at 0.24 V/us, against 15.6 nA at 1.8 V at dc.
 The shunt gate hangs on the 12 Mohm pull-up with the shunt's own gate capacitance, the Miller cap
 and the pull-up's distributed capacitance, a time constant of a few microseconds, so on a rising
-Vout the gate trailed by several hundred millivolts and the shunt turned on. The fix is a 0.6 pF
-cap_cmim from Vout to the gate, which carries the gate with fast moves of Vout. It cut the margin
-to 41.3 deg at ss_cold with the 0.15 pF Miller cap, and a 0.33 pF Miller cap brought it back to
-63.3 deg. startup_8x1 went from 3.83, 4.996 and 3.74 us (tt, ss_cold, ff_hot, CI run of the
-second cut) to 3.47, 4.94 and 2.76 us with the bootstrap and the first Miller cap (``signoff sim``
-by hand, 22 December 2026); the runs with the final cap are in the README's table.
+Vout the gate trails by several hundred millivolts and the shunt turns on.
+
+A 0.6 pF cap_cmim from Vout to the gate was tried, with the Miller cap raised to 0.33 pF to keep
+the margin (63.3 deg at ss_cold, against 41.3 deg with the 0.15 pF cap). startup_8x1 went from
+3.83, 4.996 and 3.74 us (tt, ss_cold, ff_hot, CI run of the second cut) to 3.48, 4.95 and 2.79 us,
+and cold_start from 3.24, 3.67 and 3.38 us to 2.21, 3.11 and 1.97 us. But the stress run then
+missed device_stress at ss_cold with 102.4% (stage 1's rf diode, drain to source), against 91.9%
+before, and the deepest dip grew from 0.37 to 0.68 V at ss_cold (``signoff sim`` by hand, 23
+December 2026, schematic). With the shunt no longer drawing during the climb at 0 dBm, the array
+runs lighter and the rf swing across the first stage grows, and during a dip the bootstrapped
+shunt keeps its drive instead of letting go. The bootstrap was removed. The rf swing at 0 dBm is
+the limiter's to bound (limiter_targets in signoff/pending), and the shunt's draw during a climb
+is listed as clamp_dynamic_draw.
 
 4. Crossing corners
 ===================
@@ -122,10 +123,7 @@ ss_pbcs   5.62 nA      12.1 nA      2.441 V      2.483 V      68.4 deg
 ff_pwcs   20.4 nA      516 uA       1.722 V      1.799 V      73.7 deg
 ========= ============ ============ ============ ============ ============
 
-The margins in the table are for the clamp before its gate bootstrap. With the bootstrap and the
-0.33 pF Miller cap, ``make cross-clamp`` gave 65.1, 63.5, 64.0 and 65.6 deg at ss_hot, ff_cold,
-ss_pbcs and ff_pwcs (22 December 2026); the dc columns do not depend on either cap. The loop
-keeps its margin everywhere. The resistor corner moves the knee by about 0.12 V against
+The loop keeps its margin everywhere. The resistor corner moves the knee by about 0.12 V against
 the transistor corner, because the stack runs in moderate inversion at the knee current that the
 18 Mohm sense resistor sets, so its voltage follows that current's square root. At ss_pbcs the
 clamp needs 2.48 V for 0.5 mA, 83 mV over the 2.4 V target, and at ff_pwcs it starts near 1.72 V.

@@ -433,6 +433,20 @@ The held levels are part of the deck, by corner, and must be taken again from a 
 when the array, the clamp, the boost or the sensing level moves Vout or vboost by more than
 about 20 mV. A larger move makes the bench fail rather than read low.
 
+The figures above are for the second cut's comparators. With the faster comparators of section
+4.6, the same bench gave the figures in the next table (``signoff sim signoff/jabrect.toml
+overhead --corner tt,ss_cold,ff_hot -j 3``, 23 December 2026, schematic). The comparators' larger
+bias adds about 0.4 uW on the logic rail at tt. The settled levels still hold, since the
+comparators sit on the logic rail and do not move Vout.
+
+========= ============ ============ ============ ============ ============
+Corner    vout_mean    Vout term    Logic rail   Probe        Overhead
+========= ============ ============ ============ ============ ============
+tt        2.159 V      0.426 uW     0.991 uW     15.6 pJ      1.383 uW
+ss_cold   2.337 V      0.375 uW     0.561 uW     22.0 pJ      0.847 uW
+ff_hot    1.901 V      0.503 uW     2.017 uW     11.2 pJ      2.528 uW
+========= ============ ============ ============ ============ ============
+
 4.4 Measurement tests
 ---------------------
 
@@ -502,8 +516,8 @@ The clamp takes most of the array's current throughout the stress run, 131 of 14
 of 1.9 V just before the join, against 15.6 nA at 1.8 V in its dc sweep (doc/clamp.rst). Vout is
 still climbing at about 0.24 V/us in this run. The likely cause is that the shunt's gate follows
 Vout only through the 12 Mohm pull-up, so the shunt conducts while Vout rises. This would slow
-every climb that starts from a low Vout. The clamp has since gained a gate bootstrap (section
-4.6, doc/clamp.rst, section 3.3).
+every climb that starts from a low Vout. A gate bootstrap was tried and removed (doc/clamp.rst,
+section 3.3).
 
 A break-before-make order in the controller would keep the series gates and the parallel NMOS of
 one junction from being on together, but a split would then open the series gates before it
@@ -522,5 +536,5 @@ deck by hand, 22 December 2026, schematic) gave power good at 6.75 us at tt and 
 against 9.15 us and no rise in the CI run of the second cut, and the tap now crosses vref 0.72 us
 after 0.40 x Vout does at tt, against 3.9 us at ss_cold before. The bench whole now prints, at
 each probe, the held value with Vout at the sampling edge, and at each pg_raw edge, the tap,
-vref and Vout. The clamp's shunt gate now follows fast moves of Vout through a 0.6 pF bootstrap
-cap (doc/clamp.rst, section 3.3), with the Miller cap raised to 0.33 pF to keep the margin.
+vref and Vout. A bootstrap of the clamp's shunt gate sped up start-up but pushed device_stress
+over its limit at ss_cold, and was removed (doc/clamp.rst, section 3.3).
