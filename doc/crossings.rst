@@ -69,8 +69,8 @@ eff_m5, efficiency at -5 dBm  min 10%       no figure      21.8%          19.4% 
 startup_8x1, time to 1.0 V    max 5 us      none by 6 us   3.16 us        3.10 us        none by 6 us
 cold_start, time to 1.0 V     max 5 us      5.82 us        2.74 us        2.14 us        none by 6 us
 lshift_hold, lowest supply    max 1.0 V     0.75 V         0.70 V         0.85 V         0.60 V
-trip_pgood, 3 sigma band      -30 to 30 mV  4.5 to 20.8 mV 1.8 to 16.5 mV 2.3 to 16.4 mV 4.4 to 20.3 mV
-trip_climb, 3 sigma band      -12 to 12 mV  0.6 to 10.3 mV -1.1 to 8.6 mV -0.8 to 8.4 mV -0.9 to 10.3 mV
+trip_pgood, 3 sigma band      -30 to 30 mV  -2.2 to 10.4   -2.7 to 9.7    -2.0 to 9.1    -2.5 to 11.4
+trip_climb, 3 sigma band      -12 to 12 mV  -0.9 to 9.3    -1.1 to 10.2   0.4 to 9.7     -5.3 to 8.3
 Boosted rail, draw at -10 dBm 2 uW target   1.43 uW        1.41 uW        0.84 uW        2.55 uW
 Boosted rail, draw at -5 dBm  6.3 uW target 3.47 uW        3.46 uW        2.08 uW        5.80 uW
 Boosted rail, vboost at 0 dBm max 3.2 V     3.164 V        3.058 V        3.129 V        3.076 V
@@ -86,7 +86,12 @@ case (section 4.3). eff gives no figure at ss_hot and ff_pwcs, because 8x1 has n
 its 5 us cap (section 4.4). Every other figure is within its limit.
 
 The clamp figures are those of doc/clamp.rst, section 4. sens settled within 1% over its last 2 us
-at 7.0, 7.0, 5.5 and 4.0 us. The trip figures are the mean -/+ 3 sigma of 30 samples. The boosted
+at 7.0, 7.0, 5.5 and 4.0 us. The trip figures are the mean -/+ 3 sigma of 30 samples in mV, on the
+sensing path of doc/support.rst, section 2.5, from ``signoff sim benches/design/cross.toml trip_pg
+trip_up --corner ss_hot,ff_cold,ss_pbcs,ff_pwcs -j 5`` (23 December 2026). On the second cut's
+sensing path, with input caps, the bands were 4.5 to 20.8, 1.8 to 16.5, 2.3 to 16.4 and 4.4 to
+20.3 mV for trip_pgood and 0.6 to 10.3, -1.1 to 8.6, -0.8 to 8.4 and -0.9 to 10.3 mV for
+trip_climb. The boosted
 rail's figures are taken at a fixed rf peak and Vout for each power (1.1 V and 1.55 V at -10 dBm,
 1.3 V and 1.2 V at -5 dBm, 1.6 V and 2.4 V at 0 dBm), as in doc/rect.rst, section 3.2. ser is the
 class 1357 series line 200 ns after a split at -10 dBm. Before the split vboost sits 0.51 to 0.54 V
