@@ -4,6 +4,7 @@
 CROSS_CFG     := benches/design/cross.toml
 CROSS_SIM     := signoff sim $(CROSS_CFG) -j 2
 CROSS_CORNERS := ss_hot,ff_cold,ss_pbcs,ff_pwcs
+comma         := ,
 
 .PHONY: cross cross-clamp cross-sens cross-start cross-lshift cross-trip cross-boost cross-limiter \
         cross-eff
@@ -40,10 +41,9 @@ cross-boost:
 
 # The deck has no logic rail, so signoff takes one corner a run.
 cross-limiter:
-	$(CROSS_SIM) rect_limiter --corner ss_hot --out build/signoff/cross.limiter.ss_hot
-	$(CROSS_SIM) rect_limiter --corner ff_cold --out build/signoff/cross.limiter.ff_cold
-	$(CROSS_SIM) rect_limiter --corner ss_pbcs --out build/signoff/cross.limiter.ss_pbcs
-	$(CROSS_SIM) rect_limiter --corner ff_pwcs --out build/signoff/cross.limiter.ff_pwcs
+	for corner in $(subst $(comma), ,$(CROSS_CORNERS)); do \
+	  $(CROSS_SIM) rect_limiter --corner $$corner --out build/signoff/cross.limiter.$$corner; \
+	done
 
 # -5 dBm into 47 kohm, four groupings a corner (about 15 minutes a run)
 cross-eff:

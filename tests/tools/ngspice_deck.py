@@ -23,3 +23,19 @@ def run_deck(deck, files=None, timeout=300):
     for m in re.finditer(r"^\s*(\w+)\s*=\s*" + NUM + r"\s*$", text, re.M):
         values[m.group(1)] = float(m.group(2))
     return text, values
+
+
+def run_toy(title, toy, params, csparams, step, tstop, measure, drop=(),
+            drop_pattern=r"^{name}\s.*\n"):
+    """Run a toy circuit, less the elements named in drop, through a measurement
+    include after one tran, and return what run_deck returns."""
+    for name in drop:
+        toy, count = re.subn(drop_pattern.format(name=name), "", toy, flags=re.M)
+        assert count == 1, name
+    lines = [f"* {title}"]
+    lines += [f".param {k} = {v}" for k, v in params.items()]
+    lines += [f".csparam {k} = {{{k}}}" for k in csparams]
+    lines += [".include toy.spice", ".control", f"tran {step} {tstop} 0 {step}", ".endc",
+              f".include {measure}", ".end", ""]
+    return run_deck("\n".join(lines), files={"toy.spice": toy})
+

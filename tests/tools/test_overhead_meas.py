@@ -4,12 +4,11 @@
 # Each test runs ngspice on tests/cases/overhead_meas_toy.spice, resistors and
 # one current pulse behind the bench's sense sources, through the same
 # overhead_meas.spice that benches/overhead.sp includes, and reads what it prints.
-import re
 import shutil
 import unittest
 from pathlib import Path
 
-from ngspice_deck import run_deck
+from ngspice_deck import run_toy
 
 ROOT = Path(__file__).resolve().parents[2]
 TOY = ROOT / "tests/cases/overhead_meas_toy.spice"
@@ -25,17 +24,8 @@ def run(drop=(), tstop=None, **overrides):
     """Run the toy through the measurement and return (printed text, figures)."""
     windows = {**WINDOWS, **{k: v for k, v in overrides.items() if k in WINDOWS}}
     loads = {**LOADS, **{k: v for k, v in overrides.items() if k in LOADS}}
-    toy = TOY.read_text()
-    for name in drop:
-        toy, count = re.subn(rf"^{name}\s.*\n", "", toy, flags=re.M)
-        assert count == 1, name
-    lines = ["* overhead measurement test"]
-    lines += [f".param {k} = {v}" for k, v in {**windows, **loads}.items()]
-    lines += [f".csparam {k} = {{{k}}}" for k in windows]
-    lines += [".include toy.spice", ".control",
-              f"tran 5n {tstop or windows['tend']} 0 5n", ".endc",
-              f".include {MEAS}", ".end", ""]
-    return run_deck("\n".join(lines), files={"toy.spice": toy})
+    return run_toy("overhead measurement test", TOY.read_text(), {**windows, **loads}, windows,
+                   "5n", tstop or windows["tend"], MEAS, drop=drop)
 
 
 def expected(vo=LOADS["vo"], rse=LOADS["rse"], rsh=LOADS["rsh"], rd=LOADS["rd"],

@@ -9,7 +9,7 @@ import shutil
 import unittest
 from pathlib import Path
 
-from ngspice_deck import run_deck
+from ngspice_deck import run_toy
 
 ROOT = Path(__file__).resolve().parents[2]
 TOY = ROOT / "tests/cases/stress_meas_toy.spice"
@@ -34,17 +34,9 @@ def run(drop=(), tstop=None, **overrides):
     """Run the toy through the measurement and return (text, figures, edge lines)."""
     steps = {**STEPS, **{k: v for k, v in overrides.items() if k in STEPS}}
     features = {**FEATURES, **{k: v for k, v in overrides.items() if k in FEATURES}}
-    toy = TOY.read_text()
-    for name in drop:
-        toy, count = re.subn(rf"^{name}\s.*\n(\+.*\n)*", "", toy, flags=re.M)
-        assert count == 1, name
-    lines = ["* stress measurement test"]
-    lines += [f".param {k} = {v}" for k, v in {**steps, **features}.items()]
-    lines += [f".csparam {k} = {{{k}}}" for k in steps]
-    lines += [".include toy.spice", ".control",
-              f"tran 2n {tstop or steps['tend']} 0 2n", ".endc",
-              f".include {MEAS}", ".end", ""]
-    text, values = run_deck("\n".join(lines), files={"toy.spice": toy})
+    text, values = run_toy("stress measurement test", TOY.read_text(), {**steps, **features},
+                           steps, "2n", tstop or steps["tend"], MEAS, drop=drop,
+                           drop_pattern=r"^{name}\s.*\n(\+.*\n)*")
     edges = {(int(k), int(n), int(j)): (float(g), float(p)) for k, n, j, g, p in EDGE.findall(text)}
     return text, values, edges
 
