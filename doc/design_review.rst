@@ -243,8 +243,8 @@ Figures are from the schematic and were made by hand with ``signoff sim`` on
        pole, and a 0.1 pF hold (doc/support.rst, sections 2.3 to 2.5).
      - make support-track; whole prints the held value at each probe and
        the tap and vref at each pg_raw edge.
-     - Power good at 6.75 us at tt and ss_cold (whole rerun by hand). The
-       pg_raw excess is removed. The 0.3 us time constant and the first
+     - Power good at 6.75, 6.75 and 5.95 us (tt, ss_cold, ff_hot; CI run
+       of 93927d7). The pg_raw excess is removed. The 0.3 us time constant and the first
        probe's 2% are out of reach and listed as dr18_tap_lag.
    * - DR-19
      - Releasing lo before hi puts 3.6 V across the open gate's PMOS.

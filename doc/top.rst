@@ -538,3 +538,42 @@ after 0.40 x Vout does at tt, against 3.9 us at ss_cold before. The bench whole 
 each probe, the held value with Vout at the sampling edge, and at each pg_raw edge, the tap,
 vref and Vout. A bootstrap of the clamp's shunt gate sped up start-up but pushed device_stress
 over its limit at ss_cold, and was removed (doc/clamp.rst, section 3.3).
+
+4.7 CI run of the sensing rework
+--------------------------------
+
+The clean-clone CI run of commit 93927d7 (``.ci/run`` with an empty HOME, 23 December 2026) ran
+from 00:46:56 to 01:28:05 UTC, 41.1 minutes on 8 cores. It ended SIGNOFF OPEN for the main
+configuration, with every failure on the pending list, and SIGNOFF PASS for
+``signoff/jab_core.toml``. The core's configuration now runs on one core beside the main one and
+ended at 01:14, inside the main run, which took 39.8 minutes for its spec check and 1 minute for
+its faults on seven cores. The overhead bench, which ended last in the run before (24 to 48
+minutes), now takes 5 minutes, and the stress runs end last (38.7 to 39.8 minutes).
+
+The next table gives the minutes of one run of each bench in that run, with seven
+single-threaded ngspice runs of the main configuration and one of the core's sharing the
+machine, taken from the run folders' files.
+
+=================== ============ ============ ============
+Bench               tt           ss_cold      ff_hot
+=================== ============ ============ ============
+whole               26.0         26.1         26.9
+sens15              15.6         15.8         13.3
+eff                 13.3         11.5         14.5
+stress              12.6         13.2         12.1
+sens                2.6          2.6          5.9
+startup             3.2          4.5          2.9
+coldstart           2.8          3.3          2.6
+lshift              0.2          0.1          0.2
+clamp               under 0.1    under 0.1    under 0.1
+trip_pg, 30 runs    2.4          2.1          2.4
+trip_up, 30 runs    2.8          2.8          2.6
+overhead            5.0
+=================== ============ ============ ============
+
+Power good rose at 6.75, 6.75 and 5.95 us at tt, ss_cold and ff_hot, and pg_raw first rose at
+5.55, 5.55 and 4.75 us with the 0.40 tap 60, 25 and 47 mV above vref. The first probe still
+samples at 0.45 us, when Vout is already 0.74, 0.79 and 0.64 V and the held tap reads 0.03,
+0.011 and 0.083 V as a Vout (dr18_tap_lag in signoff/pending). The deepest stress dip is still
+on the join from 1x8 to 2x4, 0.372, 0.370 and 0.458 V. The fault lshift_default_swapped was
+caught by cold_start_8x1 and, as expected, not by cold_start.

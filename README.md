@@ -28,42 +28,39 @@ in `circuits/`, and the controller is `rtl/jab_ctrl.sv`.
 ## 2. Results
 
 The table below gives each row of the specification at the three corners (tt, ss_cold and
-ff_hot), from the clean-clone CI run of this landing (`.ci/run` with an empty HOME, 22 December
-2026). Every figure is from the schematic except core_vout_2x4, the drawn core's own row, which is
-from its extracted layout. The run's time and each bench's minutes are in section 4 of the
-whole-array record (doc/top.rst). Rows that are unmet or not built are listed with their reasons
-in `signoff/pending`.
+ff_hot), from the clean-clone CI run of this landing (`.ci/run` with an empty HOME, 23 December
+2026, commit 93927d7). Every figure is from the schematic except core_vout_2x4, the drawn core's
+own row, which is from its extracted layout. The run's time and each bench's minutes are in
+section 4.7 of the whole-array record (doc/top.rst). Rows that are unmet or not built are listed
+with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | sens_2x4, Vout at -10 dBm into 1 Mohm | at least 1.0 V | 1.832 V | 1.470 V | 1.871 V | met |
-| core_vout_2x4, drawn core alone (extracted) | at least 1.0 V | 1.529 V | 1.333 V | 1.831 V | met |
+| core_vout_2x4, drawn core alone (extracted) | at least 1.0 V | 1.535 V | 1.335 V | 1.845 V | met |
 | sens_m15, Vout at -15 dBm (stretch) | at least 1.0 V | none settled | none settled | none settled | unmet, gates nothing |
 | eff_m5, efficiency at -5 dBm | at least 10% | 19.8% | 16.4% | 23.5% | met |
 | eff_m5_stretch | at least 20% | 19.8% | 16.4% | 23.5% | met at ff_hot only, gates nothing |
 | startup_8x1, time to 1.0 V | at most 5 us | 3.83 us | 4.996 us | 3.74 us | met |
 | cold_start, time to 1.0 V | at most 5 us | 3.24 us | 3.67 us | 3.38 us | met |
-| vout_max | at most 3.0 V | 2.247 V | 2.147 V | 2.079 V | met |
+| cold_start_8x1 (project row), highest ser or parh line at 1.0 V | at most 0.3 V | 0.034 V | 0.032 V | 0.037 V | met |
+| vout_max | at most 3.0 V | 2.248 V | 2.147 V | 2.079 V | met |
 | device_stress | at most 100% | 93.8% | 91.9% | 94.2% | met |
 | lshift_hold | at most 1.0 V | 0.75 V | 0.85 V | 0.60 V | met |
 | clamp_stability | at least 45 deg | 69.8 deg | 69.9 deg | 72.9 deg | met |
-| trip_pgood, 3 sigma band of 30 samples | -30 to 30 mV | 4.7 to 18.2 mV | 7.0 to 22.2 mV | 0.5 to 15.5 mV | met |
-| trip_climb, 3 sigma band of 30 samples | -12 to 12 mV | 0.4 to 9.2 mV | 2.8 to 10.7 mV | -2.9 to 8.0 mV | met |
-| overhead_analog | at most 8 uW | 0.68 uW (Vout 0.74 V) | | | met, retaken below |
-| main_pgood_tt and main_pgood, power good | at most 10 us | 9.15 us | no rise | 7.55 us | unmet at ss_cold |
+| trip_pgood, 3 sigma band of 30 samples | -30 to 30 mV | -2.1 to 10.1 mV | -0.4 to 10.1 mV | -3.4 to 10.2 mV | met |
+| trip_climb, 3 sigma band of 30 samples | -12 to 12 mV | -1.6 to 8.3 mV | 0.3 to 8.9 mV | -6.2 to 9.8 mV | met |
+| overhead_analog, at the settled 0 dBm state | at most 8 uW | 1.38 uW | | | met |
+| main_pgood_tt and main_pgood, power good | at most 10 us | 6.75 us | 6.75 us | 5.95 us | met |
 | main_kept_tt and main_kept, kept steps | at least 1 | 1 | 1 | 1 | met |
 
-The overhead bench now starts from the settled 0 dBm state, with Vout at the clamp. Run outside
-CI after that run (`signoff sim`, schematic, doc/top.rst section 4.3), it gave overhead_analog
-0.976 uW at tt with Vout at 2.159 V, and 0.626 and 1.707 uW at ss_cold and ff_hot, in 4 to 5
-minutes a corner.
-
-At ss_cold Vout reaches 2.28 V but power good does not rise within the 10 us run, because the
-divider taps still lag Vout by microseconds (DR-18). The model, logic and flow rows
-(power_ratio, model_2x4_m10, model_settled_0, overhead_logic, logic_bench, logic_reset,
+The sensing path was reworked in this landing (doc/support.rst, doc/top.rst section 4.6), which
+brought power good forward by 2.4 us at tt and made it rise at ss_cold. The model, logic and flow
+rows (power_ratio, model_2x4_m10, model_settled_0, overhead_logic, logic_bench, logic_reset,
 flow_violations, flow_setup and flow_hold) and the overhead goal are not built yet. The drawn
 core passes DRC and LVS in `signoff/jab_core.toml`, but the main configuration still simulates
-its schematic, because its extraction runs about seven times slower (see `signoff/pending`).
+its schematic, because its extraction runs about seven times slower (see `signoff/pending`). The
+crossing corners are recorded in doc/crossings.rst.
 
 ## 3. Use
 
@@ -73,7 +70,7 @@ and `signoff`, the sign-off command that judges the benches against the locked l
 `SIGNOFF PASS`, the last line of a `signoff run`, is signed off. `SIGNOFF OPEN` means that every
 failure is on the pending list, `signoff/pending`, which CI prints.
 
-The whole-circuit run at the typical corner (10 us at 0 dBm, controller in d_cosim, about 40
+The whole-circuit run at the typical corner (10 us at 0 dBm, controller in d_cosim, about 26
 minutes on one core):
 
     make whole
