@@ -226,6 +226,31 @@ The failures met while drawing, with their causes and fixes, are listed below.
    upper diode's source bar run to hi instead of mid (``tests/faults/diode_source_on_hi.patch``),
    a wiring slip that only LVS sees.
 
+6a. The extracted core in the whole array
+----------------------------------------
+
+signoff's extraction gives one device a finger (372 fingers for 44 transistors), which made a
+bench on it about 7 times slower. ``make core-extract`` now also writes
+``build/extracted/jab_core_merged.spice`` through ``tools/merge_fingers.py``, which merges the
+fingers of each transistor into one multi-finger device (w, areas and perimeters summed, ng the
+count) and keeps every other line; its tests are in ``tests/tools/test_merge_fingers.py``. On
+core_2x4 at tt the merged netlist gave 1.541 V in 68 s against 1.681 V in 59 s for the schematic
+(``signoff sim`` by hand on scratch configurations, 23 December 2026), and signoff's own
+extraction gave 1.535 V in CI.
+
+In a trial on a branch that was not kept, the main configuration simulated jab_core from the
+merged netlist (a [[cell]] with netlist =), and jab_array lost its estimated wire loads. The
+array then started far too slowly (``signoff sim`` by hand, 23 December 2026, extracted core):
+startup_8x1 reached only 0.15 and 0.23 V in 6 us at ss_cold and tt, cold_start 0.16 V at
+ss_cold, and sens at ss_cold had not settled at 9 us (0.89 V). The extraction puts 83 fF on rf
+against the 40 fF estimate, which pulls the 75 nH match off tune, but with the match's shunt cut
+from 140 to 100 fF start-up still reached only 0.37, 0.41 and 0.65 V at 6 us (ss_cold, tt,
+ff_hot). The other extracted loads are 44 to 49 fF on each mid node, 61 fF from each hi to the
+next lo and about 190 fF on each class 1357 line, and the rectifier diodes keep their source
+junctions. Which of these stops the start-up was not traced. Until it is, the main configuration
+keeps simulating the core's schematic with the estimated wire loads, which are therefore too
+light, and sens_extracted stays listed.
+
 7. Runs
 =======
 

@@ -16,8 +16,15 @@ $(LAYOUT_DIR)/jab_core.mag: layout/jab_core.tcl
 	    > magic.log 2>&1 < /dev/null
 	grep -q '^jab_core: ' $(LAYOUT_DIR)/magic.log || { tail -n 20 $(LAYOUT_DIR)/magic.log; exit 1; }
 
-core-extract: core-layout
-	signoff extract $(CORE_CFG)
+# Magic's extraction has one device a finger. The merged copy has the
+# schematic's device count and every parasitic cap, and simulates about as fast.
+CORE_MERGED := build/extracted/jab_core_merged.spice
+
+core-extract: $(CORE_MERGED)
+
+$(CORE_MERGED): $(LAYOUT_DIR)/jab_core.mag tools/merge_fingers.py
+	signoff extract $(CORE_CFG) jab_core
+	python3 tools/merge_fingers.py build/extracted/jab_core.spice --out $@
 
 core-signoff: core-layout
 	signoff run $(CORE_CFG)
