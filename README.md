@@ -59,7 +59,8 @@ brought power good forward by 2.4 us at tt and made it rise at ss_cold. The mode
 rows (power_ratio, model_2x4_m10, model_settled_0, overhead_logic, logic_bench, logic_reset,
 flow_violations, flow_setup and flow_hold) and the overhead goal are not built yet. The drawn
 core passes DRC and LVS in `signoff/jab_core.toml`, but the main configuration still simulates
-its schematic, because its extraction runs about seven times slower (see `signoff/pending`). The
+its schematic, because in a trial with the extraction the array did not start within 6 us
+(doc/layout.rst, section 6a, and `signoff/pending`). The
 crossing corners are recorded in doc/crossings.rst.
 
 ## 3. Use
