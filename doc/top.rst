@@ -577,3 +577,8 @@ samples at 0.45 us, when Vout is already 0.74, 0.79 and 0.64 V and the held tap 
 0.011 and 0.083 V as a Vout (dr18_tap_lag in signoff/pending). The deepest stress dip is still
 on the join from 1x8 to 2x4, 0.372, 0.370 and 0.458 V. The fault lshift_default_swapped was
 caught by cold_start_8x1 and, as expected, not by cold_start.
+
+The final commit of this landing (0546db0), which changes only documents, the pending list's
+texts, test helpers and make targets outside CI, was run through ``.ci/run`` once more on a clean
+clone with an empty HOME (23 December 2026, 01:53:13 to 02:29:30 UTC, 36.3 minutes on 8 cores).
+It gave the same figures, SIGNOFF OPEN for the main configuration and SIGNOFF PASS for the core's.
