@@ -254,7 +254,8 @@ other corners and the make target's five samples have not been run.
 ``make support-track`` drives jab_sense (divider, hold and both comparators, strobed at 1.25 MHz)
 from an ideal Vout. Vout steps from 0 to 2.0 V at 0.3 us, steps to 2.2 V at 4.5 us while the hold
 is open from 4 to 6 us, drops to 0 at 8 us and ramps up at 0.3 V/us from 9 us, so 0.40 x Vout
-passes 0.6 V at 14 us. The next table gives, for the second cut, the time for each tap to reach
+passes 0.6 V at 14 us. The next table gives, for the reworked sensing path of section 2 (schematic,
+``make support-track``, 22 December 2026), the time for each tap to reach
 63% of the step and to settle within 2%, the time for the held tap to come back within 2% after
 the probe, and on the ramp the delay of the 0.40 tap's crossing of vref and of pg_raw's rising
 edge behind 0.40 x Vout, with the tap's excess over vref at that edge.
@@ -516,9 +517,10 @@ Each failure met during the first cut is listed below with its cause and fix.
 15. 'timestep too small' in the whole-array decks. Under trap, stress stopped at 1.60 us (the
     first parh edge) and overhead at 3.51 us (the join's ser edge), both on the substrate PNP
     of stage 1, where the sequence shorts the group below the junction for two clock cycles.
-    stress, overhead and top_step now run under gear with reltol=1e-4. At tt on one thread,
+    stress, overhead and top_step were moved to gear with reltol=1e-4. At tt on one thread,
     with the machine shared, stress then took 51 minutes (about 26 under trap before) and
-    overhead 22 minutes.
+    overhead 22 minutes. stress and overhead have since gone back to trap with the whole run's
+    charge tolerances (doc/top.rst, sections 2.9 and 4.3), at 12 to 13 and 5 minutes.
 16. Figures from a stopped run. The first stress run stopped early, and its dip loop still
     printed a dip of 1.47 V from measures that had failed and kept old values. The deck now quits
     when the run ends before the last step, and every added measure is checked before use.
@@ -564,12 +566,11 @@ The following items are not closed by this cut.
   to 0.65 V and end low at every corner (row cold_start_8x1, doc/top.rst, section 2.11).
 - A high ser or parh line draws about 50 nA from vboost at 3.2 V while the rail is up (section
   2.6), about 0.3 uA in 1x8.
-- The Vout dip of 0.78 V at the 4x2 to 2x4 step in stress (section 4.4) is not traced.
-- stress and overhead now run under gear and took 50 and 22 minutes at tt on one thread, close to
-  or over their run limits in signoff/jabrect.toml once eight runs share the machine.
+- The Vout dip at a join in stress is traced to the junctions' short between the join's ser and
+  parl edges (doc/top.rst, section 4.5) and is listed as stress_dip.
 - The shifter's toggle charge (10 to 12 pC for a class 1357 series line) comes from vboost, whose
   pump is being made much smaller.
 - The slow-ramp and field-loss benches take vboost and Vout as one node. In the array vboost sits
   above Vout, which makes the shifters' supply higher than these benches assume.
 - The reservoir assumes a 0.5 pF hold cap.
-- No crossing corners were run.
+- whole, sens15, stress and overhead have not run at the crossing corners (doc/crossings.rst).
