@@ -12,7 +12,7 @@ LEAVES := jab_dickson jab_substrate jab_swnet jab_match jab_limiter jab_boost ja
 TOP_NETS := rfin vout 0 vdd vref strobe hold ser0 ser1 ser2 parh0 parh1 parh2 parl0 parl1 parl2 pg_raw up_raw
 STRESS_PAIRS := build/stress_pairs.spice
 GEN_STRESS = python3 tools/gen_stress.py --root . --top circuits/jabrect.spice --cell jabrect \
-             --instance xdut --nets "$(TOP_NETS)" --leaves $(LEAVES:%=circuits/%.spice)
+             --instance xdut --nets "$(TOP_NETS)" --leaves $(LEAVES:%=circuits/%.spice) $(CORE_MERGED)
 
 .PHONY: all build test tool-tests signoff whole pending stress-pairs
 
@@ -21,9 +21,11 @@ all: build
 # ---- build ---------------------------------------------------------------------
 
 # The stress bench's device list is generated from the circuits, never committed.
-build: ctrl-vvp stress-pairs core-layout
+# The core's devices in it are those of its merged extraction, which the benches
+# simulate, so the core is drawn and extracted first.
+build: ctrl-vvp core-layout core-extract stress-pairs
 
-stress-pairs:
+stress-pairs: core-extract
 	@mkdir -p build
 	$(GEN_STRESS) --out $(STRESS_PAIRS)
 

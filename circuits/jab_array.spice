@@ -1,6 +1,9 @@
 * ------------------------------------------------------------------------------
 * jab_array.spice  drawn core with the substrate PNPs of its stages
 * ------------------------------------------------------------------------------
+* Every configuration simulates jab_core from its extracted layout (make core-extract),
+* which carries the core's wiring, so no wire load is estimated here. The PNPs have no
+* drawn device and stay at this level.
 
 .include circuits/jab_core.spice
 
@@ -21,24 +24,5 @@ Xq5  lo5  mid5  hi5  vss  jab_substrate
 Xq6  lo6  mid6  hi6  vss  jab_substrate
 Xq7  lo7  mid7  hi7  vss  jab_substrate
 Xq8  lo8  mid8  vout vss  jab_substrate
-
-* wire loads of the core, estimated
-* They stand in for the drawn core's wiring while the benches simulate its
-* schematic, and live here so that the core's schematic matches its layout.
-Xw_rf   rf   vss  cparasitic  c=40f                 $ rf tree to eight pump caps
-Xw_h1   hi1  vss  cparasitic  c=4f
-Xw_h2   hi2  vss  cparasitic  c=4f
-Xw_h3   hi3  vss  cparasitic  c=4f
-Xw_h4   hi4  vss  cparasitic  c=4f
-Xw_h5   hi5  vss  cparasitic  c=4f
-Xw_h6   hi6  vss  cparasitic  c=4f
-Xw_h7   hi7  vss  cparasitic  c=4f
-Xw_l2   lo2  vss  cparasitic  c=4f
-Xw_l3   lo3  vss  cparasitic  c=4f
-Xw_l4   lo4  vss  cparasitic  c=4f
-Xw_l5   lo5  vss  cparasitic  c=4f
-Xw_l6   lo6  vss  cparasitic  c=4f
-Xw_l7   lo7  vss  cparasitic  c=4f
-Xw_l8   lo8  vss  cparasitic  c=4f
 
 .ends jab_array

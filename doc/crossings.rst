@@ -55,8 +55,11 @@ because signoff looks for a parameter's use in single-line expressions only and 
 3. Results
 ==========
 
-Every figure below is from the schematic, run on 22 and 23 December 2026 by the make target of
-its block. The next table gives each block's figures at the four corners beside the row's limit, or
+Every figure below was run on 22 and 23 December 2026 by the make target of its block. The
+sens_2x4 and start-up rows are from the extracted core with the match as it now is (no on-chip
+shunt, doc/rect.rst, section 3.6), rerun on 23 December 2026 (``make cross-sens`` and ``make
+cross-start``); every other figure is from the schematic with the
+estimated wiring and the 140 fF shunt that preceded it. The next table gives each block's figures at the four corners beside the row's limit, or
 the design target where the block has no row.
 
 ============================= ============= ============== ============== ============== ===============
@@ -64,10 +67,10 @@ Block, figure                 Limit         ss_hot         ff_cold        ss_pbc
 ============================= ============= ============== ============== ============== ===============
 Clamp, phase margin           min 45 deg    72.4 deg       68.5 deg       68.4 deg       73.7 deg
 Clamp, V at 0.5 mA            2.4 V target  2.148 V        2.134 V        2.483 V        1.799 V
-sens_2x4, Vout at -10 dBm     min 1.0 V     1.634 V        1.939 V        1.559 V        1.517 V
+sens_2x4, Vout at -10 dBm     min 1.0 V     1.664 V        1.755 V        1.435 V        1.759 V
 eff_m5, efficiency at -5 dBm  min 10%       no figure      21.8%          19.4%          no figure
-startup_8x1, time to 1.0 V    max 5 us      none by 6 us   3.16 us        3.10 us        none by 6 us
-cold_start, time to 1.0 V     max 5 us      5.82 us        2.74 us        2.14 us        none by 6 us
+startup_8x1, time to 1.0 V    max 5 us      5.19 us        3.16 us        3.18 us        none by 6 us
+cold_start, time to 1.0 V     max 5 us      4.67 us        2.75 us        2.23 us        5.72 us
 lshift_hold, lowest supply    max 1.0 V     0.75 V         0.70 V         0.85 V         0.60 V
 trip_pgood, 3 sigma band      -30 to 30 mV  -2.2 to 10.4   -2.7 to 9.7    -2.0 to 9.1    -2.5 to 11.4
 trip_climb, 3 sigma band      -12 to 12 mV  -0.9 to 9.3    -1.1 to 10.2   0.4 to 9.7     -5.3 to 8.3
@@ -86,7 +89,7 @@ case (section 4.3). eff gives no figure at ss_hot and ff_pwcs, because 8x1 has n
 its 5 us cap (section 4.4). Every other figure is within its limit.
 
 The clamp figures are those of doc/clamp.rst, section 4. sens settled within 1% over its last 2 us
-at 7.0, 7.0, 5.5 and 4.0 us. The trip figures are the mean -/+ 3 sigma of 30 samples in mV, on the
+at 7.0, 7.0, 5.5 and 7.5 us on the extracted core. The trip figures are the mean -/+ 3 sigma of 30 samples in mV, on the
 sensing path of doc/support.rst, section 2.5, from ``signoff sim benches/design/cross.toml trip_pg
 trip_up --corner ss_hot,ff_cold,ss_pbcs,ff_pwcs -j 5`` (23 December 2026). On the second cut's
 sensing path, with input caps, the bands were 4.5 to 20.8, 1.8 to 16.5, 2.3 to 16.4 and 4.4 to
@@ -103,11 +106,13 @@ above Vout, and after it vboost dips 0.20 to 0.29 V below Vout.
 4.1 Start-up at the hot wcs corners
 -----------------------------------
 
-In startup (-5 dBm, 8x1 commanded, 20 pF with 100 kohm, logic rail up) Vout ends the 6 us run
-at 0.971 V at ss_hot and at 0.925 V at ff_pwcs. In coldstart (logic rail held at 0 V) it
-crosses 1.0 V at 5.82 us at ss_hot and ends at 0.952 V at ff_pwcs. Both rows hold at the cold
-and bcs crossings, where the start-up is quicker than at tt (3.83 and 3.24 us in the CI run of
-this landing). ss_cold, which shares the wcs passives at 0 C, was already at 4.996 us. The heat
+On the extracted core (``make cross-start``, 23 December 2026), startup (-5 dBm, 8x1
+commanded, 20 pF with 100 kohm, logic rail up) crosses 1.0 V at 5.19 us at ss_hot and ends the
+6 us run at 0.992 V at ff_pwcs. In coldstart (logic rail held at 0 V) Vout crosses 1.0 V at
+4.67 us at ss_hot, within the limit, and at 5.72 us at ff_pwcs. Both rows hold at the cold and
+bcs crossings. On the schematic with the estimated wiring and the 140 fF shunt, startup ended at
+0.971 and 0.925 V and coldstart at 5.82 us and 0.952 V (ss_hot, ff_pwcs), when ss_cold, which
+shares the wcs passives at 0 C, was at 4.996 us; on the extracted core ss_cold gives 3.81 us. The heat
 with the wcs passives is therefore what costs the margin, in either transistor corner. The cause
 has not been traced further.
 
@@ -162,14 +167,15 @@ still has no figure at ss_hot and ff_pwcs, because 8x1 (and 4x2 at ff_pwcs) stil
 ===========
 
 The next table gives the minutes of each run, from its run folder's files, with two ngspice runs
-at once on a shared machine.
+at once on a shared machine. The start-up runs are those on the extracted core, beside a
+six-run ``signoff run`` of the main configuration.
 
 =================== ========== ========== ========== ==========
 Bench               ss_hot     ff_cold    ss_pbcs    ff_pwcs
 =================== ========== ========== ========== ==========
-sens                5.0        5.0        4.0        3.6
-startup             4.8        3.2        2.8        4.2
-coldstart           4.5        2.5        2.0        4.3
+sens                4.2        4.5        3.7        5.0
+startup             4.0        2.5        2.5        3.9
+coldstart           3.7        2.4        2.1        4.1
 lshift              0.2        0.2        0.2        0.2
 trip_pg, 30 runs    1.9        2.0        2.4        2.7
 trip_up, 30 runs    2.7        2.9        2.4        2.5
@@ -178,8 +184,9 @@ rect_limiter        3.1        3.3        3.4        3.6
 eff                 11.8       12.6       12.7       12.5
 =================== ========== ========== ========== ==========
 
-The sens figure at ff_pwcs is from the second run, and the first, from ff_hot's start, took 7.0
-minutes and gave no figure. The trip runs took 6.0 minutes from start to end for all 240. The
+The sens and start-up runs are those on the extracted core. On the schematic, the sens figure at
+ff_pwcs came from a second run, after the first, from ff_hot's start, took 7.0 minutes and gave
+no figure; on the extracted core it starts from ss_cold's value at once (``make cross-sens``). The trip runs took 6.0 minutes from start to end for all 240. The
 rect_boost runs at ss_cold, tt and ff_hot took 9.3, 10.1 and 9.5 minutes, one at a time.
 
 6. Not run

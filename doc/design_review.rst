@@ -214,9 +214,11 @@ Figures are from the schematic and were made by hand with ``signoff sim`` on
      - high
      - Rectifier PMOS of 10 um with four fingers, the match at 75 nH.
      - make rect-power in 8x1 start-up; startup and cold_start.
-     - Fixed. The core's output share rose from 2.0 to 3.8%. startup_8x1
-       gives 3.21, 4.996 and 2.60 us (tt, ss_cold, ff_hot), so ss_cold has
-       4 ns of margin.
+     - Fixed. The core's output share rose from 2.0 to 3.8%. On the
+       extracted core, with the match's shunt removed, startup_8x1 gives
+       3.59, 3.81 and 3.77 us (tt, ss_cold, ff_hot; signoff run of 23
+       December 2026, doc/top.rst, section 4.8), against 4.996 us at
+       ss_cold on the schematic.
    * - DR-15
      - The limiter draws 9% of the power at -10 dBm.
      - medium
@@ -228,7 +230,10 @@ Figures are from the schematic and were made by hand with ``signoff sim`` on
      - high
      - The power-path repairs above.
      - whole at every corner.
-     - Judged by the CI run recorded in the whole-array record.
+     - Met: power good at 6.75, 6.75 and 5.95 us (tt, ss_cold, ff_hot), on
+       the schematic in the CI run of 93927d7 and on the extracted core in
+       the signoff run of 23 December 2026 (doc/top.rst, sections 4.7 and
+       4.8).
    * - DR-17
      - CI runs the longest benches last.
      - medium

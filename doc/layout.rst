@@ -238,18 +238,27 @@ core_2x4 at tt the merged netlist gave 1.541 V in 68 s against 1.681 V in 59 s f
 (``signoff sim`` by hand on scratch configurations, 23 December 2026), and signoff's own
 extraction gave 1.535 V in CI.
 
-In a trial on a branch that was not kept, the main configuration simulated jab_core from the
-merged netlist (a [[cell]] with netlist =), and jab_array lost its estimated wire loads. The
-array then started far too slowly (``signoff sim`` by hand, 23 December 2026, extracted core):
-startup_8x1 reached only 0.15 and 0.23 V in 6 us at ss_cold and tt, cold_start 0.16 V at
-ss_cold, and sens at ss_cold had not settled at 9 us (0.89 V). The extraction puts 83 fF on rf
-against the 40 fF estimate, which pulls the 75 nH match off tune, but with the match's shunt cut
-from 140 to 100 fF start-up still reached only 0.37, 0.41 and 0.65 V at 6 us (ss_cold, tt,
-ff_hot). The other extracted loads are 44 to 49 fF on each mid node, 61 fF from each hi to the
-next lo and about 190 fF on each class 1357 line, and the rectifier diodes keep their source
-junctions. Which of these stops the start-up was not traced. Until it is, the main configuration
-keeps simulating the core's schematic with the estimated wire loads, which are therefore too
-light, and sens_extracted stays listed.
+In a first trial (23 December 2026, not kept) the main configuration simulated jab_core from
+the merged netlist (a [[cell]] with ``netlist =``), and jab_array lost its estimated wire loads.
+The array then started far too slowly (``signoff sim`` by hand, extracted core): startup_8x1
+reached only 0.15 and 0.23 V in 6 us at ss_cold and tt, and with the match's shunt cut from 140
+to 100 fF still only 0.37, 0.41 and 0.65 V (ss_cold, tt, ff_hot).
+
+The cause was traced the next day with the power-flow bench on the extracted core
+(``rect_power_start`` and ``rect_power_m10`` at tt, doc/rect.rst, section 3.6): with the 140 fF
+shunt, 69% of the available power was reflected at the source, both in an 8x1 start-up and at
+-10 dBm in 2x4, against 20% and 2% on the schematic. The match's 75 nH tunes out about 400 fF.
+The schematic's array with its 40 fF estimate on rf gave about 260 fF, which the shunt topped up;
+the drawn core adds its wiring on rf (21.5 fF) and on each mid node (10 to 21 fF), and keeps its
+diodes' junctions, which the rf node sees through the pump capacitors. The extracted array alone
+fills the tank, so the shunt pulled the resonance far below the band. With the shunt removed
+from jab_match, 1.7% is reflected at -10 dBm and 17.4% in start-up, and startup_8x1 crosses
+1.0 V at 3.59, 3.81 and 3.77 us (tt, ss_cold, ff_hot; 3.83, 4.996 and 3.74 us on the schematic).
+
+Every configuration now simulates the extracted core: ``signoff/jabrect.toml`` and the design
+configurations take jab_core from ``build/extracted/jab_core_merged.spice``, which ``make build``
+writes, jab_array holds no estimated wire load, and the stress bench's device list takes the
+core's devices from the same netlist. sens_2x4 is judged on the extracted core.
 
 7. Runs
 =======

@@ -70,8 +70,10 @@ junction node.
 ---------
 
 The inductor is a plain 75 nH element with 28.7 ohm in series (Q of 15 at 915 MHz), because the
-PDK has no inductor model. The shunt cap_cmim is 9.6 x 9.6 um (about 140 fF) beside the 260 fF
-of the array, limiter and rail. The first cut's 102 nH gave the highest voltage at -10 dBm, but
+PDK has no inductor model. It tunes out about 400 fF at tt, which the extracted array, limiter
+and rail fill by themselves, so there is no on-chip shunt (section 3.6). Until the core was
+simulated from its layout, a cap_cmim of 9.6 x 9.6 um (about 140 fF) topped up the 260 fF of the
+schematic's array with its estimated wiring. The first cut's 102 nH gave the highest voltage at -10 dBm, but
 in an 8x1 start-up the array's resistance falls to a few kohm and a third of the power was
 reflected (section 3.1). 75 nH and 60 nH were compared on the start-up case (section 3.4).
 
@@ -124,7 +126,9 @@ The power-flow benches (rect_power_*) build the harvest path block by block, wit
 probe in every branch, and average each branch over 915 whole rf periods. The steady cases pre-
 charge Vout and vboost for 1.5 us and are averaged from 2.5 to 3.5 us. The start-up case starts
 from zero and is averaged from 2 to 3 us. The shares of the available power at tt are given in
-the next table, first cut against second stage.
+the next table, first cut against second stage, both on the schematic with each stage and
+switch network probed and the core's wiring estimated. The bench now runs on the extracted core
+with the match as it now is, where the switch networks count with the channels (section 3.6).
 
 ===================================== ======= ======= ======= ======= ======= ======= ======= =======
 Share of available power (%)          -10 dBm -10 dBm -5 dBm  -5 dBm  0 dBm   0 dBm   start   start
@@ -338,6 +342,63 @@ was 1.50 V (ss_cold) to 1.58 V (ff_hot) in the CI run of commit 94b9d40, so the 
 little of what the rail and the limiter had taken. benches/sens15.sp keeps its first-cut
 starting values, since no sens15 run was made on the new path.
 
+3.6 The match on the drawn core
+-------------------------------
+
+Since 23 December 2026 every configuration simulates jab_core from its extracted layout
+(doc/layout.rst, section 6a). The power-flow bench was rerun on the extracted core at tt, first
+with the match as it was (75 nH with the 140 fF MIM shunt), then with the shunt swept and
+removed (``signoff sim`` by hand on scratch copies of rect_power, 23 December 2026). The results
+are given in the next table.
+
+====================================== =============== =============== =====================
+Match, extracted core, tt              -10 dBm,        start-up,       Result
+                                       reflected       reflected
+====================================== =============== =============== =====================
+75 nH, 140 fF shunt (as before)        69.2%           69.2%           start-up Vout 0.22 V
+75 nH, shunt of 4 x 4 um               8.5%            21.7%           start-up Vout 0.79 V
+75 nH, shunt of 5.4 x 5.4 um           23.1%           27.7%
+75 nH, shunt of 6.6 x 6.6 um           40.2%           37.8%
+75 nH, no shunt                        1.7%            17.4%           start-up Vout 0.87 V
+70 nH, no shunt                        14.7%           12.7%
+65 nH, no shunt                        37.0%           11.9%
+====================================== =============== =============== =====================
+
+The start-up column is averaged from 2 to 3 us, the -10 dBm column from 2.5 to 3.5 us after a
+pre-charge. 75 nH with no shunt was kept: it reflects the least at -10 dBm, where sens_2x4 needs
+the match's gain, and less in start-up than the schematic did (20.4%). The drawn core's array
+fills the 400 fF tank by itself, so jab_match is now the off-chip inductor alone. rect_match
+(-10 dBm in 2x4, ``make rect-match``, tt, 23 December 2026) gives 395 fF at rf for the extracted
+array with the limiter and the rail, against 259 fF on the schematic with its estimated wiring,
+and a detune (source susceptance over conductance) of 0.11. Its Vout is now pre-charged through
+a switch: the ``.ic`` it had was lost in the extracted core's operating point.
+
+With it, the power flow on the extracted core at tt is given in the next table (``make
+rect-power``, 23 December 2026). The switch networks are inside the extraction and cannot be
+probed apart, so their share is counted with the rectifier channels.
+
+===================================== ======= ======= ======= =======
+Share of available power (%),         -10 dBm -5 dBm  0 dBm   start
+extracted core, no shunt
+===================================== ======= ======= ======= =======
+Reflected at the source               1.7     4.6     29.2    17.4
+Inductor series resistance            72.3    37.0    15.3    24.2
+Limiter                               0.1     0.3     0.1     0.0
+Boosted rail, net                     0.3     0.6     0.2     0.5
+Core                                  22.7    38.4    41.5    54.3
+Core, channels with switch networks   11.3    28.9    30.9    49.1
+Core, substrate PNPs                  11.4    9.5     10.6    5.1
+Core output into Vout                 2.7     19.1    13.6    3.8
+Load with divider                     3.4     19.1    13.6    2.4
+Vout (V)                              1.76    1.68    1.17    0.87
+vboost (V)                            2.35    2.30    1.81    1.03
+rf peak (V)                           1.00    1.22    1.25    0.95
+===================================== ======= ======= ======= =======
+
+Against the schematic's second stage (section 3.1), the load share fell from 20.4% to 19.1% at
+-5 dBm and from 3.7% to 3.4% at -10 dBm: the mid nodes' wiring divides each pump's swing. The
+start-up's output share stayed at 3.8% with less reflected.
+
 4. Review cases
 ===============
 
@@ -365,6 +426,12 @@ keeps every stage in its place in the array, so its PNP share covers both kinds.
 ======================
 
 The following failures were met on the way, each with its cause and fix.
+
+* The array did not start on the extracted core: startup_8x1 reached 0.15 to 0.23 V in 6 us
+  (doc/layout.rst, section 6a). The 140 fF shunt had been sized against the schematic's 40 fF
+  estimate of the core's wiring, and the drawn core's own capacitance (wiring on rf and the mid
+  nodes, and the diodes' junctions) already filled the tank, so 69% of the power was reflected.
+  The shunt was removed (section 3.6), and the estimated wire loads with it.
 
 * Shares of the PNPs printed as zero. In the first version of rect_power_meas.spice the probe
   names were written ``xq$k.l``, which ngspice reads as a variable named ``k.l``, so every term

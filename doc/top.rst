@@ -582,3 +582,69 @@ The final commit of this landing (0546db0), which changes only documents, the pe
 texts, test helpers and make targets outside CI, was run through ``.ci/run`` once more on a clean
 clone with an empty HOME (23 December 2026, 01:53:13 to 02:29:30 UTC, 36.3 minutes on 8 cores).
 It gave the same figures, SIGNOFF OPEN for the main configuration and SIGNOFF PASS for the core's.
+
+4.8 The drawn core in every run
+-------------------------------
+
+From 23 December 2026 every configuration simulates jab_core from its extracted layout (merged
+fingers, ``make core-extract``), jab_array holds no estimated wiring, and the match has no on-chip
+shunt (doc/layout.rst, section 6a, and doc/rect.rst, section 3.6). A ``signoff run`` of the main
+configuration on six cores (23 December 2026, 04:54 to 05:35 UTC, with two crossing-corner runs
+beside it) gave the figures in the next table, all from the extracted core with every other
+block from its schematic.
+
+======================== ============ ============ ============ ============================
+Row                      tt           ss_cold      ff_hot       Schematic before (CI, 93927d7)
+======================== ============ ============ ============ ============================
+sens_2x4                 1.681 V      1.448 V      1.909 V      1.832, 1.470, 1.871 V
+eff_m5, rerun (below)    18.9%        16.9%        21.2%        19.8, 16.4, 23.5%
+startup_8x1              3.59 us      3.81 us      3.77 us      3.83, 4.996, 3.74 us
+cold_start               3.09 us      3.01 us      3.42 us      3.24, 3.67, 3.38 us
+cold_start_8x1           0.041 V      0.041 V      0.043 V      0.034, 0.032, 0.037 V
+vout_max                 2.252 V      2.159 V      2.078 V      2.248, 2.147, 2.079 V
+device_stress            92.2%        90.9%        93.0%        93.8, 91.9, 94.2%
+lshift_hold              0.75 V       0.85 V       0.60 V       the same
+clamp_stability          69.7 deg     69.8 deg     72.8 deg     69.8, 69.9, 72.9 deg
+trip_pgood (mV)          -2.1..10.1   -0.4..10.1   -3.4..10.2   the same
+trip_climb (mV)          -1.6..8.3    0.3..8.9     -6.2..9.8    the same
+main_pgood               6.75 us      6.75 us      5.95 us      the same
+main_kept                1            1            1            the same
+overhead_analog          1.56 uW                                1.38 uW
+======================== ============ ============ ============ ============================
+
+eff_m5 gave no figure at ff_hot in that run: 8x1 drifted by 1.02% over its last 2 us at the
+5 us cap, from the starting value of the schematic's runs (0.734 V) towards 0.72 V. The eff deck
+now starts each grouping from the settled values of this run (8x1 at ff_hot from 0.720 V), and
+rerun on its own at the three corners (``signoff sim``, 23 December 2026) it gave 18.9, 16.9 and
+21.2% (tt, ss_cold, ff_hot), every grouping settled. The sens deck now starts at 1.68 and 1.45 V
+at tt and ss_cold (1.689 and 1.443 V in that rerun). At ff_hot it keeps its 1.73 V start: from
+1.91 V, Vout fell to 1.69 V on release while the pump nodes took their charge and still moved by
+1.1% over its last 2 us at the 9 us cap.
+
+The stress run's worst devices are the series NMOS of junction 4 (drain to bulk) at tt, stage
+1's lower diode at ss_cold and stage 7's lower diode at ff_hot (x10, x27 and x61 in the merged
+netlist). The deepest Vout dip is still on the join from 1x8 to 2x4: 0.370, 0.377 and 0.452 V.
+The whole run's first probe holds 0.008, 0.003 and 0.020 V on its tap while Vout was 0.76, 0.82
+and 0.66 V at the sampling edge (dr18_tap_lag). pg_raw first rose at 5.55, 5.55 and 4.75 us with
+the 0.40 tap 64, 29 and 53 mV above vref.
+
+The bench minutes of that run, with six single-threaded ngspice runs at once, are given in the
+next table. The whole runs took 19 to 21 minutes against 26 to 27 on the schematic; the stress
+runs, which start behind them, ended last at 40 minutes.
+
+=================== ============ ============ ============
+Bench               tt           ss_cold      ff_hot
+=================== ============ ============ ============
+whole               21.2         21.0         19.1
+sens15              13.8         14.1         13.6
+eff                 11.8         12.2         12.8
+stress              13.0         13.2         11.7
+sens                4.8          2.9          3.3
+startup             2.7          3.0          2.8
+coldstart           2.5          2.7          3.1
+lshift              0.1          0.1          0.1
+clamp               under 0.1    under 0.1    under 0.1
+trip_pg, 30 runs    2.3          2.6          2.6
+trip_up, 30 runs    2.8          3.0          2.8
+overhead            4.9
+=================== ============ ============ ============

@@ -39,7 +39,13 @@ Rpb1357 pb1357 vout  10k
 Rl    vout 0    1meg
 Cl    vout 0    2p
 
-.ic v(vout)=1.0
+* Vout is pre-charged to 1.0 V through a switch for the first microsecond. An .ic
+* on Vout was lost in the operating point of the extracted core, whose gmin and
+* source stepping fail, and Vout started near 0 V.
+Vpre   vpre  0    1.0
+Vprec  prec  0    pwl(0 1 1u 1 1.001u 0)
+Spre   vpre  vout prec 0  sw_pre
+.model sw_pre sw(vt=0.5 vh=0.1 ron=100 roff=1e13)
 .option method=gear reltol=1e-4
 .tran 25p 2.5u 0 25p
 .csparam frf={frf}

@@ -1,9 +1,11 @@
 * ------------------------------------------------------------------------------
 * rect_power.spice  harvest path with a probe in every branch
 * ------------------------------------------------------------------------------
-* The harvest path is built here block by block, as in jab_harvest, jab_array
-* and jab_core, so that each branch has a zero-volt probe. Keep the three in
-* step with those files.
+* The harvest path is built here block by block, as in jab_harvest and
+* jab_array, so that each branch has a zero-volt probe. Keep it in step with
+* those files. The core is the drawn one, from its extraction (the [[cell]]
+* jab_core of rect.toml), so its switch networks cannot be probed apart and are
+* counted with the rectifier channels (nsw = 0 in rect_power_meas.spice).
 
 .include circuits/jab_shift.spice
 
@@ -13,6 +15,7 @@
 .csparam tstop  = {tstop}
 .csparam tw0    = {tw0}
 .csparam rl     = {rload}
+.csparam nsw    = 0
 
 * source
 Vsrc   src   0      sin(0 {vemf} {frf})
@@ -29,26 +32,10 @@ Xboost rb    bo     vboost 0      jab_boost
 Vcrf   rf    rc     0
 Vco    vc    vout   0
 
-* core stages
-Xs1    rc    0      mid1   hi1    jab_dickson
-Xs2    rc    lo2    mid2   hi2    jab_dickson
-Xs3    rc    lo3    mid3   hi3    jab_dickson
-Xs4    rc    lo4    mid4   hi4    jab_dickson
-Xs5    rc    lo5    mid5   hi5    jab_dickson
-Xs6    rc    lo6    mid6   hi6    jab_dickson
-Xs7    rc    lo7    mid7   hi7    jab_dickson
-Xs8    rc    lo8    mid8   vc     jab_dickson
-
-* junctions, probed
-Xj1    hi1   lo2    vc     0   s1357 sb1357 pb1357 p1357  swp
-Xj2    hi2   lo3    vc     0   s26   sb26   pb26   p26    swp
-Xj3    hi3   lo4    vc     0   s1357 sb1357 pb1357 p1357  swp
-Xj4    hi4   lo5    vc     0   s4    sb4    pb4    p4     swp
-Xj5    hi5   lo6    vc     0   s1357 sb1357 pb1357 p1357  swp
-Xj6    hi6   lo7    vc     0   s26   sb26   pb26   p26    swp
-Xj7    hi7   lo8    vc     0   s1357 sb1357 pb1357 p1357  swp
-
-* substrate PNPs, probed
+* the drawn core, extracted, with the substrate PNPs probed beside it
+Xcore  rc    vc     0      s4 sb4 s26 sb26 s1357 sb1357 pb4 pb26 pb1357 p4 p26 p1357
++      mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8
++      hi1 hi2 hi3 hi4 hi5 hi6 hi7 lo2 lo3 lo4 lo5 lo6 lo7 lo8  jab_core
 Xq1    0     mid1   hi1    0      subp
 Xq2    lo2   mid2   hi2    0      subp
 Xq3    lo3   mid3   hi3    0      subp
@@ -57,30 +44,6 @@ Xq5    lo5   mid5   hi5    0      subp
 Xq6    lo6   mid6   hi6    0      subp
 Xq7    lo7   mid7   hi7    0      subp
 Xq8    lo8   mid8   vc     0      subp
-
-* core wire loads
-Xw_rf  rc    0  cparasitic c=40f
-Xw_h1  hi1   0  cparasitic c=4f
-Xw_h2  hi2   0  cparasitic c=4f
-Xw_h3  hi3   0  cparasitic c=4f
-Xw_h4  hi4   0  cparasitic c=4f
-Xw_h5  hi5   0  cparasitic c=4f
-Xw_h6  hi6   0  cparasitic c=4f
-Xw_h7  hi7   0  cparasitic c=4f
-Xw_l2  lo2   0  cparasitic c=4f
-Xw_l3  lo3   0  cparasitic c=4f
-Xw_l4  lo4   0  cparasitic c=4f
-Xw_l5  lo5   0  cparasitic c=4f
-Xw_l6  lo6   0  cparasitic c=4f
-Xw_l7  lo7   0  cparasitic c=4f
-Xw_l8  lo8   0  cparasitic c=4f
-
-.subckt swp hi lo vout vss ser serb parhb parl
-Vh     hi    h      0
-Vl     lo    l      0
-Vo     vout  o      0
-Xs     h     l      o      vss    ser serb parhb parl  jab_swnet
-.ends swp
 
 .subckt subp lo mid hi vss
 Vl     lo    l      0
@@ -107,8 +70,8 @@ Vdd    vdd   0      {vdd}
 Vgs0   in0   0      'grp >= 1 ? vdd : 0'
 Vgs1   in1   0      'grp >= 2 ? vdd : 0'
 Vgs2   in2   0      'grp >= 3 ? vdd : 0'
-Xshift vdd vout vboost 0 in0 in1 in2 in0 in1 in2
-+      s4 sb4 s26 sb26 s1357 sb1357 p4 pb4 p26 pb26 p1357 pb1357  jab_shift
+Xshift vdd vboost 0 in0 in1 in2 in0 in1 in2 in0 in1 in2
++      s4 sb4 s26 sb26 s1357 sb1357 pb4 pb26 pb1357 p4 p26 p1357  jab_shift
 
 * bench pre-charge of Vout and vboost, as in settle.spice
 Vpre   vpre  0      {vinit}

@@ -2,7 +2,10 @@
 * rect_power_meas.spice  branch powers as shares of the available power
 * ------------------------------------------------------------------------------
 * Needs the probes of rect_power.spice and the .csparam values frf, pavail,
-* tstop, tw0 and rl. Every power is averaged over whole rf cycles, as many as
+* tstop, tw0, rl and nsw. nsw is the number of probed switch networks: 7 where
+* the deck builds the core from its stages, 0 where it simulates the drawn core,
+* whose switch networks sit inside the extraction and are then counted with the
+* rectifier channels (share_channel_switch_pct). Every power is averaged over whole rf cycles, as many as
 * fit in 1 us from tw0. A measurement that fails keeps the sentinel 1e99, and
 * then no share is printed.
 
@@ -13,8 +16,21 @@ save v(rfin) i(vsrc) v(rf) i(vmo) i(vlim) i(vbrf) i(vcrf) v(vout) i(vbo) i(vco) 
 foreach k 1 2 3 4 5 6 7 8
   save v(xq{$k}.l) v(xq{$k}.m) v(xq{$k}.h) i(v.xq{$k}.vl) i(v.xq{$k}.vm) i(v.xq{$k}.vh)
 end
-foreach k 1 2 3 4 5 6 7
-  save v(xj{$k}.h) v(xj{$k}.l) v(xj{$k}.o) i(v.xj{$k}.vh) i(v.xj{$k}.vl) i(v.xj{$k}.vo)
+let nsw_ok = 0
+if nsw = 0
+  let nsw_ok = 1
+end
+if nsw = 7
+  let nsw_ok = 1
+end
+if nsw_ok = 0
+  echo "error: nsw must be 0 or 7"
+  quit 1
+end
+if nsw = 7
+  foreach k 1 2 3 4 5 6 7
+    save v(xj{$k}.h) v(xj{$k}.l) v(xj{$k}.o) i(v.xj{$k}.vh) i(v.xj{$k}.vl) i(v.xj{$k}.vo)
+  end
 end
 tran 70p $&tstop 0 70p
 rusage time
@@ -49,10 +65,12 @@ foreach k 1 2 3 4 5 6 7 8
   let ppnp = ppnp + term
 end
 let psw = 0 * time
-foreach k 1 2 3 4 5 6 7
-  let term = 1e99
-  let term = v(xj{$k}.h) * i(v.xj{$k}.vh) + v(xj{$k}.l) * i(v.xj{$k}.vl) + v(xj{$k}.o) * i(v.xj{$k}.vo)
-  let psw = psw + term
+if nsw = 7
+  foreach k 1 2 3 4 5 6 7
+    let term = 1e99
+    let term = v(xj{$k}.h) * i(v.xj{$k}.vh) + v(xj{$k}.l) * i(v.xj{$k}.vl) + v(xj{$k}.o) * i(v.xj{$k}.vo)
+    let psw = psw + term
+  end
 end
 
 * averages
@@ -115,8 +133,13 @@ echo "share_boost_rf_pct = $&share_boost_rf_pct"
 echo "share_boost_pct = $&share_boost_pct"
 echo "share_core_pct = $&share_core_pct"
 echo "share_pnp_pct = $&share_pnp_pct"
-echo "share_switch_pct = $&share_switch_pct"
-echo "share_channel_pct = $&share_channel_pct"
+if nsw = 7
+  echo "share_switch_pct = $&share_switch_pct"
+  echo "share_channel_pct = $&share_channel_pct"
+else
+  let share_channel_switch_pct = (a_pcrf - a_pco - a_ppnp) * s
+  echo "share_channel_switch_pct = $&share_channel_switch_pct"
+end
 echo "share_core_out_pct = $&share_core_out_pct"
 echo "share_load_pct = $&share_load_pct"
 echo "share_clamp_pct = $&share_clamp_pct"

@@ -2,7 +2,7 @@
 * power_toy.spice  known-answer network for the power-flow measurement
 * ------------------------------------------------------------------------------
 * Resistors in place of every block, with the probes of rect_power.spice. The
-* test sets pdbm, rload, tstop and tw0, and can drop the limiter probe.
+* test sets pdbm, rload, tstop, tw0 and nsw, and can drop the limiter probe.
 
 .param frf   = 915e6
 .param vemf  = 'sqrt(8*50*1e-3*pow(10, pdbm/10))'

@@ -63,7 +63,7 @@ def expected(pdbm, rload):
 
 
 def run(pdbm=-10, rload="1k", tstop="30n", tw0="20n", drop_limiter_probe=False, drop_rload=False,
-        drop_pnp_probe=False):
+        drop_pnp_probe=False, nsw="7"):
     toy = TOY.read_text()
     if drop_limiter_probe:
         toy = toy.replace("Vlim   rf     rl     0\n", "Rlink  rf     rl     1m\n")
@@ -72,6 +72,8 @@ def run(pdbm=-10, rload="1k", tstop="30n", tw0="20n", drop_limiter_probe=False, 
     params = [f".param pdbm = {pdbm}", f".param tstop = {tstop}", f".param tw0 = {tw0}"]
     if not drop_rload:
         params.append(f".param rload = {rload}")
+    if nsw is not None:
+        params.append(f".csparam nsw = {nsw}")
     deck = "\n".join(["* power measurement test", *params, toy, f".include {MEAS}", ".end", ""])
     return run_deck(deck)
 
@@ -96,6 +98,27 @@ class PowerTest(unittest.TestCase):
     def test_known_answer_other_load(self):
         # the core, load and clamp shares move the other way with a heavier load
         self.check(0, "3k")
+
+    def test_known_answer_switches_with_channels(self):
+        # nsw = 0: the switch networks are not probed apart and count with the channels
+        _, v = run(pdbm=-10, rload="1k", tstop="1.5u", tw0="0.3u", nsw="0")
+        want = expected(-10, 1e3)
+        both = want["share_channel_pct"] + want["share_switch_pct"]
+        self.assertAlmostEqual(v["share_channel_switch_pct"], both, delta=0.01 + 0.002 * both)
+        self.assertAlmostEqual(v["share_pnp_pct"], want["share_pnp_pct"],
+                               delta=0.01 + 0.002 * want["share_pnp_pct"])
+        self.assertNotIn("share_switch_pct", v)
+        self.assertNotIn("share_channel_pct", v)
+
+    def test_missing_switch_count_fails(self):
+        text, v = run(tstop="1.5u", tw0="0.3u", nsw=None)
+        self.assertNotIn("share_load_pct", v)
+        self.assertIn("nsw must be 0 or 7", text)
+
+    def test_other_switch_count_fails(self):
+        text, v = run(tstop="1.5u", tw0="0.3u", nsw="3")
+        self.assertNotIn("share_load_pct", v)
+        self.assertIn("nsw must be 0 or 7", text)
 
     def test_missing_probe_fails(self):
         text, v = run(drop_limiter_probe=True, tstop="1.5u", tw0="0.3u")

@@ -14,10 +14,10 @@ in `circuits/`, and the controller is `rtl/jab_ctrl.sv`.
 
 ```
  50 ohm --L(Q 15)--+-- rf ---------------------------------------------+
-                   |     |       |                                     |
-               Cmatch  limiter  jab_boost (vboost)   jab_array: 8 x jab_dickson + 7 x jab_swnet
-                   |     |       |                     ^ ser, parh (vboost), parl (vdd)  |
-                  vss   vss      |                     |                                 +-- vout --+------+-------+------+
+ L off-chip              |       |                                     |
+                      limiter  jab_boost (vboost)   jab_array: 8 x jab_dickson + 7 x jab_swnet
+                         |       |                     ^ ser, parh (vboost), parl (vdd)  |
+                        vss      |                     |                                 +-- vout --+------+-------+------+
                                  +--> 6 x jab_lshift + 3 x kit buffer                               |      |       |      |
                                         ^ ser[2:0] parh[2:0] parl[2:0]                            clamp reservoir divider load
  clk 10 MHz, rst_n, force, dbn --> jab_ctrl <-- pg_raw -- jab_comp <-------------------------------------------- t40 |
@@ -28,40 +28,39 @@ in `circuits/`, and the controller is `rtl/jab_ctrl.sv`.
 ## 2. Results
 
 The table below gives each row of the specification at the three corners (tt, ss_cold and
-ff_hot), from the clean-clone CI run of this landing (`.ci/run` with an empty HOME, 23 December
-2026, commit 93927d7). Every figure is from the schematic except core_vout_2x4, the drawn core's
-own row, which is from its extracted layout. The run's time and each bench's minutes are in
-section 4.7 of the whole-array record (doc/top.rst). Rows that are unmet or not built are listed
-with their reasons in `signoff/pending`.
+ff_hot). Every transistor figure is from the drawn rectifier core's extracted layout, with the
+other blocks from their schematics: a `signoff run` of the main configuration on 23 December 2026,
+with eff and sens rerun by `signoff sim` after their starting values were updated (doc/top.rst,
+section 4.8, which also gives each bench's minutes). core_vout_2x4, the core's own row, is from
+the clean-clone CI run of 93927d7. Rows that are unmet or not built are listed with their reasons
+in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| sens_2x4, Vout at -10 dBm into 1 Mohm | at least 1.0 V | 1.832 V | 1.470 V | 1.871 V | met |
-| core_vout_2x4, drawn core alone (extracted) | at least 1.0 V | 1.535 V | 1.335 V | 1.845 V | met |
+| sens_2x4, Vout at -10 dBm into 1 Mohm | at least 1.0 V | 1.689 V | 1.443 V | 1.909 V | met |
+| core_vout_2x4, drawn core alone | at least 1.0 V | 1.535 V | 1.335 V | 1.845 V | met |
 | sens_m15, Vout at -15 dBm (stretch) | at least 1.0 V | none settled | none settled | none settled | unmet, gates nothing |
-| eff_m5, efficiency at -5 dBm | at least 10% | 19.8% | 16.4% | 23.5% | met |
-| eff_m5_stretch | at least 20% | 19.8% | 16.4% | 23.5% | met at ff_hot only, gates nothing |
-| startup_8x1, time to 1.0 V | at most 5 us | 3.83 us | 4.996 us | 3.74 us | met |
-| cold_start, time to 1.0 V | at most 5 us | 3.24 us | 3.67 us | 3.38 us | met |
-| cold_start_8x1 (project row), highest ser or parh line at 1.0 V | at most 0.3 V | 0.034 V | 0.032 V | 0.037 V | met |
-| vout_max | at most 3.0 V | 2.248 V | 2.147 V | 2.079 V | met |
-| device_stress | at most 100% | 93.8% | 91.9% | 94.2% | met |
+| eff_m5, efficiency at -5 dBm | at least 10% | 18.9% | 16.9% | 21.2% | met |
+| eff_m5_stretch | at least 20% | 18.9% | 16.9% | 21.2% | met at ff_hot only, gates nothing |
+| startup_8x1, time to 1.0 V | at most 5 us | 3.59 us | 3.81 us | 3.77 us | met |
+| cold_start, time to 1.0 V | at most 5 us | 3.09 us | 3.01 us | 3.42 us | met |
+| cold_start_8x1 (project row), highest ser or parh line at 1.0 V | at most 0.3 V | 0.041 V | 0.041 V | 0.043 V | met |
+| vout_max | at most 3.0 V | 2.252 V | 2.159 V | 2.078 V | met |
+| device_stress | at most 100% | 92.2% | 90.9% | 93.0% | met |
 | lshift_hold | at most 1.0 V | 0.75 V | 0.85 V | 0.60 V | met |
-| clamp_stability | at least 45 deg | 69.8 deg | 69.9 deg | 72.9 deg | met |
+| clamp_stability | at least 45 deg | 69.7 deg | 69.8 deg | 72.8 deg | met |
 | trip_pgood, 3 sigma band of 30 samples | -30 to 30 mV | -2.1 to 10.1 mV | -0.4 to 10.1 mV | -3.4 to 10.2 mV | met |
 | trip_climb, 3 sigma band of 30 samples | -12 to 12 mV | -1.6 to 8.3 mV | 0.3 to 8.9 mV | -6.2 to 9.8 mV | met |
-| overhead_analog, at the settled 0 dBm state | at most 8 uW | 1.38 uW | | | met |
+| overhead_analog, at the settled 0 dBm state | at most 8 uW | 1.56 uW | | | met |
 | main_pgood_tt and main_pgood, power good | at most 10 us | 6.75 us | 6.75 us | 5.95 us | met |
 | main_kept_tt and main_kept, kept steps | at least 1 | 1 | 1 | 1 | met |
 
-The sensing path was reworked in this landing (doc/support.rst, doc/top.rst section 4.6), which
-brought power good forward by 2.4 us at tt and made it rise at ss_cold. The model, logic and flow
-rows (power_ratio, model_2x4_m10, model_settled_0, overhead_logic, logic_bench, logic_reset,
-flow_violations, flow_setup and flow_hold) and the overhead goal are not built yet. The drawn
-core passes DRC and LVS in `signoff/jab_core.toml`, but the main configuration still simulates
-its schematic, because in a trial with the extraction the array did not start within 6 us
-(doc/layout.rst, section 6a, and `signoff/pending`). The
-crossing corners are recorded in doc/crossings.rst.
+The drawn core passes DRC and LVS in `signoff/jab_core.toml`, and every configuration now
+simulates it from its extraction; the match lost its on-chip shunt, because the drawn core's own
+capacitance fills the tank (doc/rect.rst, section 3.6). The model, logic and flow rows
+(power_ratio, model_2x4_m10, model_settled_0, overhead_logic, logic_bench, logic_reset,
+flow_violations, flow_setup and flow_hold) and the overhead goal are not built yet. The crossing
+corners are recorded in doc/crossings.rst.
 
 ## 3. Use
 
@@ -71,13 +70,13 @@ and `signoff`, the sign-off command that judges the benches against the locked l
 `SIGNOFF PASS`, the last line of a `signoff run`, is signed off. `SIGNOFF OPEN` means that every
 failure is on the pending list, `signoff/pending`, which CI prints.
 
-The whole-circuit run at the typical corner (10 us at 0 dBm, controller in d_cosim, about 26
+The whole-circuit run at the typical corner (10 us at 0 dBm, controller in d_cosim, about 21
 minutes on one core):
 
     make whole
 
 The tests (the controller's Icarus testbench, the tests of the project's measurements, the drawn
-core's Magic script, `signoff run signoff/jabrect.toml` with every bench at every corner, and
+core's Magic script and its extraction, which every bench simulates, `signoff run signoff/jabrect.toml` with every bench at every corner, and
 `signoff run signoff/jab_core.toml` with the core's DRC, LVS, extraction and row):
 
     make test
