@@ -26,6 +26,10 @@ series gate then sees the rail on its gate.
 1.1 Simulation settings
 -----------------------
 
+Since 23 December 2026 every bench simulates the rectifier core from its drawn layout's
+extraction with merged fingers (``make core-extract``), and the other blocks from their
+schematics (section 4.8).
+
 Every rf bench runs the trapezoidal method with the default tolerances and a
 70 ps step limit, about 16 points an rf cycle. On the first 1 us of a start-up
 at -5 dBm (tt) this gave 0.454 V against 0.462 V with reltol 1e-4 and 0.458 V
@@ -647,4 +651,31 @@ clamp               under 0.1    under 0.1    under 0.1
 trip_pg, 30 runs    2.3          2.6          2.6
 trip_up, 30 runs    2.8          3.0          2.8
 overhead            4.9
+=================== ============ ============ ============
+
+The clean-clone CI run of commit 8588b50 (``.ci/run`` with an empty HOME, 23 December 2026)
+ran from 05:56:30 to 06:40:36 UTC, 44.1 minutes on 8 cores, and gave every figure of the table
+above with sens_2x4 at 1.689, 1.443 and 1.909 V and eff_m5 at 18.9, 16.9 and 21.2%, as in the
+reruns. It ended SIGNOFF OPEN for the main configuration, every failure on the pending list, with
+lshift_default_swapped_lines caught, and SIGNOFF PASS for ``signoff/jab_core.toml`` (done at
+06:24, inside the main run). The next table gives that run's bench minutes, with seven
+single-threaded ngspice runs of the main configuration and one of the core's at once. The stress
+runs end last, at 41.0 to 42.5 minutes into the spec check, because they start behind the whole
+runs.
+
+=================== ============ ============ ============
+Bench               tt           ss_cold      ff_hot
+=================== ============ ============ ============
+whole               25.9         26.1         24.2
+sens15              17.7         18.0         17.4
+eff                 12.4         12.2         15.1
+stress              14.4         15.4         14.3
+sens                3.5          2.9          4.3
+startup             3.4          3.6          3.2
+coldstart           2.9          3.1          3.8
+lshift              0.2          0.2          0.2
+clamp               under 0.1    under 0.1    under 0.1
+trip_pg, 30 runs    3.0          3.3          3.0
+trip_up, 30 runs    3.2          3.9          3.1
+overhead            6.0
 =================== ============ ============ ============

@@ -28,17 +28,16 @@ in `circuits/`, and the controller is `rtl/jab_ctrl.sv`.
 ## 2. Results
 
 The table below gives each row of the specification at the three corners (tt, ss_cold and
-ff_hot). Every transistor figure is from the drawn rectifier core's extracted layout, with the
-other blocks from their schematics: a `signoff run` of the main configuration on 23 December 2026,
-with eff and sens rerun by `signoff sim` after their starting values were updated (doc/top.rst,
-section 4.8, which also gives each bench's minutes). core_vout_2x4, the core's own row, is from
-the clean-clone CI run of 93927d7. Rows that are unmet or not built are listed with their reasons
+ff_hot), from the clean-clone CI run of commit 8588b50 (`.ci/run` with an empty HOME, 23 December
+2026, 44.1 minutes on 8 cores). Every transistor figure is from the drawn rectifier core's
+extracted layout, with the other blocks from their schematics. The run's bench minutes are in
+section 4.8 of the whole-array record (doc/top.rst). Rows that are unmet or not built are listed with their reasons
 in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | sens_2x4, Vout at -10 dBm into 1 Mohm | at least 1.0 V | 1.689 V | 1.443 V | 1.909 V | met |
-| core_vout_2x4, drawn core alone | at least 1.0 V | 1.535 V | 1.335 V | 1.845 V | met |
+| core_vout_2x4, drawn core alone (signoff/jab_core.toml) | at least 1.0 V | 1.535 V | 1.335 V | 1.845 V | met |
 | sens_m15, Vout at -15 dBm (stretch) | at least 1.0 V | none settled | none settled | none settled | unmet, gates nothing |
 | eff_m5, efficiency at -5 dBm | at least 10% | 18.9% | 16.9% | 21.2% | met |
 | eff_m5_stretch | at least 20% | 18.9% | 16.9% | 21.2% | met at ff_hot only, gates nothing |
