@@ -375,7 +375,12 @@ a switch: the ``.ic`` it had was lost in the extracted core's operating point.
 
 With it, the power flow on the extracted core at tt is given in the next table (``make
 rect-power``, 23 December 2026). The switch networks are inside the extraction and cannot be
-probed apart, so their share is counted with the rectifier channels.
+probed apart, so their share is counted with the rectifier channels. A stage-level copy of the
+bench with the extraction's main capacitances lumped on its nets (rf and each mid to vss, each
+hi to the next lo, hi and lo to vss and to the lines) was tried first and disagreed: 48.5%
+reflected at -10 dBm against 1.7%, and 0.90 V in start-up against 0.87 V (tt, scratch copy, not
+kept). It lacked the extracted diodes' junctions and the smaller couplings, so the bench now
+simulates the extraction itself.
 
 ===================================== ======= ======= ======= =======
 Share of available power (%),         -10 dBm -5 dBm  0 dBm   start

@@ -5,8 +5,8 @@
 * tstop, tw0, rl and nsw. nsw is the number of probed switch networks: 7 where
 * the deck builds the core from its stages, 0 where it simulates the drawn core,
 * whose switch networks sit inside the extraction and are then counted with the
-* rectifier channels (share_channel_switch_pct). Every power is averaged over whole rf cycles, as many as
-* fit in 1 us from tw0. A measurement that fails keeps the sentinel 1e99, and
+* rectifier channels (share_channel_switch_pct). Every power is averaged over
+* whole rf cycles, as many as fit in 1 us from tw0. A measurement that fails keeps the sentinel 1e99, and
 * then no share is printed.
 
 .control
