@@ -679,3 +679,9 @@ trip_pg, 30 runs    3.0          3.3          3.0
 trip_up, 30 runs    3.2          3.9          3.1
 overhead            6.0
 =================== ============ ============ ============
+
+The commits after 8588b50 change only documents, the pending list's texts and a comment in the
+power-flow measurement. ``.ci/run`` on a clean clone of 97c777b with an empty HOME (23 December
+2026, 06:41:01 to 07:21:45 UTC, 40.7 minutes on 8 cores) gave the same figures, SIGNOFF OPEN for
+the main configuration and SIGNOFF PASS for the core's; its whole runs took 23.3 to 25.1 minutes
+and its stress runs 12.3 to 13.6.
