@@ -437,6 +437,10 @@ The following failures were met on the way, each with its cause and fix.
   estimate of the core's wiring, and the drawn core's own capacitance (wiring on rf and the mid
   nodes, and the diodes' junctions) already filled the tank, so 69% of the power was reflected.
   The shunt was removed (section 3.6), and the estimated wire loads with it.
+* ``make rect-power`` stopped with "too few parameters for subcircuit type jab_shift": the
+  power-flow bench still wired the shifters with the two-line ports of the first cut after the
+  three-line rework, and no run had used it since. Its shifter instance now follows jab_shift's
+  ports (ser, parh and parl inputs; parhb and parl outputs).
 
 * Shares of the PNPs printed as zero. In the first version of rect_power_meas.spice the probe
   names were written ``xq$k.l``, which ngspice reads as a variable named ``k.l``, so every term

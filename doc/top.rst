@@ -216,6 +216,19 @@ hand on the product and on a patched copy, 22 December 2026). Each line's peak i
 it. In the product the series lines of the three classes peak at 0.22 to 0.65 V on the fast
 start of vboost and then fall, class 1357 (four junctions of gate load) highest.
 
+2.12 The first signoff run on the extracted core
+------------------------------------------------
+
+The first ``signoff run`` with jab_core taken from its extraction (23 December 2026) passed only
+7 of 25 spec items: every row whose bench reaches the core failed with "the schematic of
+jab_core has no .subckt jab_dickson", and lshift failed with an unknown jab_swnet. The
+configuration had listed the core's netlist but not its schematic, and had dropped jab_swnet
+from the library, although the lshift bench loads a shifter with switch-network gates. The
+[[cell]] entry now names the core's three schematic files, and jab_swnet stays a library cell.
+The second run then missed eff_m5 at ff_hot only because 8x1 started from the schematic's
+settled Vout and drifted past the 1% test at the 5 us cap; the eff deck now starts from the
+extracted core's values (section 4.8).
+
 3. Results
 ==========
 
