@@ -698,3 +698,13 @@ power-flow measurement. ``.ci/run`` on a clean clone of 97c777b with an empty HO
 2026, 06:41:01 to 07:21:45 UTC, 40.7 minutes on 8 cores) gave the same figures, SIGNOFF OPEN for
 the main configuration and SIGNOFF PASS for the core's; its whole runs took 23.3 to 25.1 minutes
 and its stress runs 12.3 to 13.6.
+
+The last clean-clone run of this landing, of 71f9f64 (which adds the design-failure notes of
+section 2.12 and doc/rect.rst, section 5), ran from 07:29:42 to 08:05:03 UTC, 35.4 minutes on
+8 cores, rc 0, with the same figures, SIGNOFF OPEN for the main configuration (every failure on
+the pending list, which it printed) and SIGNOFF PASS for the core's. Its bench minutes, with
+eight single-threaded runs at once as before, were: whole 21.3, 21.1 and 19.9; sens15 14.6, 14.0
+and 13.4; eff 10.8, 10.7 and 13.1; stress 11.0, 11.6 and 10.6; sens 2.5, 2.1 and 3.3; startup
+2.8, 3.0 and 2.8; coldstart 2.5, 2.5 and 3.0; lshift 0.1; clamp under 0.1; trip_pg 2.4, 2.3 and
+2.4 and trip_up 2.4, 2.4 and 2.5 for 30 runs (tt, ss_cold, ff_hot); overhead 4.3 at tt. The
+same commit's runs thus vary by about a fifth from machine load alone.
