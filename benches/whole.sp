@@ -11,11 +11,12 @@
 Cload  vout  0  20p
 Rload  vout  0  100k
 
-* clock, reset released at 0.2 us, static pins: no force, debounce depth 2
+* clock, reset released at 0.5 us, static pins: no force, debounce depth 2
 * The clock and reset reach only the controller, so they enter its bridge
-* straight from their sources, without a buffer.
+* straight from their sources, without a buffer. rst_n is held over five clk
+* edges, the controller's minimum, after which ser and parl are known.
 Vclk     clk      0  pulse(0 {vdd} 49n 2n 2n 48n 100n)
-Vrst     rst_n    0  pwl(0 0 199n 0 201n {vdd})
+Vrst     rst_n    0  pwl(0 0 499n 0 501n {vdd})
 Vfen     fen_src  0  0
 Vfc1     fc1_src  0  0
 Vfc0     fc0_src  0  0
@@ -27,7 +28,10 @@ Vdb0     db0_src  0  0
 * posedge to the Verilog clock and would double every count.
 .model to_digital adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd}
 +                            rise_delay=10p fall_delay=10p)
-.model to_analog  dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd}
+* An unknown output is driven low. Only ser and parl are unknown, over the
+* first five clk edges, while the reset chain fills. A flop wakes high or low,
+* and a mid-rail level would half-close the parallel NMOS with the rf on.
+.model to_analog  dac_bridge(out_low=0 out_high={vdd} out_undef=0
 +                            t_rise=200p t_fall=200p)
 Ain      [clk rst_n pg_buf up_buf fen_src fc1_src fc0_src db1_src db0_src]
 +        [d_clk d_rst_n d_pg d_up d_fen d_fc1 d_fc0 d_db1 d_db0]  to_digital
@@ -70,6 +74,7 @@ Xo_parl0 parl0    a_parl0  vdd 0  sg13g2_buf_1
 save v(vout) v(pgood) v(kept) v(hold) v(ser0) v(ser1) v(ser2) v(parh0) v(parh1) v(parh2)
 +    v(parl0) v(parl1) v(parl2)
 +    v(xdut.xsense.h22) v(pg_raw) v(xdut.xsense.t40) v(vref)
++    v(strobe) v(xdut.xsense.t20) v(xdut.xsense.t22)
 tran 70p 10u 0 70p
 let half = vdd / 2
 
@@ -148,5 +153,12 @@ while k <= pg_falls
 end
 meas tran vout_end avg v(vout) from=9.5u to=10u
 echo "vout at 9.5 to 10 us $&vout_end V"
+
+* strobes that jab_ctrl ignores and decides on, for the probe errors below
+let probe_skip_first = 1
+let probe_skip = 16
+let probe_window = 6
 .endc
+
+.include benches/common/probe_err.spice
 .end

@@ -25,6 +25,7 @@ endmodule
 // Controller
 // ------------------------------------------------------------------------------
 module jab_ctrl #(
+    parameter int FIRST_DELAY   = 4,    // strobes from reset to the first probe
     parameter int SETTLE_FIRST  = 1,    // strobes ignored after the first step
     parameter int SETTLE        = 16,   // strobes ignored after a later step
     parameter int WINDOW_EXTRA  = 4,    // probe window beyond one debounce depth
@@ -58,9 +59,17 @@ module jab_ctrl #(
     } state_t;
 
     // ---------------------------------------------------------------------------
-    // Reset synchroniser and divide by eight (the only 10 MHz flip-flops)
+    // Reset stages and divide by eight (the only 10 MHz flip-flops)
     // ---------------------------------------------------------------------------
+    // rst_n clears parh at once. The chain carries its assertion on, so that ser
+    // is cleared on the third clk edge after it and parl two edges later, the join
+    // order. The chain has no reset of its own, so ser and parl are unknown until
+    // five clk edges have passed with rst_n low.
     logic [1:0] reset_sync;
+    logic       reset_head;
+    logic [4:0] reset_delay;
+    logic       ser_reset_n;
+    logic       parl_reset_n;
     logic       reset_n;
     logic [2:0] phase;
 
@@ -71,10 +80,30 @@ module jab_ctrl #(
             reset_sync <= {reset_sync[0], 1'b1};
     end
 
-    assign reset_n = reset_sync[1];
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_head <= 1'b0;
+        else
+            reset_head <= 1'b1;
+    end
 
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n)
+    always_ff @(posedge clk)
+        reset_delay <= {reset_delay[3:0], reset_head};
+
+    assign ser_reset_n  = reset_delay[2];
+    assign parl_reset_n = reset_delay[4];
+
+    // The state machine stops at once and restarts one edge after the whole chain
+    // is released, before the strobe counter's first tick.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_n <= 1'b0;
+        else
+            reset_n <= reset_head & (&reset_delay);
+    end
+
+    always_ff @(posedge clk or negedge reset_sync[1]) begin
+        if (!reset_sync[1])
             phase <= 3'd0;
         else
             phase <= phase + 3'd1;
@@ -93,7 +122,7 @@ module jab_ctrl #(
     logic   gated_clk;
 
     assign tick        = (phase == 3'd7);
-    assign gate_enable = tick || state == SEQ || state == START;
+    assign gate_enable = tick || state == SEQ;
 
     jab_ctrl_clock_gate clock_gate (
         .clk       (clk),
@@ -129,6 +158,7 @@ module jab_ctrl #(
     // ---------------------------------------------------------------------------
     // Perturb and observe
     // ---------------------------------------------------------------------------
+    logic [2:0]  ser_q, parh_q, parl_q;
     logic [1:0]  current;        // grouping the switch lines are in
     logic        direction_up;
     logic        step_split;
@@ -148,9 +178,6 @@ module jab_ctrl #(
         if (!reset_n) begin
             state        <= START;
             hold         <= 1'b0;
-            ser          <= 3'b000;
-            parh         <= 3'b000;
-            parl         <= 3'b000;
             pgood        <= 1'b0;
             cfg          <= 2'd0;
             kept         <= 1'b0;
@@ -160,7 +187,7 @@ module jab_ctrl #(
             step_class   <= 2'd0;
             step_count   <= 3'd0;
             after_step   <= WAIT;
-            count        <= '0;
+            count        <= 11'(FIRST_DELAY);
             backoff_exp  <= '0;
             pg_shift     <= '0;
             up_shift     <= '0;
@@ -177,10 +204,12 @@ module jab_ctrl #(
             end
 
             case (state)
-                // First probe at once, while Vout is still rising.
+                // First probe once the taps have passed their start-up transient.
                 START: begin
                     if (force_en) begin
                         state <= FORCED;
+                    end else if (count > 11'd1) begin
+                        count <= count - 11'd1;
                     end else begin
                         hold         <= 1'b1;
                         up_shift     <= '0;
@@ -198,21 +227,11 @@ module jab_ctrl #(
                 // lines, so that a lo node is never released while its series gate is open.
                 SEQ: begin
                     step_count <= step_count + 3'd1;
-                    if (step_count == 3'd0) begin
+                    if (step_count == 3'd4) begin
                         if (step_split)
-                            parl[step_class] <= 1'b1;
+                            current <= current + 2'd1;
                         else
-                            parh[step_class] <= 1'b0;
-                    end else if (step_count == 3'd2) begin
-                        ser[step_class] <= step_split;
-                    end else if (step_count == 3'd4) begin
-                        if (step_split) begin
-                            parh[step_class] <= 1'b1;
-                            current          <= current + 2'd1;
-                        end else begin
-                            parl[step_class] <= 1'b0;
-                            current          <= current - 2'd1;
-                        end
+                            current <= current - 2'd1;
                         if (after_step == FORCED)
                             cfg <= step_split ? current + 2'd1 : current - 2'd1;
                         if (after_step != OBSERVE)
@@ -293,5 +312,45 @@ module jab_ctrl #(
             endcase
         end
     end
+
+    // ---------------------------------------------------------------------------
+    // Switch lines, each set with its own reset stage
+    // ---------------------------------------------------------------------------
+    logic line_first, line_middle, line_last;
+
+    assign line_first  = state == SEQ && step_count == 3'd0;
+    assign line_middle = state == SEQ && step_count == 3'd2;
+    assign line_last   = state == SEQ && step_count == 3'd4;
+
+    always_ff @(posedge gated_clk or negedge rst_n) begin
+        if (!rst_n)
+            parh_q <= 3'b000;
+        else if (line_first && !step_split)
+            parh_q[step_class] <= 1'b0;
+        else if (line_last && step_split)
+            parh_q[step_class] <= 1'b1;
+    end
+
+    always_ff @(posedge gated_clk or negedge ser_reset_n) begin
+        if (!ser_reset_n)
+            ser_q <= 3'b000;
+        else if (line_middle)
+            ser_q[step_class] <= step_split;
+    end
+
+    always_ff @(posedge gated_clk or negedge parl_reset_n) begin
+        if (!parl_reset_n)
+            parl_q <= 3'b000;
+        else if (line_first && step_split)
+            parl_q[step_class] <= 1'b1;
+        else if (line_last && !step_split)
+            parl_q[step_class] <= 1'b0;
+    end
+
+    // A series gate opens only over a tied lo, and a hi is tied only over an
+    // open series gate, whatever state the registers wake in.
+    assign parl = parl_q;
+    assign ser  = ser_q & parl_q;
+    assign parh = parh_q & ser_q & parl_q;
 
 endmodule

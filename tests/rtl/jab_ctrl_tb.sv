@@ -5,8 +5,10 @@
 
 module jab_ctrl_tb;
 
-    localparam real CLK_PERIOD = 100.0;
-    localparam real STROBE     = 800.0;
+    localparam real CLK_PERIOD  = 100.0;
+    localparam real STROBE      = 800.0;
+    localparam int  FIRST_DELAY = 4;      // jab_ctrl's default
+    localparam int  RESET_EDGES = 5;      // clk edges with rst_n low before every output is known
 
     // ---------------------------------------------------------------------------
     // Device under test
@@ -64,15 +66,18 @@ module jab_ctrl_tb;
     real  last_edge [3];
     int   settled_group = 0;
     bit   monitor_on = 1'b0;
+    bit   powered_up = 1'b0;
 
     // Icarus 13 gives a wrong $isunknown on a concatenation, so reduce instead.
     function automatic bit outputs_unknown();
         return (^{strobe, hold, ser, parh, parl, pgood, cfg, kept}) === 1'bx;
     endfunction
 
+    // ser and parl are unknown until the reset chain has run, so counting starts
+    // after the power-up reset's fifth clk edge.
     always @(clk) begin
         #1;
-        if (outputs_unknown()) begin
+        if (powered_up && outputs_unknown()) begin
             unknowns++;
             if (unknowns < 5)
                 $display("unknown output at %0t: %b %b %b %b %b %b %b %b", $time,
@@ -221,7 +226,7 @@ module jab_ctrl_tb;
         up_raw    = 1'b0;
         vout      = 0.0;
         held      = 0.0;
-        #300;
+        #600;
         ser_prev      = 3'b000;
         parh_prev     = 3'b000;
         parl_prev     = 3'b000;
@@ -233,13 +238,69 @@ module jab_ctrl_tb;
         monitor_on = 1'b1;
     endtask
 
-    // The bench's time zero falls between clk edges, and rst_n rises 0.2 us later.
-    task automatic release_reset();
+    // The bench's time zero falls between clk edges, and rst_n rises 0.2 us later
+    // (0.5 us in the whole-circuit run).
+    task automatic release_reset(input real lead = 200.0);
         #(1000.0 - ($realtime - 1000.0 * $floor($realtime / 1000.0)));
         vout = 0.0;
         held = 0.0;
-        #200;
+        #(lead);
         rst_n = 1'b1;
+    endtask
+
+    // rst_n asserted between clk edges from the present lines. Every class that
+    // is split must join in order: parh at once, ser on the third clk edge after
+    // rst_n falls (200 to 300 ns later), parl exactly 200 ns after ser.
+    task automatic check_reset_order(input real offset, input real width, input string what);
+        real        t0;
+        real        t_parh [3];
+        real        t_ser  [3];
+        real        t_parl [3];
+        logic [2:0] split_before;
+        bit         legal, timed;
+        monitor_on = 1'b0;
+        #(offset);
+        split_before = parl;
+        legal        = 1'b1;
+        for (int k = 0; k < 3; k++) begin
+            t_parh[k] = parh[k] ? -1.0 : 0.0;
+            t_ser[k]  = ser[k]  ? -1.0 : 0.0;
+            t_parl[k] = parl[k] ? -1.0 : 0.0;
+        end
+        t0    = $realtime;
+        rst_n = 1'b0;
+        fork
+            begin : watch_lines
+                forever begin
+                    @(ser or parh or parl);
+                    for (int k = 0; k < 3; k++) begin
+                        if (!parh[k] && t_parh[k] < 0.0) t_parh[k] = $realtime - t0;
+                        if (!ser[k] && t_ser[k] < 0.0)   t_ser[k]  = $realtime - t0;
+                        if (!parl[k] && t_parl[k] < 0.0) t_parl[k] = $realtime - t0;
+                    end
+                    if ((ser & ~parl) != 3'b000 || (parh & ~ser) != 3'b000) legal = 1'b0;
+                end
+            end
+            begin
+                #(width);
+                rst_n = 1'b1;
+                #(1000.0 - width);
+            end
+        join_any
+        disable watch_lines;
+        timed = 1'b1;
+        for (int k = 0; k < 3; k++) begin
+            if (split_before[k]) begin
+                if (t_parh[k] > 1.0 || t_ser[k] - t_parh[k] < 2 * CLK_PERIOD ||
+                    t_ser[k] - t_parh[k] > 3 * CLK_PERIOD || t_parl[k] - t_ser[k] != 2 * CLK_PERIOD) begin
+                    timed = 1'b0;
+                    $display("%s: class bit %0d parh %0.0f ns, ser %0.0f ns, parl %0.0f ns after rst_n fell",
+                             what, k, t_parh[k], t_ser[k], t_parl[k]);
+                end
+            end
+        end
+        check(legal && timed && ser == 3'b000 && parh == 3'b000 && parl == 3'b000,
+              $sformatf("%s: parh, then ser 200 to 300 ns later, then parl 200 ns after ser, ending in 8x1", what));
     endtask
 
     // One comparator decision, set just after the strobe's rising edge and read
@@ -279,6 +340,17 @@ module jab_ctrl_tb;
 
         $timeformat(-9, 0, "", 0);
         rst_n = 1'b0;
+
+        // ---- power-up: parh and the flags at once, ser and parl after five edges
+        #1;
+        check(parh === 3'b000 && hold === 1'b0 && strobe === 1'b0 && pgood === 1'b0 &&
+              cfg === 2'd0 && kept === 1'b0,
+              "parh, hold, strobe and flags known before the first clk edge with rst_n low");
+        repeat (RESET_EDGES) @(posedge clk);
+        #1;
+        check(!outputs_unknown() && ser == 3'b000 && parl == 3'b000,
+              "every output known and low after five clk edges with rst_n low");
+        powered_up = 1'b1;
 
         // ---- reset to 8x1, no unknown output --------------------------------
         apply_reset(1'b0, 2'd0, 2'b00);
@@ -355,7 +427,9 @@ module jab_ctrl_tb;
         release_reset();
         t_release = $realtime;
         wait (hold);
-        check($realtime - t_release <= 300.0, "first probe opens the hold within 300 ns of reset");
+        t_start = $realtime;
+        check(t_start - t_release == 50.0 + 9 * CLK_PERIOD + (FIRST_DELAY - 1) * STROBE,
+              "first probe opens the hold on the fourth state-clock tick after reset (3.35 us)");
         wait (parl[0]);
         check(ser == 3'b000 && parh == 3'b000 && hold, "parl of class 4 first, with the hold open");
         wait (ser[0]);
@@ -363,12 +437,15 @@ module jab_ctrl_tb;
         wait (kept);
         #1;
         check(cfg == 2'd1 && ser == 3'b001 && parh == 3'b001 && parl == 3'b001, "first probe kept, cfg 01 (4x2)");
-        check($realtime - t_release < 3000.0, "first keep within 3 us of reset at depth 2");
+        check(kept_rise - t_start == 3 * STROBE,
+              "first keep three strobes after the hold opens at depth 2 (mid-step strobe ignored)");
         check(!hold, "hold tracks after the keep");
         wait (!kept);
         #1;
         check(kept_width == STROBE, "kept is one state-clock cycle (800 ns)");
         up_raw = 1'b0;
+        wait (hold);
+        check($realtime - kept_rise == 32 * STROBE, "next probe 32 strobes (25.6 us) after the keep");
 
         // ---- revert, back-off doubling and direction reversal -----------------
         // From 4x2 every later probe fails: up to 2x4, then down to 8x1, and so on.
@@ -497,12 +574,15 @@ module jab_ctrl_tb;
         end
 
         // ---- the 10 us whole-circuit timeline ---------------------------------
+        // rst_n rises at 0.5 us, as in the whole-circuit run, and Vout climbs
+        // towards 2.1 V in 8x1 and 2.4 V in 4x2 with 2 us, so the first probe at
+        // 3.85 us still sees a rise. A plant that is flat by then rightly reverts.
         apply_reset(1'b0, 2'd0, 2'b00);
-        plant_target = '{2.9, 2.9, 2.9, 2.9};
-        plant_tau    = 400.0;
+        plant_target = '{2.1, 2.4, 2.4, 2.4};
+        plant_tau    = 2000.0;
         plant_on     = 1'b1;
-        release_reset();
-        t_start = $realtime - 200.0;
+        release_reset(500.0);
+        t_start = $realtime - 500.0;
         #9800;
         begin
             bit pg_seen;
@@ -512,6 +592,44 @@ module jab_ctrl_tb;
             if (kept_time.size() >= 1)
                 $display("timeline: first keep at %0.2f us", (kept_time[0] - t_start) / 1000.0);
         end
+
+        // ---- first probe reverted, back-off, next probe up again ----------------
+        apply_reset(1'b0, 2'd0, 2'b00);
+        release_reset();
+        wait (hold);
+        t_start = $realtime;
+        wait (!hold);
+        check($realtime - t_start == 7 * STROBE + 5 * CLK_PERIOD && cfg == 2'd0 && settled && grouping_of(parh) == 0,
+              "first probe with no rise reverts after 1 + 6 strobes, hold closed at the join's end");
+        wait (hold);
+        check($realtime - t_start == (1 + 6 + 32) * STROBE,
+              "second probe 32 strobes of back-off after the first revert (31.2 us after the first)");
+        wait (grouping_of(parl) == 1 || !hold);
+        check(hold && parl == 3'b001, "second probe from 8x1 goes up again");
+
+        // ---- reset order from every grouping -----------------------------------
+        for (int from = 0; from < 4; from++) begin
+            apply_reset(1'b1, 2'(from), 2'b00);
+            release_reset();
+            wait (cfg == 2'(from) && settled);
+            #2000;
+            check_reset_order(17.0 + 23.0 * from, 1000.0, $sformatf("reset from %0d classes split", from));
+        end
+
+        // a short pulse, and a reset in the middle of a split
+        apply_reset(1'b1, 2'd3, 2'b00);
+        release_reset();
+        wait (cfg == 2'd3 && settled);
+        #2000;
+        force_en = 1'b0;
+        check_reset_order(61.0, 30.0, "30 ns reset pulse from 1x8");
+        #1000;
+        check(!outputs_unknown() && ser == 3'b000 && parh == 3'b000 && parl == 3'b000 && !hold && cfg == 2'd0,
+              "after the short pulse the controller restarts in 8x1");
+        apply_reset(1'b0, 2'd0, 2'b00);
+        release_reset();
+        wait (ser[0]);
+        check_reset_order(110.0, 1000.0, "reset during the first split, between ser and parh");
 
         // ---- summary -----------------------------------------------------------
         check(unknowns == 0, "no unknown output after reset");
