@@ -15,12 +15,12 @@ buffers (make ctrl-smoke).
 
 jab_ctrl regroups the Dickson array by perturb and observe. A three-bit counter
 divides the 10 MHz clock by eight and its top bit is the comparator strobe, a
-1.25 MHz square wave. These three flip-flops and a two-stage reset synchroniser
-are the only ones on the free-running clock. Everything else runs from a gated
-clock made by a latch-based clock gate (``jab_ctrl_clock_gate``, enable latched
-while clk is low, ANDed with clk). The gate passes one clk edge in eight, the
-edge out of counter phase 7, which is the state clock's tick. During a split or
-join sequence, and on the first edge after reset, the gate passes every clk
+1.25 MHz square wave. These three flip-flops, a two-stage reset synchroniser and
+the reset stages of section 1.4 are the only ones on the free-running clock.
+Everything else runs from a gated clock made by a latch-based clock gate
+(``jab_ctrl_clock_gate``, enable latched while clk is low, ANDed with clk). The
+gate passes one clk edge in eight, the edge out of counter phase 7, which is the
+state clock's tick. During a split or join sequence the gate passes every clk
 edge, so the dead time between two lines of a class is two 10 MHz cycles
 (200 ns) and not two strobe periods. A sequence lasts five clk edges and never
 spans a tick.
@@ -67,10 +67,12 @@ kept            out    one state-clock cycle (800 ns) high on each kept step
 1.2 Probe sequence
 ------------------
 
-With rst_n low every output is low, which is 8x1 with the hold tracking and
-the strobe low. The first probe starts on the first clk edge after the
-synchronised reset, without waiting for a strobe, because at 0 dBm Vout reaches
-the clamp within about a microsecond. The probe opens the hold, and on the next
+After reset every output is low, which is 8x1 with the hold tracking and the
+strobe low. The first probe opens the hold on the fourth tick after reset
+(FIRST_DELAY), 3.35 us after rst_n rises. By then the 0.22 tap has tracked Vout
+for about three of its time constants at the slowest corner, and Vout is still
+more than 15% below the clamp, so a 10% rise remains possible (doc/support.rst,
+section 3.6). The probe opens the hold, and on the next
 clk edge starts the split or the join of one class, with two clk cycles between
 lines, as in the next table. From 8x1 a probe can only go up (8x1 to 4x2 splits
 class 4, 4x2 to 2x4 class 26, 2x4 to 1x8 class 1357), and from 1x8 only down.
@@ -106,15 +108,17 @@ force_en falls the controller tracks for 32 strobes and then probes again.
 ----------
 
 The timing below holds at every debounce depth unless noted. The strobe counts
-are parameters of jab_ctrl (SETTLE_FIRST, SETTLE, WINDOW_EXTRA, TRACK,
-BACKOFF_BASE, BACKOFF_STEPS); the co-simulation uses the defaults shown.
+are parameters of jab_ctrl (FIRST_DELAY, SETTLE_FIRST, SETTLE, WINDOW_EXTRA,
+TRACK, BACKOFF_BASE, BACKOFF_STEPS); the co-simulation uses the defaults shown.
 
 ============================== =================================================
 Item                           Value
 ============================== =================================================
 Strobe                         rises on the clk edge into phase 4, 800 ns period, 400 ns high
 Sample edge                    fourth rising clk edge after the strobe's rising edge (400 ns)
-First probe                    hold opens on the third clk edge after rst_n rises (0.45 us for rst_n at 0.2 us)
+Reset width                    at least five rising clk edges with rst_n low
+First strobe                   rises on the sixth clk edge after rst_n rises
+First probe                    hold opens on the fourth tick (FIRST_DELAY = 4), 3.35 us after rst_n rises
 Split and join                 first line one clk edge after the hold opens, then 200 ns per line
 Settle wait                    1 strobe after the first step, 16 strobes (12.8 us) after later steps
 Probe window                   depth + 4 strobes after the settle wait (4.8 us at depth 2)
@@ -128,18 +132,54 @@ The 32 strobes of tracking are five time constants of 20 pF with 256 kohm.
 A slower output (a larger output resistance after a revert) needs a larger
 TRACK, or a held value taken on a rising Vout can be read as a gain.
 
-At depth 2 with rst_n released at 0.2 us and clk rising at 0.05 + k 0.1 us, the
-first probe holds Vout at 0.45 us, steps to 4x2 by 0.95 us, ignores the decision
-of the 0.75 us strobe, and uses the decisions of the strobes at 1.55, 2.35, 3.15,
-3.95, 4.75 and 5.55 us. The earliest keep is at 2.75 us and the last chance at
-5.95 us, inside the 8 us limit. The earliest power good is at 1.95 us, from the
-strobes at 0.75 and 1.55 us. The first keep needs Vout at 0.45 us to be more
-than 10% below the clamp, so the held value is what the whole-circuit run must
-watch.
+At depth 2 with rst_n released at 0.5 us and clk rising at 0.05 + k 0.1 us, as
+in the whole-circuit run, the strobe rises at 1.05 + k 0.8 us and the ticks come
+at 1.45 + k 0.8 us. The first probe holds Vout at 3.85 us, steps to 4x2 by
+4.35 us, ignores the decision of the 4.25 us strobe, and uses the decisions of
+the strobes at 5.05, 5.85, 6.65, 7.45, 8.25 and 9.05 us. A keep by 8 us needs
+two high decisions among the first four, so the earliest keep is at 6.25 us and
+the last one inside 8 us at 7.85 us. The earliest power good is at 2.25 us.
 
 In steady state at depth 2 a probe comes every 16 + 6 + 1024 = 1046 strobes
 (837 us). Each such probe toggles the hold twice and the three lines of one
 class up and back down. The overhead bench can take its switching rate from this.
+
+1.4 Reset
+---------
+
+rst_n clears the switch lines in the join order, whatever grouping they hold, so
+that a reset from 4x2, 2x4 or 1x8 never releases a lo node under an open series
+gate. Each group of line registers has its own asynchronous reset, as in the next
+table. The stages are a chain of clk flip-flops behind a first flip-flop that
+rst_n clears at once, so even a pulse shorter than a clock cycle runs the whole
+sequence.
+
+=============== ============================== =====================================
+Registers       Cleared                        After rst_n falls
+=============== ============================== =====================================
+parh            by rst_n                       at once
+ser             by the third chain stage       on the third clk edge (200 to 300 ns)
+parl            by the fifth chain stage       200 ns after ser
+state machine   by rst_n                       at once, released one edge after the chain
+strobe counter  by rst_n                       at once, released on the second edge
+=============== ============================== =====================================
+
+The state machine stops at once, so no line moves except through the stages, and
+it restarts in START only when every stage is released. At the outputs, ser is
+gated by parl and parh by ser (a series gate opens only over a tied lo, a hi is
+tied only over an open series gate). In normal sequences the gating changes
+nothing, because each line is set only after the one it depends on.
+
+The chain flip-flops have no reset of their own, because they must carry the
+previous state for five edges. At power-up, ser and parl are therefore unknown
+until five clk edges have passed with rst_n low, and rst_n must be held low for
+at least five rising clk edges (0.5 us at 10 MHz). Silicon wakes each of them
+high or low, and the output gating keeps every combination safe. parh, hold,
+strobe, pgood, cfg and kept are known at once. The whole-circuit run holds rst_n
+low to 0.5 us, and its dac bridges drive an unknown output low (out_undef = 0),
+so that no mid-rail level reaches the parl buffers while the rf is on. The smoke
+run keeps out_undef at half the rail and reads the lines after the fifth edge, so
+a line still unknown there fails its check.
 
 2. Co-simulation
 ================
@@ -271,8 +311,16 @@ holding its output until the next one. Its last line is ``N passed, N failed``,
 and it exits non-zero on a failure. It also prints ``reset_unknowns`` and
 ``failures``. The checks are the following.
 
+- Power-up: parh, hold, strobe and the flags known before the first clk edge,
+  and every output known and low after five clk edges with rst_n low.
 - Reset: 8x1, hold tracking and strobe low with rst_n low, and no x or z on any
-  output at any clk edge of the whole run.
+  output at any clk edge of the whole run after the power-up reset.
+- Reset order: from 8x1, 4x2, 2x4 and 1x8 (rst_n falling at a different clock
+  phase each time), from 1x8 with a 30 ns pulse, and in the middle of a split,
+  every class that is split drops parh at once, ser 200 to 300 ns later and
+  parl exactly 200 ns after ser, ser is never high over a low parl nor parh over
+  a low ser, and the lines end in 8x1. After the short pulse the controller
+  restarts in 8x1.
 - Strobe: 800 ns period, 400 ns high, first strobe within 1 us of reset.
 - Debounce: power good at each depth, including an interrupted run, and the
   climb comparator at each depth (runs one short of the depth never keep).
@@ -280,8 +328,13 @@ and it exits non-zero on a failure. It also prints ``reset_unknowns`` and
   join lowers parh, ser and parl, each line exactly 200 ns after the one before.
   ser is never high with its parl low, parh never high with its ser low, and
   the settled lines only ever hold a valid grouping reached one step at a time.
-- Keep: the first probe opens the hold 250 ns after rst_n, raises parl of class
-  4 first and then ser, keeps 4x2, and pulses kept for 800 ns.
+- Keep: the first probe opens the hold exactly 3.35 us after rst_n rises,
+  raises parl of class 4 first and then ser, keeps 4x2 exactly three strobes
+  after the hold opens, pulses kept for 800 ns, and the next probe opens the
+  hold exactly 32 strobes (25.6 us) after the keep.
+- First revert: with no rise the first probe reverts and closes the hold
+  exactly 7 strobes and 500 ns after it opened, the next probe opens 39 strobes
+  (31.2 us) after the first and goes up again.
 - Revert: from 4x2 with no rise the probes alternate between 2x4 and 8x1, the
   back-off doubles from 25.6 us to 819.2 us and stays there, and cfg stays 4x2.
 - Edges: from 8x1 every probe goes up, from 1x8 every probe goes down.
@@ -291,26 +344,32 @@ and it exits non-zero on a failure. It also prints ``reset_unknowns`` and
   grouping with 2 us, or 5 us for a flat profile) runs for 5 ms per profile. No
   kept step undoes the one before it (after the first probe), no keep comes
   after 1 ms, and the grouping settles where expected.
-- Timeline: with Vout rising to 2.9 V with 0.4 us, power good and a keep come
-  by 8 us at depth 2.
+- Timeline: with rst_n released at 0.5 us and Vout rising towards 2.1 V in 8x1
+  and 2.4 V in 4x2 with 2 us, power good and a keep come by 8 us at depth 2.
+  The earlier plant (2.9 V with 0.4 us) is flat long before the first probe at
+  3.85 us, where a revert is the right answer, so the plant now follows the
+  slower rise of the whole-circuit run.
 
 The result below was made by ``make rtl-test`` (Icarus Verilog 13.0) from the
-RTL.
+RTL on 23 December 2026.
 
 ======================== ===============================
 Figure                   Value
 ======================== ===============================
-Checks                   80 passed, 0 failed
+Checks                   93 passed, 0 failed
 reset_unknowns           0
 Steady-input profiles    settled in 2x4, 8x1, 4x2, 1x8 and 4x2, as expected
-First keep in timeline   2.75 us
+First keep in timeline   6.25 us
 ======================== ===============================
 
 Shortening TRACK to 2 and SETTLE to 0 makes the steady-input check fail (the
 flat, slow profile climbs to 1x8 on its start-up ramp), and the testbench also
 fails on a one-cycle dead time, a lost direction reversal and a wrong depth
 mask. A split that raises parh before parl fails the sequencing check (three
-failures). These mutants were run by hand and are not part of the target.
+failures). Three more mutants were run by hand on 23 December 2026: ser cleared by
+rst_n at once (the unsequenced reset) and parl cleared one edge early each fail the
+five reset-order checks, and a first probe one strobe after reset fails the
+first-probe timing. These mutants are not part of the target.
 
 3.2 d_cosim smoke run
 ---------------------
@@ -350,11 +409,29 @@ kept_steps            1           kept pulses in the run
 4. Design failures met
 ======================
 
-The first smoke run read a strobe period of 400 ns and a dead time of 100 ns.
-The adc_bridge had thresholds at 0.35 and 0.65 of vdd, so the bridged clock went
-through x on every edge and each edge counted twice. The bridge now has a single
-threshold at half the rail.
+Each failure is listed below with its cause and fix.
 
-In the testbench, $isunknown on a concatenation of nets returned 1 under Icarus
-13 with every bit known. The testbench reduces the outputs with XOR and compares
-the result with x instead.
+1. Probe on an unsettled hold. The first probe opened the hold 0.25 us after
+   reset, at 0.45 us, while Vout was rising at about 1.6 V/us and the 0.22 tap
+   had not yet left its start-up transient. The held value read 0.003 to
+   0.083 V as a Vout against 0.66 to 0.82 V (DR-25), and any keep came from the
+   start-up ramp. Fixed with FIRST_DELAY: the first probe opens the hold on the
+   fourth tick after reset, 3.35 us after rst_n rises (3.85 us in the whole
+   run), when the tap has tracked for about three time constants and Vout is
+   still well below the clamp. The whole run now prints the hold and lag errors
+   of every probe (doc/support.rst, section 3.7).
+2. Unsequenced reset. Every line register was cleared by rst_n at once, so a
+   reset from 1x8 released each lo node while its series gate was still open
+   and its hi still tied to Vout, because the shifters on ser and parh flip far
+   slower than the parl buffers (DR-30). Fixed with the reset stages of section
+   1.4, which clear parh at once, ser on the third clk edge and parl two edges
+   later, and with the output gating, which keeps the unknown power-up states
+   of the chain safe. This failure was found in the design review, and no
+   simulation of the old reset from 1x8 was made.
+3. Bridged clock counted twice. The first smoke run read a strobe period of
+   400 ns and a dead time of 100 ns. The adc_bridge had thresholds at 0.35 and
+   0.65 of vdd, so the bridged clock went through x on every edge and each edge
+   counted twice. The bridge now has a single threshold at half the rail.
+4. $isunknown under Icarus. In the testbench, $isunknown on a concatenation of
+   nets returned 1 under Icarus 13 with every bit known. The testbench reduces
+   the outputs with XOR and compares the result with x instead.

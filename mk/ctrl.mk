@@ -33,6 +33,7 @@ ctrl-smoke: build/jab_ctrl.vvp
 	signoff sim benches/design/ctrl.toml ctrl_smoke --corner tt
 	awk -F' = ' ' \
 	    $$1 == "reset_8x1"        { seen++; ok += ($$2 == 1) } \
+	    $$1 == "t_first_probe_us" { seen++; ok += ($$2 > 3.849 && $$2 < 3.853) } \
 	    $$1 == "strobe_period_ns" { seen++; ok += ($$2 > 799 && $$2 < 801) } \
 	    $$1 == "split_dead_ns"    { seen++; ok += ($$2 > 199 && $$2 < 201) } \
 	    $$1 == "join_dead_ns"     { seen++; ok += ($$2 > 199 && $$2 < 201) } \
@@ -41,5 +42,5 @@ ctrl-smoke: build/jab_ctrl.vvp
 	    $$1 == "cfg_after_keep"   { seen++; ok += ($$2 == 1) } \
 	    $$1 == "end_4x2"          { seen++; ok += ($$2 == 1) } \
 	    $$1 == "kept_steps"       { seen++; ok += ($$2 == 1) } \
-	    END { print "ctrl-smoke:", ok + 0, "of 9 checks passed"; exit !(seen == 9 && ok == 9) }' \
+	    END { print "ctrl-smoke:", ok + 0, "of 10 checks passed"; exit !(seen == 10 && ok == 10) }' \
 	    $(CTRL_SMOKE)

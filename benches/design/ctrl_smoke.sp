@@ -10,13 +10,14 @@ jab_ctrl d_cosim smoke run, no RF, comparators from bench sources
 * ------------------------------------------------------------------------------
 Vdd      vdd      0  {vdd}
 Vclk     clk_src  0  pulse(0 {vdd} 49n 2n 2n 48n 100n)
-Vrst     rst_src  0  pwl(0 0 199n 0 201n {vdd})
+* rst_n low over five clk edges, the controller's minimum
+Vrst     rst_src  0  pwl(0 0 499n 0 501n {vdd})
 
-* Comparator stand-ins change 20 ns after a strobe's rising edge (0.75 us +
+* Comparator stand-ins change 20 ns after a strobe's rising edge (1.05 us +
 * k 0.8 us), as the latch output does. up_raw is high through the first probe
-* and low from 10.37 us, so the first probe is kept and the second reverts.
-Vpg      pg_src   0  pwl(0 0 1.569u 0 1.571u {vdd})
-Vup      up_src   0  pwl(0 0 0.769u 0 0.771u {vdd} 10.369u {vdd} 10.371u 0)
+* and low from 9.87 us, so the first probe is kept and the second reverts.
+Vpg      pg_src   0  pwl(0 0 1.869u 0 1.871u {vdd})
+Vup      up_src   0  pwl(0 0 0.769u 0 0.771u {vdd} 9.869u {vdd} 9.871u 0)
 
 * static pins: not forced, minimum debounce depth
 Vfen     fen_src  0  0
@@ -93,16 +94,16 @@ Xw_parl0 parl0    0  cparasitic c=5f
 
 .control
 save v(strobe) v(hold) v(ser0) v(ser1) v(parh0) v(parh1) v(parl0) v(parl1) v(pgood) v(cfg0) v(cfg1) v(kept)
-tran 5n 48u
+tran 5n 52u
 
 let half = vdd / 2
 
-* reset state, sampled before the first probe
-meas tran rst_ser0 find v(ser0) at=0.3u
-meas tran rst_parh0 find v(parh0) at=0.3u
-meas tran rst_parl0 find v(parl0) at=0.3u
-meas tran rst_hold find v(hold) at=0.3u
-meas tran rst_cfg0 find v(cfg0) at=0.3u
+* reset state after five clk edges, where an unknown line would sit at mid-rail
+meas tran rst_ser0 find v(ser0) at=0.48u
+meas tran rst_parh0 find v(parh0) at=0.48u
+meas tran rst_parl0 find v(parl0) at=0.48u
+meas tran rst_hold find v(hold) at=0.48u
+meas tran rst_cfg0 find v(cfg0) at=0.48u
 
 * strobe
 meas tran t_str1 when v(strobe)=half rise=2
@@ -124,7 +125,7 @@ let hold_lead_ns     = (t_parl0 - t_hold1) * 1e9
 meas tran t_kept1 when v(kept)=half rise=1
 meas tran t_kept1_end when v(kept)=half fall=1
 meas tran t_pgood when v(pgood)=half rise=1
-meas tran cfg0_kept find v(cfg0) at=5u
+meas tran cfg0_kept find v(cfg0) at=8u
 let t_kept_us      = t_kept1 * 1e6
 let kept_width_ns  = (t_kept1_end - t_kept1) * 1e9
 let t_pgood_us     = t_pgood * 1e6
@@ -142,14 +143,14 @@ let join_dead2_ns     = (t_parl1_off - t_ser1_off) * 1e9
 let tracking_us       = (t_hold2 - t_kept1) * 1e6
 
 * end state: 4x2, cfg 01
-meas tran end_ser0 find v(ser0) at=47.9u
-meas tran end_parh0 find v(parh0) at=47.9u
-meas tran end_parl0 find v(parl0) at=47.9u
-meas tran end_ser1 find v(ser1) at=47.9u
-meas tran end_parh1 find v(parh1) at=47.9u
-meas tran end_parl1 find v(parl1) at=47.9u
-meas tran end_cfg0 find v(cfg0) at=47.9u
-meas tran end_cfg1 find v(cfg1) at=47.9u
+meas tran end_ser0 find v(ser0) at=51.9u
+meas tran end_parh0 find v(parh0) at=51.9u
+meas tran end_parl0 find v(parl0) at=51.9u
+meas tran end_ser1 find v(ser1) at=51.9u
+meas tran end_parh1 find v(parh1) at=51.9u
+meas tran end_parl1 find v(parl1) at=51.9u
+meas tran end_cfg0 find v(cfg0) at=51.9u
+meas tran end_cfg1 find v(cfg1) at=51.9u
 
 * kept pulses over the run
 let kept_level = v(kept) gt half
