@@ -374,37 +374,45 @@ first-probe timing. These mutants are not part of the target.
 3.2 d_cosim smoke run
 ---------------------
 
-benches/design/ctrl_smoke.sp runs the compiled controller in d_cosim for 48 us
-at tt, with no RF and no analog block. Bench sources drive pg_raw (high from
-1.57 us) and up_raw (high from 0.77 to 10.37 us) through kit buffers, each
-changing 20 ns after a strobe's rising edge, so the first
-probe is kept and the second reverts. The figures below were made by
+benches/design/ctrl_smoke.sp runs the compiled controller in d_cosim for 52 us
+at tt, with no RF and no analog block. rst_n is released at 0.5 us. Bench
+sources drive pg_raw (high from 1.87 us) and up_raw (high from 0.77 to 9.87 us)
+through kit buffers, each changing 20 ns after a strobe's rising edge, so the
+first probe is kept and the second reverts. The figures below were made by
 ``make ctrl-smoke``, which runs
 ``signoff sim benches/design/ctrl.toml ctrl_smoke --corner tt`` and then checks
-nine of them. They come from the schematic of the kit buffers with the RTL in
-d_cosim (run of 22 December 2026, after the change to three lines a class).
+ten of them. They come from the schematic of the kit buffers with the RTL in
+d_cosim (run of 23 December 2026, with the reset stages and FIRST_DELAY).
 
 ===================== =========== =============================================
 Figure                Value       Meaning
 ===================== =========== =============================================
-reset_8x1             1           ser0, parh0, parl0, hold and cfg0 low at 0.3 us
+reset_8x1             1           ser0, parh0, parl0, hold and cfg0 low at 0.48 us
 strobe_period_ns      800         strobe period (1.25 MHz)
-t_first_probe_us      0.450       hold opens, rst_n released at 0.2 us
+t_first_probe_us      3.851       hold opens, rst_n released at 0.5 us
 hold_lead_ns          100         hold open to parl0 rising
 split_dead_ns         200         parl0 rising to ser0 rising
 split_dead2_ns        200         ser0 rising to parh0 rising
-t_pgood_us            2.750       pgood rises
-t_kept_us             2.750       first kept pulse
+t_pgood_us            3.051       pgood rises
+t_kept_us             6.251       first kept pulse
 kept_width_ns         800         kept pulse width
-cfg_after_keep        1           cfg 01 (4x2) at 5 us
+cfg_after_keep        1           cfg 01 (4x2) at 8 us
 tracking_us           25.6        keep to the next probe
-t_second_probe_us     28.350      hold opens for the probe to 2x4
-t_revert_us           46.051      parh1 falls, revert to 4x2 begins
+t_second_probe_us     31.851      hold opens for the probe to 2x4
+t_revert_us           49.551      parh1 falls, revert to 4x2 begins
 join_dead_ns          200         parh1 falling to ser1 falling
 join_dead2_ns         200         ser1 falling to parl1 falling
-end_4x2               1           lines and cfg in 4x2 at 47.9 us
+end_4x2               1           lines and cfg in 4x2 at 51.9 us
 kept_steps            1           kept pulses in the run
 ===================== =========== =============================================
+
+The smoke run's dac bridges keep out_undef at half the rail. A copy of the deck
+that read the lines at 0.2 and 0.3 us, while ser and parl were still unknown in
+the RTL (scratch configuration, 23 December 2026), gave 14 mV on parl0 and ser0
+against 0.06 uV once they were cleared, so d_cosim hands those bits to the
+bridge as low, not as unknown. The whole-circuit run's out_undef = 0 therefore
+changes nothing there today, and keeps a mid-rail level off the parl buffers if
+a later version of d_cosim passes the unknown on.
 
 4. Design failures met
 ======================
