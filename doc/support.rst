@@ -272,9 +272,9 @@ excess over vref at that edge.
 =========== =================== =================== ========== ============= =============== ======
 Corner      63%: t40, t22, t20  2%: t40, t22, t20   Hold back  Tap crossing  pg_raw edge     Excess
 =========== =================== =================== ========== ============= =============== ======
-tt          0.76, 1.02, 1.03 us 2.42, 2.64, 2.65 us 0.28 us    0.65 us       0.80 us         18 mV
-ss_cold     0.91, 1.26, 1.27 us 3.17, 3.48, 3.49 us 0.60 us    0.85 us       1.60 us         86 mV
-ff_hot      0.59, 0.76, 0.77 us 1.67, 1.80, 1.81 us 0.12 us    0.45 us       0.80 us         46 mV
+tt          0.76, 1.02, 1.03 us 2.43, 2.65, 2.66 us 0.27 us    0.65 us       0.80 us         18 mV
+ss_cold     0.92, 1.26, 1.27 us 3.17, 3.49, 3.50 us 0.58 us    0.86 us       1.60 us         86 mV
+ff_hot      0.59, 0.76, 0.77 us 1.66, 1.80, 1.81 us 0.10 us    0.45 us       0.80 us         46 mV
 =========== =================== =================== ========== ============= =============== ======
 
 On a steady ramp each tap trails its share of Vout by a fixed time, the first moment of its
@@ -288,24 +288,26 @@ at 16 us.
 Corner      Lag, tracking:      Lag, open:     Mismatch,      Hold       Hold at
             t40, t22, t20       t22, t20       tracking, open behind     opening
 =========== =================== ============== ============== ========== ========
-tt          695, 945, 955 ns    700, 710 ns    0.24, 0.11%    0.5 ns     +0.28%
-ss_cold     841, 1128, 1138 ns  931, 945 ns    0.24, 0.15%    0.8 ns     +0.28%
-ff_hot      584, 754, 762 ns    458, 465 ns    0.18, 0.07%    0.4 ns     +0.20%
+tt          695, 947, 957 ns    700, 711 ns    0.24, 0.11%    0.5 ns     -0.37%
+ss_cold     842, 1131, 1141 ns  931, 946 ns    0.24, 0.15%    0.6 ns     -0.08%
+ff_hot      583, 751, 759 ns    458, 464 ns    0.18, 0.07%    0.5 ns     -0.77%
 =========== =================== ============== ============== ========== ========
 
 On a ramp a grounded load anywhere at or above the 0.22 tap delays both taps by the same time,
 and a load at or below the 0.20 tap delays the 0.20 tap more. The hold cap, which leaves the
-0.22 tap when the hold opens, therefore moves both lags alike (by 245 ns at tt), and the 7 to 14
+0.22 tap when the hold opens, therefore moves both lags alike (by 246 ns at tt), and the 6 to 14
 ns by which the 0.20 tap trails comes from the preamp's input gate on it and the divider's own
 units below it. At 0.3 V/us this is 0.07 to 0.24% of Vout against the 2% of DR-25, so the taps
 got no matching cap, and a cap on the 0.22 tap could not have reduced it. The 0.22 tap's 63% time
 of 1.26 us at ss_cold sets the first probe three time constants after Vout starts to rise, at
 3.85 us in the whole run (doc/ctrl.rst, section 1.2).
 
-The held tap does not stay where the hold left it. With Vout flat at 2.2 V it rose by 6.6, 6.0
-and 7.7 mV (tt, ss_cold, ff_hot) from 4 to 5.9 us, and on the ramp by 1.9 to 2.1% of the tap in
-0.7 us. The rise makes a keep harder, not easier, and its source has not been traced. The
-first cut's hold had the same drift, partly hidden by its larger negative pedestal.
+The held tap does not stay where the hold left it. With Vout flat at 2.2 V it ended 4.4, 4.9
+and 4.1 mV (tt, ss_cold, ff_hot) above the tap's value before the opening at 5.9 us, pedestal
+included, and on the ramp it rose by 1.7 to 2.0% of the tap from 50 ns to 0.7 us after the
+opening. The rise makes a keep harder, not easier, and its source has not been traced. The
+first cut's hold had the same drift, partly hidden by its larger negative pedestal (3.2 mV
+from 4 to 5.9 us at tt).
 
 pg_raw rises at the first strobe after the tap crosses vref at every corner, so the comparator no
 longer adds a lag of its own, and the excess at the edge is the tap's slope times the wait for
@@ -323,8 +325,8 @@ each probe the hold error (the held 0.22 tap 50 ns after the hold opens against 
 edge, in % of the tap) and the lag error at each strobe whose decision counts (|t20/0.20 -
 t22/0.22| in % of Vout), and the worst of all as probe_err_pct, which the project's row
 probe_error holds within 2%. The next table is from ``signoff sim signoff/jabrect.toml whole
---corner tt,ss_cold,ff_hot -j 3 --out build/signoff/probe.whole2`` (23 December 2026, 12:25 to
-12:46 UTC) on the extracted core, every other block from its schematic. signoff labels the rows
+--corner tt,ss_cold,ff_hot -j 3 --out build/signoff/probe.whole3`` (23 December 2026, 12:56 to
+13:17 UTC) on the extracted core, every other block from its schematic. signoff labels the rows
 "schematic" because the other blocks are. The Vout limit is 85% of vout_max in the stress run of
 doc/top.rst, section 4.8.
 
@@ -334,21 +336,25 @@ Figure                   tt           ss_cold      ff_hot
 First probe opens        3.85 us      3.85 us      3.85 us
 Vout there               1.314 V      1.304 V      1.291 V
 85% of vout_max          1.914 V      1.835 V      1.766 V
-Hold error               0.27%        0.41%        0.21%
+Hold error               1.87%        1.87%        0.75%
 Lag error, 5.05 us       0.17%        0.20%        0.11%
 Lag error, 5.85 us       0.11%        0.14%        0.07%
-probe_err_pct            0.27%        0.41%        0.21%
+probe_err_pct            1.87%        1.87%        0.75%
 Kept step                6.25 us      6.25 us      6.25 us
 t_pgood_us               7.05 us      7.05 us      6.25 us
 kept_steps               1            1            1
-Run time                 19.6 min     20.4 min     17.8 min
+Run time                 19.3 min     20.2 min     17.6 min
 ======================== ============ ============ ============
 
 The first probe is the only one in the 10 us run and is kept on its second deciding strobe.
 pg_raw first rose at 5.85, 5.85 and 5.05 us with the 0.40 tap 55, 21 and 15 mV above vref.
 Power good comes 0.3 us later at tt and ss_cold than in the run with the first probe at
-0.45 us, because the strobe's phase moved with the longer reset. The same run with the first
-cut's hold switch (section 5, item 22) gave hold errors of 2.43, 2.35 and 1.36%.
+0.45 us, because the strobe's phase moved with the longer reset. At ff_hot pg_raw also rose
+once at 0.5 ns as the run started, before any strobe, which the controller never samples. The
+hold error is met with 0.13% of margin at tt and ss_cold. The same run with the first cut's
+hold switch gave 2.43, 2.35 and 1.36%, and with a 0.3u/0.13u NMOS 0.27, 0.41 and 0.21%
+(section 5, item 22). The lag errors, Vout, power good and the kept step were the same within
+0.002 in all three runs.
 
 4. Row benches
 ==============
