@@ -27,6 +27,11 @@
 * Each settled grouping prints vout_gN and pload_uw_gN, and the best one is
 * left in vbest, pbest and gbest. A grouping that does not settle prints no
 * figure and sets bestok to 0, so the deck prints no best figure.
+*
+* Every grouping also prints vlast_gN, the mean of its last 1 us. One that does
+* not settle prints the means of the thirds of its last 1.8 us and, where they
+* curve, vproj_gN, the level of the exponential through them. These are for
+* renewing the starts (vinit) and are never a figure of a row.
 
 Vpre    vpre   0   {vinit}
 Vprec   prec   0   pwl(0 1 1.5u 1 1.501u 0)
@@ -92,6 +97,7 @@ foreach g $groups
   let ran_us = tnow * 1e6
   echo "ran_us_g$g = $&ran_us"
   echo "swing_pct_g$g = $&swing_pct"
+  echo "vlast_g$g = $&vmean"
   if swing_pct < 1
     let pload = v2mean / rl * 1e6
     echo "vout_g$g = $&vmean"
@@ -103,6 +109,18 @@ foreach g $groups
     end
   else
     echo "grouping $g did not settle within 1% over the last 2 us"
+    let ta = tnow - 1.8e-6
+    let tb = tnow - 1.2e-6
+    let tc = tnow - 0.6e-6
+    meas tran m1 avg v(vout) from=$&ta to=$&tb
+    meas tran m2 avg v(vout) from=$&tb to=$&tc
+    meas tran m3 avg v(vout) from=$&tc to=$&tnow
+    echo "thirds_g$g = $&m1 $&m2 $&m3"
+    let den = m1 + m3 - 2 * m2
+    if abs(den) > 1e-6
+      let vproj = (m1 * m3 - m2 * m2) / den
+      echo "vproj_g$g = $&vproj"
+    end
     let bestok = 0
   end
 end

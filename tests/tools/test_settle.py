@@ -17,12 +17,12 @@ SETTLE = ROOT / "benches/common/settle.spice"
 
 
 def run(groups, va=1.0, vb=1.0, da=0.0, db=0.0, rip=0.0, vinit=None, rload="1Meg", trun="6u",
-        drop_rload=False):
+        drop_rload=False, de=0.0, tau="1u"):
     """Run the toy deck and return (printed text, dict of name = value lines)."""
     if vinit is None:
         vinit = va / 1.02
     params = [f".param grp = {groups[0]}", f".param va = {va}", f".param vb = {vb}",
-              f".param da = {da}", f".param db = {db}", f".param rip = {rip}", f".param vinit = {vinit}",
+              f".param da = {da}", f".param db = {db}", f".param de = {de}", f".param tau = {tau}", f".param rip = {rip}", f".param vinit = {vinit}",
               f".param trun = {trun}"]
     if not drop_rload:
         params.append(f".param rload = {rload}")
@@ -92,6 +92,30 @@ class SettleTest(unittest.TestCase):
         self.assertIn("vout_v", v)
         self.assertAlmostEqual(v["vout_v"], 1.0 / 1.02, delta=0.003)
         self.assertLess(v["swing_pct_g0"], 0.5)
+
+    def test_projection_of_an_unsettled_grouping(self):
+        # 0.3 V decaying with 4 us on 1.2 V: unsettled at 6 us, projected to 1.2/1.02,
+        # and the last mean is above it by the remaining tail
+        text, v = run([0], va=1.2, de=0.3, tau="4u")
+        self.assertNotIn("vout_v", v)
+        self.assertIn("thirds_g0", text)
+        self.assertAlmostEqual(v["vproj_g0"], 1.2 / 1.02, delta=0.01)
+        self.assertGreater(v["vlast_g0"], v["vproj_g0"] + 0.05)
+        # falling towards a higher start the other way: the projection sits below
+        text, v = run([0], va=1.2, de=-0.3, tau="4u")
+        self.assertAlmostEqual(v["vproj_g0"], 1.2 / 1.02, delta=0.01)
+        self.assertLess(v["vlast_g0"], v["vproj_g0"] - 0.05)
+
+    def test_linear_drift_has_no_projection(self):
+        # a straight drift has no level to project to, so none is printed
+        text, v = run([0], va=1.0, da=0.0056e6)
+        self.assertIn("thirds_g0", text)
+        self.assertNotIn("vproj_g0", v)
+
+    def test_settled_grouping_prints_its_last_mean(self):
+        _, v = run([0], va=1.2)
+        self.assertAlmostEqual(v["vlast_g0"], v["vout_v"], delta=1e-5)
+        self.assertNotIn("vproj_g0", v)
 
     def test_missing_load_fails(self):
         text, v = run([0], va=1.0, drop_rload=True)
