@@ -66,11 +66,13 @@ Rload  vout  0      {rload}
 Cload  vout  0      {cload}
 
 * shifters, inputs at the logic rail's levels
-Vdd    vdd   0      {vdd}
-Vgs0   in0   0      'grp >= 1 ? vdd : 0'
-Vgs1   in1   0      'grp >= 2 ? vdd : 0'
-Vgs2   in2   0      'grp >= 3 ? vdd : 0'
-Xshift vdd vboost 0 in0 in1 in2 in0 in1 in2 in0 in1 in2
+* The deck sets rail (1 with the logic rail up, 0 with it held at 0 V).
+Vdd    vdd   0      {rail*vdd}
+Vgs0   in0   0      'grp >= 1 ? rail*vdd : 0'
+Vgs1   in1   0      'grp >= 2 ? rail*vdd : 0'
+Vgs2   in2   0      'grp >= 3 ? rail*vdd : 0'
+Vshb   vboost shb   0
+Xshift vdd   shb    0 in0 in1 in2 in0 in1 in2 in0 in1 in2
 +      s4 sb4 s26 sb26 s1357 sb1357 pb4 pb26 pb1357 p4 p26 p1357  jab_shift
 
 * bench pre-charge of Vout and vboost, as in settle.spice

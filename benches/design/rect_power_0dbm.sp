@@ -3,6 +3,7 @@ rect_power_0dbm  power flow, 0 dBm into 10 kohm in 2x4
 * rect_power_0dbm.sp  power flow, 0 dBm into 10 kohm in 2x4
 * ------------------------------------------------------------------------------
 .param pdbm  = 0
+.param rail  = 1
 .param grp   = 2
 .param rload = 10k
 .param cload = 1f

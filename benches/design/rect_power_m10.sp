@@ -3,6 +3,7 @@ rect_power_m10  power flow, -10 dBm into 1 Mohm in 2x4
 * rect_power_m10.sp  power flow, -10 dBm into 1 Mohm in 2x4
 * ------------------------------------------------------------------------------
 .param pdbm  = -10
+.param rail  = 1
 .param grp   = 2
 .param rload = 1Meg
 .param cload = 1f

@@ -3,6 +3,7 @@ rect_power_m5  power flow, -5 dBm into 47 kohm in 2x4
 * rect_power_m5.sp  power flow, -5 dBm into 47 kohm in 2x4
 * ------------------------------------------------------------------------------
 .param pdbm  = -5
+.param rail  = 1
 .param grp   = 2
 .param rload = 47k
 .param cload = 1f
