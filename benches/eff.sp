@@ -6,15 +6,13 @@
 .param grp   = 0
 .param rail  = 1
 .param trf   = 0
-* starting Vout by grouping (rows) and corner (ss_cold, tt, ff_hot), the settled
-* Vout of each grouping in the eff runs of 23 December 2026 on the extracted core
-* (signoff run of the main configuration, doc/top.rst, section 4.8); 8x1 at ff_hot
-* had not settled within the cap there and is its last value, rounded down
+* starting Vout by grouping (rows) and corner (ss_cold, tt, ff_hot), estimates
+* for the 70 nH match from the settled values of the 75 nH runs
 .param cix = 'vdd < 1.14 ? 0 : vdd > 1.26 ? 2 : 1'
-.param vinit = 'grp == 0 ? (cix == 0 ? 0.653 : cix == 2 ? 0.720 : 0.694) :
-+               grp == 1 ? (cix == 0 ? 1.170 : cix == 2 ? 1.296 : 1.235) :
-+               grp == 2 ? (cix == 0 ? 1.585 : cix == 2 ? 1.778 : 1.677) :
-+               (cix == 0 ? 1.395 : cix == 2 ? 1.584 : 1.484)'
+.param vinit = 'grp == 0 ? (cix == 0 ? 0.653 : cix == 2 ? 0.698 : 0.666) :
++               grp == 1 ? (cix == 0 ? 1.170 : cix == 2 ? 1.257 : 1.186) :
++               grp == 2 ? (cix == 0 ? 1.585 : cix == 2 ? 1.725 : 1.610) :
++               (cix == 0 ? 1.395 : cix == 2 ? 1.536 : 1.425)'
 .param rload = 47k
 .param trun  = 5u
 .csparam pavail_uw = {1e3*pow(10, pdbm/10)}

@@ -6,13 +6,11 @@
 .param grp   = 2
 .param rail  = 1
 .param trf   = 0
-* starting Vout by corner (ss_cold, tt, ff_hot). ss_cold and tt start near their
-* settled values on the extracted core (signoff run of 23 December 2026, doc/top.rst,
-* section 4.8). ff_hot starts below its 1.91 V: started there, Vout fell to 1.69 V as
-* the pump nodes took their charge on release, and still moved by 1.1% over its last
-* 2 us at the 9 us cap (signoff sim, 23 December 2026)
+* starting Vout by corner (ss_cold, tt, ff_hot), estimates for the 70 nH match
+* scaled from the 75 nH runs by its reflection. ff_hot starts below its level
+* because Vout falls as the pump nodes take their charge on release
 .param cix = 'vdd < 1.14 ? 0 : vdd > 1.26 ? 2 : 1'
-.param vinit = 'cix == 0 ? 1.45 : cix == 2 ? 1.73 : 1.68'
+.param vinit = 'cix == 0 ? 1.44 : cix == 2 ? 1.65 : 1.57'
 .param rload = 1Meg
 .param trun  = 9u
 

@@ -11,7 +11,7 @@
 * 21.5 fF on rf and 10 to 21 fF on each mid node (extracted). No on-chip shunt: the 140 fF
 * that topped up the schematic's estimate left 69% of the power reflected once the core
 * was extracted, and none leaves 1.7% at -10 dBm and 17% in start-up (doc/rect.rst, 3.6).
-Lm    rfin  n1   75n                $ tank of about 400 fF at tt
-Rm    n1    rf   28.7                $ 2 pi f L / 15
+Lm    rfin  n1   70n                $ tank of about 430 fF at tt
+Rm    n1    rf   26.8                $ 2 pi f L / 15
 
 .ends jab_match
