@@ -6,7 +6,7 @@ RECT_CFG := benches/design/rect.toml
 # {vdd}, so each corner is its own run.
 RECT_SIM := signoff sim $(RECT_CFG) -j 1
 
-.PHONY: rect rect-stage rect-match rect-junction rect-limiter rect-power rect-boost
+.PHONY: rect rect-stage rect-match rect-junction rect-limiter rect-power rect-power-slow rect-boost
 
 rect: rect-stage rect-match rect-junction rect-limiter rect-power rect-boost
 
@@ -37,6 +37,11 @@ rect-power:
 	$(RECT_SIM) rect_power_m5 --corner tt --out build/signoff/rect.power_m5.tt
 	$(RECT_SIM) rect_power_0dbm --corner tt --out build/signoff/rect.power_0dbm.tt
 	$(RECT_SIM) rect_power_start --corner tt --out build/signoff/rect.power_start.tt
+
+# start-up at the slow corner, logic rail up and held at 0 V
+rect-power-slow:
+	$(RECT_SIM) rect_power_start --corner ss_cold --out build/signoff/rect.power_start.ss_cold
+	$(RECT_SIM) rect_power_start_cold --corner ss_cold --out build/signoff/rect.power_start_cold.ss_cold
 
 # boosted rail draw, bound and toggle charge
 rect-boost:
