@@ -6,11 +6,12 @@
 .param grp   = 2
 .param rail  = 1
 .param trf   = 0
-* starting Vout by corner (ss_cold, tt, ff_hot), estimates for the 70 nH match
-* scaled from the 75 nH runs by its reflection. ff_hot starts below its level
-* because Vout falls as the pump nodes take their charge on release
+* starting Vout by corner (ss_cold, tt, ff_hot), near the settled values of the
+* 70 nH match (signoff sim, 23 December 2026, doc/rect.rst, section 3.7). ff_hot
+* starts below its 1.85 V because Vout falls as the pump nodes take their
+* charge on release
 .param cix = 'vdd < 1.14 ? 0 : vdd > 1.26 ? 2 : 1'
-.param vinit = 'cix == 0 ? 1.44 : cix == 2 ? 1.65 : 1.57'
+.param vinit = 'cix == 0 ? 1.42 : cix == 2 ? 1.65 : 1.58'
 .param rload = 1Meg
 .param trun  = 9u
 
