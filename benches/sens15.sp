@@ -7,16 +7,18 @@
 .param rail  = 1
 .param trf   = 0
 * starting Vout by grouping (rows) and corner (ss_cold, tt, ff_hot) on the
-* 70 nH match: the settled Vout of 9 us runs of this bench (23 December 2026,
-* doc/rect.rst, section 3.7), or for a grouping still moving its level projected
-* from its last 1.8 us (vproj), moved a little towards its last mean. At
-* -15 dBm into 1 Mohm Vout settles with a time constant of 8 to 18 us, so a
-* start more than about 8% off does not settle within the cap.
+* 70 nH match, from 9 us runs of this bench (23 December 2026, doc/rect.rst,
+* section 3.7): the settled Vout, or for a grouping still moving its level
+* projected from its last 1.8 us (vproj). At -15 dBm into 1 Mohm Vout settles
+* with a time constant of 8 to 18 us, so a start more than a few percent off
+* does not settle within the cap. Vout also rises by 10 to 25 mV on release at
+* ff_hot and in 1x8, where the bench's vboost start is above the rail's own
+* level, so those starts sit below their level by about that much.
 .param cix = 'vdd < 1.14 ? 0 : vdd > 1.26 ? 2 : 1'
 .param vinit = 'grp == 0 ? (cix == 0 ? 0.098 : cix == 2 ? 0.837 : 0.406) :
 +               grp == 1 ? (cix == 0 ? 0.118 : cix == 2 ? 0.920 : 0.44) :
-+               grp == 2 ? (cix == 0 ? 0.077 : cix == 2 ? 0.670 : 0.335) :
-+               (cix == 0 ? 0.045 : cix == 2 ? 0.427 : 0.192)'
++               grp == 2 ? (cix == 0 ? 0.088 : cix == 2 ? 0.645 : 0.315) :
++               (cix == 0 ? 0.068 : cix == 2 ? 0.410 : 0.170)'
 .param rload = 1Meg
 .param trun  = 9u
 
