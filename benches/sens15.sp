@@ -18,7 +18,7 @@
 .param vinit = 'grp == 0 ? (cix == 0 ? 0.098 : cix == 2 ? 0.837 : 0.406) :
 +               grp == 1 ? (cix == 0 ? 0.118 : cix == 2 ? 0.920 : 0.44) :
 +               grp == 2 ? (cix == 0 ? 0.088 : cix == 2 ? 0.645 : 0.315) :
-+               (cix == 0 ? 0.068 : cix == 2 ? 0.410 : 0.170)'
++               (cix == 0 ? 0.068 : cix == 2 ? 0.390 : 0.170)'
 .param rload = 1Meg
 .param trun  = 9u
 

@@ -28,7 +28,7 @@ jab_substrate lo mid hi vss                                           the two su
                                                                       stage
 jab_swnet     hi lo vout vss ser serb parhb parl                      series transmission gate,
                                                                       parallel PMOS and NMOS
-jab_match     rfin rf vss                                             L 75 nH, R 28.7 ohm, cap_cmim
+jab_match     rfin rf vss                                             L 70 nH, R 26.8 ohm
 jab_limiter   rf vss                                                  cap_cmim, two stacks of two
                                                                       sg13_hv_nmos
 jab_boost     rf vout vboost vss                                      one pump stage on Vout, bound
@@ -69,13 +69,16 @@ junction node.
 2.3 Match
 ---------
 
-The inductor is a plain 75 nH element with 28.7 ohm in series (Q of 15 at 915 MHz), because the
-PDK has no inductor model. It tunes out about 400 fF at tt, which the extracted array, limiter
-and rail fill by themselves, so there is no on-chip shunt (section 3.6). Until the core was
-simulated from its layout, a cap_cmim of 9.6 x 9.6 um (about 140 fF) topped up the 260 fF of the
-schematic's array with its estimated wiring. The first cut's 102 nH gave the highest voltage at -10 dBm, but
-in an 8x1 start-up the array's resistance falls to a few kohm and a third of the power was
-reflected (section 3.1). 75 nH and 60 nH were compared on the start-up case (section 3.4).
+The inductor is a plain 70 nH element with 26.8 ohm in series (Q of 15 at 915 MHz), because the
+PDK has no inductor model. It tunes out about 430 fF at 915 MHz. The extracted array, limiter
+and rail hold about 400 fF at tt and more at ss_cold, so there is no on-chip shunt (section 3.6),
+and the tank sits above the band at tt and inside it at the slow corner (section 3.7). Until the
+core was simulated from its layout, a cap_cmim of 9.6 x 9.6 um (about 140 fF) topped up the
+260 fF of the schematic's array with its estimated wiring. The first cut's 102 nH gave the
+highest voltage at -10 dBm, but in an 8x1 start-up the array's resistance falls to a few kohm
+and a third of the power was reflected (section 3.1). 75 nH and 60 nH were compared on the
+start-up case (section 3.4), and 75 nH was cut to 70 nH when the slow corner moved to 928 MHz
+(section 3.7).
 
 2.4 Limiter
 -----------
@@ -366,7 +369,8 @@ Match, extracted core, tt              -10 dBm,        start-up,       Result
 
 The start-up column is averaged from 2 to 3 us, the -10 dBm column from 2.5 to 3.5 us after a
 pre-charge. 75 nH with no shunt was kept: it reflects the least at -10 dBm, where sens_2x4 needs
-the match's gain, and less in start-up than the schematic did (20.4%). The drawn core's array
+the match's gain, and less in start-up than the schematic did (20.4%). It was later cut to 70 nH for the
+slow corner at 928 MHz (section 3.7). The drawn core's array
 fills the 400 fF tank by itself, so jab_match is now the off-chip inductor alone. rect_match
 (-10 dBm in 2x4, ``make rect-match``, tt, 23 December 2026) gives 395 fF at rf for the extracted
 array with the limiter and the rail, against 259 fF on the schematic with its estimated wiring,
@@ -403,6 +407,161 @@ rf peak (V)                           1.00    1.22    1.25    0.95
 Against the schematic's second stage (section 3.1), the load share fell from 20.4% to 19.1% at
 -5 dBm and from 3.7% to 3.4% at -10 dBm: the mid nodes' wiring divides each pump's swing. The
 start-up's output share stayed at 3.8% with less reflected.
+
+3.7 Start-up at the slow corner
+-------------------------------
+
+When the lock moved ss_cold to 928 MHz (design review, DR-24), startup_8x1 there took 5.14 us
+against its 5 us limit with the 75 nH match. The start-up's power flow at that corner was then
+measured with ``make rect-power-slow``: rect_power_start, and rect_power_start_cold with the
+logic rail held at 0 V as in cold_start, both at -5 dBm in 8x1 into 20 pF with 100 kohm and
+averaged from 2 to 3 us. Both runs probe the shifters' draw from the boosted rail and from the
+logic rail. The shares of the available power are given in the next table, from the extracted
+core (every configuration simulates jab_core from build/extracted/jab_core_merged.spice) with
+every other block from its schematic (``signoff sim benches/design/rect.toml rect_power_start
+--corner ss_cold``, and the same with rect_power_start_cold, 23 December 2026).
+
+===================================== ============ ============ ============
+Share of available power (%),         75 nH,       75 nH,       70 nH,
+ss_cold, 928 MHz, start-up            logic rail   logic rail   logic rail
+                                      up           at 0 V       up
+===================================== ============ ============ ============
+Reflected at the source               16.1         17.6         9.2
+Inductor series resistance            30.7         28.3         28.6
+Limiter                               0.03         0.02         0.03
+Boosted rail, net                     0.57         0.49         0.57
+Core                                  50.1         50.4         58.2
+Core, channels with switch networks   43.9         44.7         51.9
+Core, substrate PNPs                  6.1          5.7          6.4
+Core output into Vout                 2.6          3.4          3.5
+Load with divider                     1.9          2.6          2.4
+Clamp                                 0.02         0.10         0.10
+Shifters, from vboost                 0.10         0.22         0.13
+Shifters, from the logic rail         -0.04        0            -0.04
+Vout (V)                              0.775        0.897        0.872
+vboost (V)                            1.006        1.189        1.104
+rf peak (V)                           1.067        1.139        1.058
+===================================== ============ ============ ============
+
+With the logic rail up, Vout at 2 to 3 us was 0.12 V lower than with the rail held at 0 V, and
+vboost 0.18 V lower. The shifters take 0.10% of the available power from vboost and give a
+little back to the logic rail, against 0.22% from vboost with no rail, so their own draw is not
+what the logic rail costs. The core takes half of the power in both runs, but with the rail up
+less of it reaches Vout (2.6 against 3.4%), the rf peak is 72 mV lower and the inductor loses
+2.4 points more. The switch networks sit inside the extraction and cannot be probed apart, so
+the loss was not traced further inside the core. The larger loss is the match itself: a sixth of
+the power is reflected and nearly a third lost in the inductor.
+
+The inductor was therefore moved against the corners' spread of the array's capacitance. Two
+attempts were recorded, each on the extracted core with ``signoff sim signoff/jabrect.toml
+startup --corner ss_cold`` (23 December 2026) on a copy of the project with the match changed.
+The series resistance follows the inductor at a Q of 15.
+
+============ ============ =================== ==========================================
+Attempt      Match        startup_8x1,        Result
+                          ss_cold, 928 MHz
+============ ============ =================== ==========================================
+(before)     75 nH        5.14 us             missed
+1            72 nH        3.99 us             met, not kept (less margin than 70 nH)
+2            70 nH        3.60 us             met, kept
+============ ============ =================== ==========================================
+
+With 70 nH the tank tunes about 430 fF at 915 MHz. The start-up at ss_cold then reflects 9.2%
+of the power instead of 16.1% (table above), and Vout at 2 to 3 us rises from 0.775 to 0.872 V.
+
+After the change sens, startup, coldstart and eff were rerun at the three corners and stress at
+ff_hot, where device_stress had the least margin (93.0% with 75 nH). Every run was ``signoff sim
+signoff/jabrect.toml BENCH --corner C -j 1`` on 23 December 2026, three runs at once, on the
+extracted core with every other block from its schematic. The figures are given in the next
+table. The 75 nH column takes ss_cold's sens, startup and cold start from the runs of this
+section at 928 MHz, and the rest from doc/top.rst, section 4.8, where ss_cold ran at 902 MHz.
+
+======================== ============ ============ ============ ============================
+Row                      tt           ss_cold      ff_hot       75 nH (tt, ss_cold, ff_hot)
+======================== ============ ============ ============ ============================
+sens_2x4                 1.582 V      1.417 V      1.855 V      1.681, 1.253, 1.909 V
+eff_m5                   19.4%        17.2%        22.7%        18.9, not run, 21.2%
+startup_8x1              3.18 us      3.60 us      3.38 us      3.59, 5.14, 3.77 us
+cold_start               2.81 us      2.88 us      3.09 us      3.09, 3.76, 3.42 us
+cold_start_8x1           0.043 V      0.041 V      0.045 V      0.041, 0.039, 0.043 V
+sens_m15 (stretch)       0.456 V      0.120 V      no figure    no figure at any corner
+vout_max                 not run      not run      2.085 V      2.252, 2.159, 2.078 V
+device_stress            not run      not run      93.4%        92.2, 90.9, 93.0%
+clamp_stability                       69.8 deg                  69.7, 69.8, 72.8 deg
+lshift_hold                           0.85 V                    0.75, 0.85, 0.60 V
+======================== ============ ============ ============ ============================
+
+The best eff_m5 grouping is 2x4 at every corner. eff_m5 at ss_cold ran from starts estimated
+from the 75 nH runs, and its settled values are now the deck's starts. Stress was not rerun at tt
+or ss_cold. At ss_cold the 70 nH match delivers about what 75 nH did at 902 MHz, where
+device_stress was 90.9%, and at tt the tank now sits above the band.
+
+sens15 needs each of its four groupings to settle within 1% over 2 us, and at -15 dBm into
+1 Mohm Vout settles with a time constant of 8 to 18 us. Its cap was raised from 6 to 9 us, and
+its starts were taken from 9 us runs of a copy of the bench that prints, for every grouping
+still moving, the means of the thirds of its last 1.8 us and the level of the exponential
+through them (now printed by the settling measurement itself as vlast and vproj). Where the
+bench's vboost start lies above the rail's own level, Vout rises by 10 to 25 mV on release
+(ff_hot, and 1x8 at tt and ss_cold), so those starts sit below their level. The settled values
+by grouping are given in the next table (the final runs of the bench at tt and ss_cold, and
+at ff_hot the run with 1x8 started at 0.41 V).
+
+======================== ============ ============ ============
+Grouping                 tt           ss_cold      ff_hot
+======================== ============ ============ ============
+8x1                      0.410 V      0.103 V      0.858 V
+4x2                      0.456 V      0.120 V      0.949 V
+2x4                      0.346 V      0.097 V      0.702 V
+1x8                      0.206 V      0.078 V      not settled
+======================== ============ ============ ============
+
+sens15 now prints its figure at tt (0.456 V) and ss_cold (0.120 V), both in 4x2 and both far
+below the 1.0 V stretch bar. At ff_hot it printed none: 1x8 rose from its 0.41 V start to about
+0.434 V and still moved by 1.84% over its last 2 us at the 9 us cap, and a run of 1x8 alone from
+0.39 V moved by 1.50% (projected level 0.420 V in both). The best grouping there, 4x2, settled at
+0.949 V. At the 9 us cap a corner's run took 10.7 to 13.2 minutes.
+
+The lower band edge was run at ss_cold and ff_hot on the 70 nH match with ``signoff sim
+signoff/jabrect.toml BENCH --corner C --at frf=902e6 -j 1`` (23 December 2026). The figures are
+given in the next table.
+
+======================== ============ ============ ============================
+Row, 902 MHz             ss_cold      ff_hot       928 MHz (ss_cold, ff_hot)
+======================== ============ ============ ============================
+startup_8x1              3.33 us      3.26 us      3.60, 3.38 us
+cold_start               2.75 us      3.00 us      2.88, 3.09 us
+cold_start_8x1           0.042 V      0.045 V      0.041, 0.045 V
+sens_2x4                 1.318 V      1.705 V      1.417, 1.855 V
+eff_m5                   not run      not run      17.2, 22.7%
+======================== ============ ============ ============================
+
+The bench minutes of this section's runs, with three single-threaded ngspice runs at once and
+other work on the machine, are given in the next table.
+
+====================================== ==================== ====================
+Run                                    Corner               Minutes
+====================================== ==================== ====================
+startup, 75 nH                         ss_cold              3.9
+coldstart, 75 nH                       ss_cold              3.1
+sens, 75 nH                            ss_cold              2.0
+rect_power_start, 75 nH (twice)        ss_cold              2.0, 2.0
+rect_power_start_cold, 75 nH           ss_cold              2.1
+startup, attempts 1 and 2              ss_cold              3.0, 2.7
+rect_power_start, 70 nH                ss_cold              2.0
+startup, 70 nH                         tt, ff_hot           2.2, 2.4
+coldstart, 70 nH                       tt, ss_cold, ff_hot  2.1, 2.4, 2.7
+sens, 70 nH                            tt, ss_cold, ff_hot  2.2, 2.6, 3.2
+eff, 70 nH                             tt, ss_cold, ff_hot  12.0, 10.6, 11.7
+stress, 70 nH                          ff_hot               11.0
+clamp, lshift, 70 nH                   ss_cold              under 0.1, 0.1
+sens15, 9 us copy with projections     tt, ss_cold, ff_hot  19.7, 20.2, 17.2
+sens15, first starts                   ss_cold, ff_hot      16.2, 12.1 (stopped)
+sens15, final starts                   tt, ss_cold, ff_hot  10.7, 13.2, 11.8
+sens15, 1x8 alone from 0.39 V          ff_hot               4.6
+startup, 902 MHz                       ss_cold, ff_hot      2.5, 2.2
+coldstart, 902 MHz                     ss_cold, ff_hot      2.2, 2.5
+sens, 902 MHz                          ss_cold, ff_hot      4.1, 2.4
+====================================== ==================== ====================
 
 4. Review cases
 ===============
@@ -466,6 +625,12 @@ The following failures were met on the way, each with its cause and fix.
   more, but it overruns the 3.2 V bound at 0 dBm and the 2% draw at -10 dBm (section 2.5). This
   is left open. Moving the rail's reservoir from vss to Vout brought the ss_cold start-up
   inside 5 us.
+* startup_8x1 missed its 5 us at ss_cold once the slow corner ran at 928 MHz: Vout reached
+  1.0 V at 5.14 us, against 3.81 us at 902 MHz (extracted core). The 75 nH inductor had been
+  set to tune the array's 400 fF at tt, and the array's larger capacitance at the slow corner
+  pulled the tank below the band, so 16.1% of the power was reflected and 30.7% lost in the
+  inductor's series resistance during the start-up (section 3.7). The inductor was cut to
+  70 nH, which tunes the slow corner inside the band, and startup_8x1 there fell to 3.60 us.
 * rf peak of 2.14 V at 0 dBm at ss_cold in 1x8 with Vout at the clamp (rect_limiter), above the
   1.65 V that keeps a floating one-stage group within 3.3 V. The limiter was cut to 1 um to meet
   its -10 dBm draw, and no passive stack does both (section 3.3). This is left open for the
@@ -493,6 +658,8 @@ Bench             Command
 ================= ==================================================================================
 rect_power_*      ``signoff sim benches/design/rect.toml rect_power_m10 --corner tt --out build/signoff/rect.power_m10.tt``
                   (and m5, 0dbm, start), ``make rect-power``
+rect_power_start  ``signoff sim benches/design/rect.toml rect_power_start --corner ss_cold --out build/signoff/rect.power_start.ss_cold``
+                  (and rect_power_start_cold), ``make rect-power-slow``
 rect_boost        ``signoff sim benches/design/rect.toml rect_boost --corner C --out build/signoff/rect.boost.C``
 rect_limiter      ``signoff sim benches/design/rect.toml rect_limiter --corner C --out build/signoff/rect.limiter.C``
 rect_limsize      ``signoff sim benches/design/rect.toml rect_limsize --corner C --out build/signoff/rect.limsize.C``
