@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 TOP_CFG := benches/design/top.toml
 
-.PHONY: top-coldlines top-case1 top-step top-startdiag
+.PHONY: top-coldlines top-case1 top-step top-startdiag top-reset top-railfall
 
 # DR-6: every switch line during a cold start, with mismatch
 top-coldlines:
@@ -20,3 +20,12 @@ top-step:
 # node voltages over the first 3 us of a start-up at -5 dBm
 top-startdiag:
 	signoff sim $(TOP_CFG) top_startdiag --corner tt --out build/signoff/top.startdiag.tt
+
+# DR-30: reset from 1x8 at 0 dBm, in join order and with all nine lines at once
+top-reset:
+	signoff sim $(TOP_CFG) top_reset --corner ss_cold,ff_hot -j 2 --out build/signoff/top.reset
+	signoff sim $(TOP_CFG) top_reset --corner ss_cold,ff_hot --at order=0 -j 2 --out build/signoff/top.reset.all
+
+# logic rail collapsing in 1x8 at 0 dBm, shifters holding on vboost
+top-railfall:
+	signoff sim $(TOP_CFG) top_reset --corner ff_hot --at order=0 --at railfall=1 --out build/signoff/top.railfall
