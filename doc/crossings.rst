@@ -100,6 +100,30 @@ rail's figures are taken at a fixed rf peak and Vout for each power (1.1 V and 1
 class 1357 series line 200 ns after a split at -10 dBm. Before the split vboost sits 0.51 to 0.54 V
 above Vout, and after it vboost dips 0.20 to 0.29 V below Vout.
 
+The stress bench was run at four conditions that no corner of either configuration pairs,
+through ``signoff sim signoff/jabrect.toml stress`` with ``--at`` (``make cross-stress``, 23
+December 2026, extracted core with the other blocks from their schematics). The first two move
+the normal corners to 902 MHz. The last two are fast and cold with bcs passives at 928 MHz, where
+the array is strongest and the clamp's knee highest, at both logic rails. The figures are given in
+the next table.
+
+============================== ========== ============ ============== ======================= =======
+Condition                      Logic rail vout_max     device_stress  Worst device            Minutes
+============================== ========== ============ ============== ======================= =======
+ss_cold at 902 MHz             1.08 V     2.159 V      90.9%          stage 1 lower diode d-s 11.3
+ff_hot at 902 MHz              1.32 V     2.081 V      93.2%          stage 1 lower diode d-s 10.4
+ff, 0 C, bcs, 928 MHz          1.32 V     2.295 V      97.2%          stage 7 lower diode d-g 11.4
+ff, 0 C, bcs, 928 MHz          1.08 V     2.295 V      96.9%          stage 1 lower diode d-s 11.0
+============================== ========== ============ ============== ======================= =======
+
+Every figure is within its limit (3.0 V and 100%). The commands were ``--corner ss_cold,ff_hot
+--at frf=902e6`` and ``--corner ff_hot --at temp=0 --at vdd=1.32,1.08``, two runs at once. At
+902 MHz the figures are within 0.3 percentage points of those at 928 MHz (90.9% and 93.0% in the
+clean-clone CI run), so the band edge does not move the stress. Fast and cold is the worst
+condition met so far, with 2.8 points of margin at the higher rail. It gives the same figures as
+the earlier runs cited in DR-28 of the design review (97.2% and 96.9%). The worst devices are x27 and x61 of the merged netlist. The
+deepest Vout dip is on the join from 1x8 to 2x4 in every run (0.377, 0.459, 0.397 and 0.414 V).
+
 4. Misses
 =========
 

@@ -7,7 +7,7 @@ CROSS_CORNERS := ss_hot,ff_cold,ss_pbcs,ff_pwcs
 comma         := ,
 
 .PHONY: cross cross-clamp cross-sens cross-start cross-lshift cross-trip cross-boost cross-limiter \
-        cross-eff
+        cross-eff cross-stress cross-sens15 cross-overhead
 
 cross: cross-clamp cross-sens cross-start cross-lshift cross-trip cross-boost cross-limiter
 
@@ -49,3 +49,21 @@ cross-limiter:
 cross-eff:
 	$(CROSS_SIM) cross_eff --corner ss_hot,ff_pwcs --at cix=0 --out build/signoff/cross.eff.wcs
 	$(CROSS_SIM) cross_eff --corner ff_cold,ss_pbcs --at cix=2 --out build/signoff/cross.eff.bcs
+
+# Stress runs at the normal configuration's corners with one condition moved:
+# 902 MHz at the two ends, and fast and cold at both logic rails with bcs
+# passives at 928 MHz, where the array is strongest and the clamp's knee highest.
+cross-stress:
+	signoff sim signoff/jabrect.toml stress --corner ss_cold,ff_hot --at frf=902e6 -j 2 \
+	  --out build/signoff/cross.stress.902
+	signoff sim signoff/jabrect.toml stress --corner ff_hot --at temp=0 --at vdd=1.32,1.08 -j 2 \
+	  --out build/signoff/cross.stress.ffcold
+
+# -15 dBm in 4x2 with a 9 us cap
+cross-sens15:
+	$(CROSS_SIM) cross_sens15 --corner ss_hot,ff_pwcs --at cix=0 --out build/signoff/cross.sens15.wcs
+	$(CROSS_SIM) cross_sens15 --corner ff_cold,ss_pbcs --at cix=2 --out build/signoff/cross.sens15.bcs
+
+cross-overhead:
+	$(CROSS_SIM) overhead --corner ss_hot,ff_pwcs --at cix=0 --out build/signoff/cross.overhead.wcs
+	$(CROSS_SIM) overhead --corner ff_cold,ss_pbcs --at cix=2 --out build/signoff/cross.overhead.bcs

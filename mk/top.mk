@@ -27,5 +27,8 @@ top-reset:
 	signoff sim $(TOP_CFG) top_reset --corner ss_cold,ff_hot --at order=0 -j 2 --out build/signoff/top.reset.all
 
 # logic rail collapsing in 1x8 at 0 dBm, shifters holding on vboost
+# Run fast and cold with bcs passives (ff_hot moved to 0 C), where the stress
+# bench gives its highest Vout, vboost and device stress.
 top-railfall:
-	signoff sim $(TOP_CFG) top_reset --corner ff_hot --at order=0 --at railfall=1 --out build/signoff/top.railfall
+	signoff sim $(TOP_CFG) top_reset --corner ff_hot --at temp=0 --at order=0 --at railfall=1 \
+	  --out build/signoff/top.railfall

@@ -24,16 +24,20 @@
 * does. order 0 releases all nine at t4. With railfall 1 the logic rail drops to
 * 0 V at t4 and the line inputs drop with it, while the shifters hold their
 * state on vboost.
-.param th = 't4'
-.param ts = 't4 + order*dead'
-.param tl = 't4 + 2*order*dead'
+.param lag   = {order}
+.param fall  = {railfall}
+.param th    = 't4'
+.param ts    = 't4 + lag*dead'
+.param tl    = 't4 + 2*lag*dead'
+.param tdrop = 'edge + fall*tfall'
+.param vlast = '(1 - fall)*vdd'
 
 .include circuits/jabrect.spice
 
 .param vemf = 'sqrt(8*50*1e-3*pow(10, pdbm/10))'
 
 * rails
-Vdd    vdd    0      pwl(0 {vdd} 't4' {vdd} 't4+tfall' '(1-railfall)*vdd')
+Vdd    vdd    0      pwl(0 {vdd} 't4' {vdd} 't4+tfall' {vlast})
 Vrefs  vrefs  0      {vref}
 Rref   vrefs  vref   20k                     $ bandgap output resistance
 
@@ -51,15 +55,15 @@ Xbup   up_buf  up_raw  vdd  0  sg13g2_buf_1
 * splits to 1x8 as in stress
 * Each split raises parl, ser, parh of one class, dead apart. A railfall run
 * releases every line at t4 with the rail's own edge.
-Vl0    in_l0  0  pwl(0 0 't1' 0 't1+edge' {vdd} 'tl' {vdd} 'tl+edge+railfall*tfall' 0)
-Vs0    in_s0  0  pwl(0 0 't1+dead' 0 't1+dead+edge' {vdd} 'ts' {vdd} 'ts+edge+railfall*tfall' 0)
-Vh0    in_h0  0  pwl(0 0 't1+2*dead' 0 't1+2*dead+edge' {vdd} 'th' {vdd} 'th+edge+railfall*tfall' 0)
-Vl1    in_l1  0  pwl(0 0 't2' 0 't2+edge' {vdd} 'tl' {vdd} 'tl+edge+railfall*tfall' 0)
-Vs1    in_s1  0  pwl(0 0 't2+dead' 0 't2+dead+edge' {vdd} 'ts' {vdd} 'ts+edge+railfall*tfall' 0)
-Vh1    in_h1  0  pwl(0 0 't2+2*dead' 0 't2+2*dead+edge' {vdd} 'th' {vdd} 'th+edge+railfall*tfall' 0)
-Vl2    in_l2  0  pwl(0 0 't3' 0 't3+edge' {vdd} 'tl' {vdd} 'tl+edge+railfall*tfall' 0)
-Vs2    in_s2  0  pwl(0 0 't3+dead' 0 't3+dead+edge' {vdd} 'ts' {vdd} 'ts+edge+railfall*tfall' 0)
-Vh2    in_h2  0  pwl(0 0 't3+2*dead' 0 't3+2*dead+edge' {vdd} 'th' {vdd} 'th+edge+railfall*tfall' 0)
+Vl0    in_l0  0  pwl(0 0 't1' 0 't1+edge' {vdd} 'tl' {vdd} 'tl+tdrop' 0)
+Vs0    in_s0  0  pwl(0 0 't1+dead' 0 't1+dead+edge' {vdd} 'ts' {vdd} 'ts+tdrop' 0)
+Vh0    in_h0  0  pwl(0 0 't1+2*dead' 0 't1+2*dead+edge' {vdd} 'th' {vdd} 'th+tdrop' 0)
+Vl1    in_l1  0  pwl(0 0 't2' 0 't2+edge' {vdd} 'tl' {vdd} 'tl+tdrop' 0)
+Vs1    in_s1  0  pwl(0 0 't2+dead' 0 't2+dead+edge' {vdd} 'ts' {vdd} 'ts+tdrop' 0)
+Vh1    in_h1  0  pwl(0 0 't2+2*dead' 0 't2+2*dead+edge' {vdd} 'th' {vdd} 'th+tdrop' 0)
+Vl2    in_l2  0  pwl(0 0 't3' 0 't3+edge' {vdd} 'tl' {vdd} 'tl+tdrop' 0)
+Vs2    in_s2  0  pwl(0 0 't3+dead' 0 't3+dead+edge' {vdd} 'ts' {vdd} 'ts+tdrop' 0)
+Vh2    in_h2  0  pwl(0 0 't3+2*dead' 0 't3+2*dead+edge' {vdd} 'th' {vdd} 'th+tdrop' 0)
 Xbs0   ser0   in_s0  vdd  0  sg13g2_buf_1
 Xbs1   ser1   in_s1  vdd  0  sg13g2_buf_1
 Xbs2   ser2   in_s2  vdd  0  sg13g2_buf_1
