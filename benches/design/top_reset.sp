@@ -115,11 +115,11 @@ end
 let ta = tend - 0.4u
 let vout_end_v = -1
 let ser_end_v = -1
-let parhb_end_v = -1
+let parhb_end_v = 99
 meas tran vout_end_v avg v(vout) from=$&ta to=$&tend
 meas tran ser_end_v max v(xdut.ser1357) from=$&ta to=$&tend
 meas tran parhb_end_v min v(xdut.parhb1357) from=$&ta to=$&tend
-if (vout_end_v < 0) or (ser_end_v < 0) or (parhb_end_v < 0)
+if (vout_end_v < 0) or (ser_end_v < 0) or (parhb_end_v > 90)
   echo "end state measure failed"
   quit 1
 end
