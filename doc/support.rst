@@ -276,6 +276,68 @@ late at tt, and pg_raw did not rise at all in the 3 us that followed, with the t
 vref. The 0.3 us time constant of DR-18 is not reached, because the divider alone takes 0.51 us
 (section 2.3). The lag that remains is listed in signoff/pending as dr18_tap_lag.
 
+3.7 Reset and logic-rail collapse from 1x8
+------------------------------------------
+
+The array is started at 0 dBm with the divider as its only load and split to 1x8 as in the
+stress bench (classes 4, 26 and 1357 at 1.2, 2.4 and 3.6 us, each through parl, ser and parh,
+200 ns apart). At 4.8 us every line is released in one of three ways, and the run goes on to
+7.2 us. In the sequenced reset every parh line falls at 4.8 us, every ser line 200 ns later and
+every parl line 200 ns after that. In the unsequenced reset all nine lines fall at 4.8 us. In the
+rail collapse the logic rail falls from its corner value to 0 V in 10 ns at 4.8 us with rf
+present, and the line inputs fall with it, so the parl lines drop with the rail and the shifters
+are left to their own supply (vboost). The bench is ``benches/design/top_reset.sp`` (make targets
+``top-reset`` and ``top-railfall``). It prints the stress bench's figures through the same
+measurement and device list, so peak_pct_of_rating and vout_max_v cover the whole run, start-up
+and splits included. The splits alone gave 90.9% and 93.0% at ss_cold and ff_hot in the stress
+bench. It also prints the lowest lo node after the reset (lo_min_v), the mean Vout over the last
+0.4 us (vout_end_v), and the class 1357 ser and parhb lines at the end. Every run is on the
+extracted core with the other blocks from their schematics, on 23 December 2026.
+
+The results are given in the next table. The runs were ``signoff sim benches/design/top.toml
+top_reset --corner ss_cold,ff_hot -j 2`` (sequenced), the same with ``--at order=0``
+(unsequenced), and ``--corner ff_hot --at temp=0 --at order=0 --at railfall=1`` (rail collapse).
+
+=================== ======== ============= ========== ========= ========= ========== ========== =======
+Case                Corner   peak_pct      Worst      vout_max  lo_min    Vout, end  vboost,    Minutes
+                             _of_rating    device                                    see below
+=================== ======== ============= ========== ========= ========= ========== ========== =======
+Sequenced           ss_cold  94.6%         x27 d-s    1.829 V   -0.115 V  1.788 V    0.66 V     10.2
+Sequenced           ff_hot   95.9%         x27 d-s    2.070 V   -0.111 V  1.954 V    1.56 V     9.1
+Unsequenced         ss_cold  SEQALLSS      SEQALLSSD  1.829 V   -0.651 V  0.712 V    0.44 V     SEQALLSSM
+Unsequenced         ff_hot   91.0%         h4 Mg d-g  2.070 V   -0.518 V  1.694 V    0.33 V     9.0
+Rail collapse       ff, 0 C  RAILPCT       RAILDEV    RAILVMAX  RAILLO    RAILEND    RAILVB     RAILMIN
+=================== ======== ============= ========== ========= ========= ========== ========== =======
+
+x27 is stage 1's lower diode in the merged core netlist, and h4 Mg is the rail-side PMOS of the dc
+default in class 4's parh shifter. The vboost column is the lowest peak of vboost in any of the 200 to 400 ns
+windows after the reset, so vboost stays below it for that whole window. No device exceeds its rating in the runs that gave a figure.
+
+In the sequenced reset each ser line is still high (the series gates open) through the parh
+edge and the ser edge, at up to 2.62 V (ss_cold) and 2.75 V (ff_hot) from gate to lo, the level
+that 1x8 holds before the reset. By the parl edge every series gate has closed, so no lo node is
+released under an open gate, and the lo nodes stay above -0.12 V. The array then settles in 8x1
+(ser at 0.06 V and parhb at vboost at the end). vboost sinks after the parl edge, under 0.66 V
+from 5.2 to 5.6 us at ss_cold and under 1.56 V at ff_hot, and climbs back with Vout. The peak of 94.6% and 95.9% comes after the
+reset, since the run up to 4.8 us is the stress bench's own start, which peaks at 90.9% and 93.0%.
+It is on stage 1's lower diode, as in the stress bench at ss_cold, and is 3 to 4 points above the
+one-class joins of the stress bench, because the reset joins all three classes in one step and
+Vout falls by 1.0 to 1.15 V. The cause of the extra stress on that diode has not been traced.
+
+In the unsequenced reset every lo node is pumped to -0.30 to -0.65 V within 2 ns of the edge, as
+DR-30 of the design review expected. The open series gates do not see it, because the shifters'
+outputs fall within a few nanoseconds (fall delay 1.5 to 8.7 ns, section 3.3), not the tens to
+hundreds of nanoseconds estimated there. The largest gate to lo voltage in the reset's windows
+is the 1x8 level before the edge, and the 112% estimate is not reached at ff_hot. The same edge
+pulls vboost under 0.33 V at ff_hot and 0.44 V at ss_cold. At ff_hot the array recovers and
+Vout climbs back to 1.69 V by 7.2 us. At ss_cold it does not: Vout stays at 0.70 to 0.72 V and
+vboost at 0.44 to 0.49 V, below Vout, from 5.2 us to the end of the run, with the series lines
+low and the class 1357 parhb line dipping to -0.34 V. The array is stuck, not in 8x1, for at
+least the 2.4 us that the run lasts. Its cause has not been traced. It only arises when the
+lines are not released in the join order, which the controller no longer does.
+
+RAILTEXT
+
 4. Row benches
 ==============
 

@@ -64,6 +64,16 @@ cross-sens15:
 	$(CROSS_SIM) cross_sens15 --corner ss_hot,ff_pwcs --at cix=0 --out build/signoff/cross.sens15.wcs
 	$(CROSS_SIM) cross_sens15 --corner ff_cold,ss_pbcs --at cix=2 --out build/signoff/cross.sens15.bcs
 
+# 0 dBm in 8x1, each corner held at its own settled level until 0.8 us. From a
+# normal corner's level the clamp, whose knee moves with temperature, pulled
+# Vout far below it. The levels are the clamp's knee at 1 uA (doc/clamp.rst)
+# plus the margin that the normal corners settle above it, with vboost 0.40 to
+# 0.47 V higher, as at the normal corners.
+OVERHEAD_STARTS := ss_hot:2.10:2.55 ff_pwcs:1.75:2.15 ff_cold:2.12:2.54 ss_pbcs:2.455:2.92
+
 cross-overhead:
-	$(CROSS_SIM) overhead --corner ss_hot,ff_pwcs --at cix=0 --out build/signoff/cross.overhead.wcs
-	$(CROSS_SIM) overhead --corner ff_cold,ss_pbcs --at cix=2 --out build/signoff/cross.overhead.bcs
+	for start in $(OVERHEAD_STARTS); do \
+	  IFS=: read corner vout vboost <<< "$$start"; \
+	  signoff sim $(CROSS_CFG) overhead --corner $$corner --at vsettled=$$vout --at vbsettled=$$vboost \
+	    -j 1 --out build/signoff/cross.overhead.$$corner; \
+	done
