@@ -298,20 +298,19 @@ The results are given in the next table. The runs were ``signoff sim benches/des
 top_reset --corner ss_cold,ff_hot -j 2`` (sequenced), the same with ``--at order=0``
 (unsequenced), and ``--corner ff_hot --at temp=0 --at order=0 --at railfall=1`` (rail collapse).
 
-=================== ======== ============= ========== ========= ========= ========== ========== =======
-Case                Corner   peak_pct      Worst      vout_max  lo_min    Vout, end  vboost,    Minutes
-                             _of_rating    device                                    see below
-=================== ======== ============= ========== ========= ========= ========== ========== =======
-Sequenced           ss_cold  94.6%         x27 d-s    1.829 V   -0.115 V  1.788 V    0.66 V     10.2
-Sequenced           ff_hot   95.9%         x27 d-s    2.070 V   -0.111 V  1.954 V    1.56 V     9.1
-Unsequenced         ss_cold  SEQALLSS      SEQALLSSD  1.829 V   -0.651 V  0.712 V    0.44 V     SEQALLSSM
-Unsequenced         ff_hot   91.0%         h4 Mg d-g  2.070 V   -0.518 V  1.694 V    0.33 V     9.0
-Rail collapse       ff, 0 C  RAILPCT       RAILDEV    RAILVMAX  RAILLO    RAILEND    RAILVB     RAILMIN
-=================== ======== ============= ========== ========= ========= ========== ========== =======
+============= ======== ======== ============ ========= ========= ========= ======== =======
+Case          Corner   Peak     Worst        vout_max  lo_min    Vout, end vboost   Minutes
+============= ======== ======== ============ ========= ========= ========= ======== =======
+Sequenced     ss_cold  94.6%    x27 d-s      1.829 V   -0.115 V  1.788 V   0.66 V   10.2
+Sequenced     ff_hot   95.9%    x27 d-s      2.070 V   -0.111 V  1.954 V   1.56 V   9.1
+Unsequenced   ss_cold  85.4%    h4 Mg d-g    1.829 V   -0.651 V  0.712 V   0.44 V   10.0
+Unsequenced   ff_hot   91.0%    h4 Mg d-g    2.070 V   -0.518 V  1.694 V   0.33 V   9.0
+Rail collapse ff, 0 C  109.5%   s1357 Md d-g 2.129 V   -0.752 V  0.626 V   0.32 V   9.8
+============= ======== ======== ============ ========= ========= ========= ======== =======
 
-x27 is stage 1's lower diode in the merged core netlist, and h4 Mg is the rail-side PMOS of the dc
+Peak is peak_pct_of_rating. x27 is stage 1's lower diode in the merged core netlist, and h4 Mg is the rail-side PMOS of the dc
 default in class 4's parh shifter. The vboost column is the lowest peak of vboost in any of the 200 to 400 ns
-windows after the reset, so vboost stays below it for that whole window. No device exceeds its rating in the runs that gave a figure.
+windows after the reset, so vboost stays below it for that whole window. No device exceeds its rating in either reset. The rail collapse exceeds one (below).
 
 In the sequenced reset each ser line is still high (the series gates open) through the parh
 edge and the ser edge, at up to 2.62 V (ss_cold) and 2.75 V (ff_hot) from gate to lo, the level
@@ -328,7 +327,9 @@ In the unsequenced reset every lo node is pumped to -0.30 to -0.65 V within 2 ns
 DR-30 of the design review expected. The open series gates do not see it, because the shifters'
 outputs fall within a few nanoseconds (fall delay 1.5 to 8.7 ns, section 3.3), not the tens to
 hundreds of nanoseconds estimated there. The largest gate to lo voltage in the reset's windows
-is the 1x8 level before the edge, and the 112% estimate is not reached at ff_hot. The same edge
+is the 1x8 level before the edge, and the 112% estimate is not reached (85.4% and 91.0%). The unsequenced ss_cold run was made
+twice, since the first stopped at a wrong check on parhb after its figures were measured, and its
+peak comes from the second (``--corner ss_cold --at order=0``). The same edge
 pulls vboost under 0.33 V at ff_hot and 0.44 V at ss_cold. At ff_hot the array recovers and
 Vout climbs back to 1.69 V by 7.2 us. At ss_cold it does not: Vout stays at 0.70 to 0.72 V and
 vboost at 0.44 to 0.49 V, below Vout, from 5.2 us to the end of the run, with the series lines
@@ -336,7 +337,19 @@ low and the class 1357 parhb line dipping to -0.34 V. The array is stuck, not in
 least the 2.4 us that the run lasts. Its cause has not been traced. It only arises when the
 lines are not released in the join order, which the controller no longer does.
 
-RAILTEXT
+The rail collapse was run fast and cold with bcs passives at 928 MHz and a 1.32 V rail (ff_hot
+moved to 0 C). The stress bench gives its highest Vout, vboost and device stress there (2.295 V
+and 97.2%, doc/crossings.rst), and the series gates' stress in this case grows with vboost and
+with the rf swing on the lo nodes. tt was not run. **The run exceeds a rating.** The class 1357
+series shifter's dc-default pull-down (Md) sees 109.5% of its 3.3 V rating from drain to gate,
+about 3.61 V, and the open series gates see up to 3.09 V from gate to lo in the 200 ns after the
+rail falls, against 2.82 V in 1x8 before it. Every lo node is pumped to -0.57 to -0.75 V. The
+series lines are low again by the end of the run, but the array does not reach 8x1: Vout stays
+at 0.60 to 0.64 V and vboost under 0.40 V from 5.2 us to the end at 7.2 us, the same stuck state
+as the unsequenced reset at ss_cold. The rail falls in 10 ns in this run. A slower collapse, and
+the point in time of Md's peak, have not been run or traced, so it is not known whether the
+overstress comes from the rail's edge coupling onto the default node or from the array.
+
 
 4. Row benches
 ==============
@@ -635,4 +648,9 @@ The following items are not closed by this cut.
 - The slow-ramp and field-loss benches take vboost and Vout as one node. In the array vboost sits
   above Vout, which makes the shifters' supply higher than these benches assume.
 - The reservoir assumes a 0.5 pF hold cap.
-- whole, sens15, stress and overhead have not run at the crossing corners (doc/crossings.rst).
+- whole has not run at the crossing corners, and sens15 and overhead only at some
+  (doc/crossings.rst).
+- The logic rail collapsing in 1x8 at 0 dBm overstresses the class 1357 series shifter's Md
+  (109.5%) fast and cold, and leaves the array stuck at a Vout of about 0.6 V, as does an
+  unsequenced reset at ss_cold (section 3.7). A slower rail fall and the sequenced reset at the
+  fast and cold condition have not been run.
