@@ -7,7 +7,7 @@ CROSS_CORNERS := ss_hot,ff_cold,ss_pbcs,ff_pwcs
 comma         := ,
 
 .PHONY: cross cross-clamp cross-sens cross-start cross-lshift cross-trip cross-boost cross-limiter \
-        cross-eff
+        cross-eff cross-stress cross-sens15 cross-overhead
 
 cross: cross-clamp cross-sens cross-start cross-lshift cross-trip cross-boost cross-limiter
 
@@ -49,3 +49,31 @@ cross-limiter:
 cross-eff:
 	$(CROSS_SIM) cross_eff --corner ss_hot,ff_pwcs --at cix=0 --out build/signoff/cross.eff.wcs
 	$(CROSS_SIM) cross_eff --corner ff_cold,ss_pbcs --at cix=2 --out build/signoff/cross.eff.bcs
+
+# Stress runs at the normal configuration's corners with one condition moved:
+# 902 MHz at the two ends, and fast and cold at both logic rails with bcs
+# passives at 928 MHz, where the array is strongest and the clamp's knee highest.
+cross-stress:
+	signoff sim signoff/jabrect.toml stress --corner ss_cold,ff_hot --at frf=902e6 -j 2 \
+	  --out build/signoff/cross.stress.902
+	signoff sim signoff/jabrect.toml stress --corner ff_hot --at temp=0 --at vdd=1.32,1.08 -j 2 \
+	  --out build/signoff/cross.stress.ffcold
+
+# -15 dBm in 4x2 with a 9 us cap
+cross-sens15:
+	$(CROSS_SIM) cross_sens15 --corner ss_hot,ff_pwcs --at cix=0 --out build/signoff/cross.sens15.wcs
+	$(CROSS_SIM) cross_sens15 --corner ff_cold,ss_pbcs --at cix=2 --out build/signoff/cross.sens15.bcs
+
+# 0 dBm in 8x1, each corner held at its own settled level until 0.8 us. From a
+# normal corner's level the clamp, whose knee moves with temperature, pulled
+# Vout far below it. The levels are the clamp's knee at 1 uA (doc/clamp.rst)
+# plus the margin that the normal corners settle above it, with vboost 0.40 to
+# 0.47 V higher, as at the normal corners.
+OVERHEAD_STARTS := ss_hot:2.10:2.55 ff_pwcs:1.75:2.15 ff_cold:2.12:2.54 ss_pbcs:2.455:2.92
+
+cross-overhead:
+	for start in $(OVERHEAD_STARTS); do \
+	  IFS=: read corner vout vboost <<< "$$start"; \
+	  signoff sim $(CROSS_CFG) overhead --corner $$corner --at vsettled=$$vout --at vbsettled=$$vboost \
+	    -j 1 --out build/signoff/cross.overhead.$$corner; \
+	done
