@@ -283,3 +283,87 @@ Figures are from the schematic and were made by hand with ``signoff sim`` on
      - Time the runs and list the aim until it is met.
      - The recorded CI wall time.
      - Listed as ci_time.
+
+4. Findings of the review of the drawn core
+===========================================
+
+The drawn core and the third-stage plan were reviewed as in section 3. The table gives each
+finding with its fix, its covering run and its status on 23 December 2026. Figures are from the
+extracted core with every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 28 20 16
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-24
+     - ss_cold was signed off at 902 MHz, the kinder band edge; at 928 MHz
+       startup_8x1 took 5.14 us.
+     - high
+     - ss_cold runs at 928 MHz in the lock; the match went from 75 to 70 nH.
+     - Every ss_cold row; the 902 MHz runs of doc/rect.rst, section 3.7.
+     - Fixed: startup_8x1 3.60 us at ss_cold and 928 MHz, 3.33 us at
+       902 MHz (signoff sim, doc/rect.rst, section 3.7).
+   * - DR-25
+     - The first probe decided on a hold that its tap had not reached.
+     - high
+     - First probe four strobes after reset (3.85 us); a project row
+       probe_error bounds the hold and lag errors at 2%.
+     - whole at every corner (probe_error); the controller's testbench.
+     - Met on the 75 nH match: 1.87, 1.87 and 0.75% (doc/support.rst,
+       section 3.7). The model's staircase is not built yet.
+   * - DR-26
+     - The main configuration did not check the netlist that it called
+       extracted.
+     - medium
+     - jab_core takes layout and extracted keys in signoff/jabrect.toml.
+     - Every bench of the main configuration, whose build matches the
+       merged netlist with the schematic.
+     - Fixed: netgen reports a unique match (signoff sim of sens at tt,
+       1.689 V).
+   * - DR-27
+     - Settled starts held at one condition only; sens15 printed nothing.
+     - medium
+     - Starts renewed for 928 MHz and 70 nH; sens15 runs to 9 us.
+     - sens15 at every corner; the crossing records.
+     - Partly fixed: sens15 prints at tt and ss_cold, not at ff_hot
+       (stretch_sens_m15 in signoff/pending).
+   * - DR-28
+     - The stress rows' worst case lies between the corners.
+     - medium
+     - None in the lock; the fast-and-cold run is a recorded crossing.
+     - Stress at ff, 0 C, bcs, 928 MHz at both logic rails.
+     - 97.2% and 96.9% on the 75 nH match (doc/crossings.rst); not rerun
+       on 70 nH.
+   * - DR-29
+     - The model's Vout at ss_cold hangs on the tank's capacitance.
+     - high
+     - An rf-node bench on the extracted core feeds the model.
+     - model_2x4_m10 at ss_cold.
+     - Not built yet; the model comes with its own issue.
+   * - DR-30
+     - A reset outside 8x1 was an unsequenced join.
+     - high
+     - Staged resets in the controller clear parh, then ser, then parl;
+       at the outputs ser needs parl and parh needs ser.
+     - make top-reset at ss_cold and ff_hot; the controller's testbench
+       checks the order from every grouping.
+     - Fixed: 94.6 and 95.9% of rating, the array back in 8x1. The logic
+       rail's collapse in 1x8 reached 109.5% and is listed as rail_collapse.
+   * - DR-31
+     - Staircase steps one back-off long test nothing.
+     - medium
+     - Steps of three back-offs plus the probe time.
+     - The staircase record.
+     - Not built yet; the staircase comes with the model.
+   * - DR-32
+     - The CI budget and the model's forced runs.
+     - medium
+     - One measured table of bench minutes and a 60-minute ceiling.
+     - The recorded CI wall time.
+     - Open with the model; ci_time stays listed.
