@@ -708,3 +708,33 @@ and 13.4; eff 10.8, 10.7 and 13.1; stress 11.0, 11.6 and 10.6; sens 2.5, 2.1 and
 2.8, 3.0 and 2.8; coldstart 2.5, 2.5 and 3.0; lshift 0.1; clamp under 0.1; trip_pg 2.4, 2.3 and
 2.4 and trip_up 2.4, 2.4 and 2.5 for 30 runs (tt, ss_cold, ff_hot); overhead 4.3 at tt. The
 same commit's runs thus vary by about a fifth from machine load alone.
+
+4.9 The slow corner at 928 MHz, probe timing and the staged reset
+-----------------------------------------------------------------
+
+The lock's ss_cold now runs at 928 MHz. The match was cut from 75 to 70 nH so that startup_8x1
+is met there (doc/rect.rst, section 3.7), the first probe starts four strobes after reset, and a
+reset clears parh, ser and parl in the join order (doc/ctrl.rst and doc/support.rst, sections 3.7
+and 3.8). On the merged design, ``signoff sim signoff/jabrect.toml BENCH --corner C`` (23
+December 2026, extracted core, every other block from its schematic, eight runs at once) gave
+the figures in the next table.
+
+=================== ============ ============ ============
+Figure              tt           ss_cold      ff_hot
+=================== ============ ============ ============
+t_pgood             7.05 us      7.05 us      6.25 us
+kept_steps          1            1            1
+First probe opens   3.85 us      3.85 us      3.85 us
+Vout there          1.328 V      1.318 V      1.309 V
+Hold error          1.80%        1.91%        0.67%
+Worst lag error     0.17%        0.20%        0.11%
+vout_max            2.261 V      2.165 V      not rerun
+device_stress       92.8%        91.2%        not rerun
+overhead_analog     1.61 uW
+eff_m5                                        22.7%
+whole, minutes      21           21           20
+=================== ============ ============ ============
+
+The kept step comes at 6.25 us at every corner. stress at ff_hot (93.4%, 2.085 V) and the other
+rf rows are from the runs of doc/rect.rst, section 3.7. A clean-clone CI run of this landing was
+not made before its submission, so its wall time is not yet recorded.

@@ -53,9 +53,9 @@ with their reasons in `signoff/pending`.
 | trip_pgood, 3 sigma band of 30 samples | -30 to 30 mV | -2.1 to 10.1 mV | -0.4 to 10.1 mV | -3.4 to 10.2 mV | met |
 | trip_climb, 3 sigma band of 30 samples | -12 to 12 mV | -0.4 to 10.0 mV | 1.3 to 9.9 mV | -3.8 to 11.7 mV | met |
 | overhead_analog, at the settled 0 dBm state | at most 8 uW | 1.61 uW | | | met |
-| main_pgood_tt and main_pgood, power good | at most 10 us | PG_TT | PG_SS | PG_FF | met |
-| main_kept_tt and main_kept, kept steps | at least 1 | K_TT | K_SS | K_FF | met |
-| probe_error (project row), worse of the hold and lag errors | at most 2% | PE_TT | PE_SS | PE_FF | met |
+| main_pgood_tt and main_pgood, power good | at most 10 us | 7.05 us | 7.05 us | 6.25 us | met |
+| main_kept_tt and main_kept, kept steps | at least 1 | 1 | 1 | 1 | met |
+| probe_error (project row), worse of the hold and lag errors | at most 2% | 1.80% | 1.91% | 0.67% | met |
 
 lshift_hold, clamp_stability at tt and ff_hot, trip_pgood and core_vout_2x4 at tt and ff_hot do
 not depend on the match and were not rerun; they are from the CI run of 8588b50.
