@@ -229,6 +229,16 @@ The second run then missed eff_m5 at ff_hot only because 8x1 started from the sc
 settled Vout and drifted past the 1% test at the 5 us cap; the eff deck now starts from the
 extracted core's values (section 4.8).
 
+2.13 Logic rail lost in 1x8
+--------------------------
+
+With the logic rail falling in 10 ns while rf is present in 1x8 at 0 dBm (ff, 0 C, passives at
+bcs, 928 MHz, 1.32 V rail), the parl lines dropped with the rail while the shifters kept their
+state, and the class 1357 series shifter's Md reached 3.61 V drain to gate, 109.5% of its rating
+(make top-railfall, 23 December 2026, extracted core, doc/support.rst, section 3.8). The array
+then stuck at a Vout of about 0.62 V. The path of the overstress has not been traced and no fix
+has been tried, so the case is listed as rail_collapse in signoff/pending.
+
 3. Results
 ==========
 
