@@ -6,15 +6,14 @@
 .param grp   = 0
 .param rail  = 1
 .param trf   = 0
-* starting Vout by grouping (rows) and corner (ss_cold, tt, ff_hot). ss_cold
-* and tt hold the settled values of the eff runs on the 70 nH match (signoff
-* sim, 23 December 2026, doc/rect.rst, section 3.7); ff_hot holds those of the
-* 75 nH runs scaled by the match's reflection
+* starting Vout by grouping (rows) and corner (ss_cold, tt, ff_hot): the
+* settled values of the eff runs on the 70 nH match (signoff sim, 23 December
+* 2026, doc/rect.rst, section 3.7)
 .param cix = 'vdd < 1.14 ? 0 : vdd > 1.26 ? 2 : 1'
-.param vinit = 'grp == 0 ? (cix == 0 ? 0.674 : cix == 2 ? 0.698 : 0.757) :
-+               grp == 1 ? (cix == 0 ? 1.198 : cix == 2 ? 1.257 : 1.309) :
-+               grp == 2 ? (cix == 0 ? 1.598 : cix == 2 ? 1.725 : 1.699) :
-+               (cix == 0 ? 1.388 : cix == 2 ? 1.536 : 1.461)'
+.param vinit = 'grp == 0 ? (cix == 0 ? 0.674 : cix == 2 ? 0.795 : 0.757) :
++               grp == 1 ? (cix == 0 ? 1.198 : cix == 2 ? 1.396 : 1.309) :
++               grp == 2 ? (cix == 0 ? 1.598 : cix == 2 ? 1.836 : 1.699) :
++               (cix == 0 ? 1.388 : cix == 2 ? 1.591 : 1.461)'
 .param rload = 47k
 .param trun  = 5u
 .csparam pavail_uw = {1e3*pow(10, pdbm/10)}

@@ -47,6 +47,12 @@ Xbhd   hold   0      vdd  0  sg13g2_buf_1
 * first parh edge. With these settings it runs through, and over the first 2.4 us at tt it gave
 * a Vout 0.25% lower than gear with reltol 1e-4 in a quarter of the time (doc/top.rst).
 .option method=trap chgtol=3e-14 abstol=1e-10 vntol=1e-5
+* A 1e14 ohm shunt from every node to ground (23 fA at 2.3 V): at ff, 0 C, bcs
+* and a 1.32 V rail the operating point failed (gmin and source stepping both
+* failed on the divider's nodes, 23 December 2026) and ngspice then starts the
+* transient from no solution. With the shunt it converges; the divider draws
+* 230 nA, so the shunts are ten million times smaller than any path they join.
+.option rshunt=1e14
 .csparam t1 = {t1}
 .csparam t2 = {t2}
 .csparam t3 = {t3}

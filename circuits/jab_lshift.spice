@@ -32,5 +32,9 @@ XMg    nq    outb  vboost vboost  sg13_hv_pmos  w=0.3u   l=0.45u
 XMq    nv    vdd   nq     vboost  sg13_hv_pmos  w=0.3u   l=200u   $ 50 nA at 3.2 V, flips at 0.7 V in 0.15 ms
 XMr    nv    vdd   vss    vss     sg13_hv_nmos  w=0.3u   l=1u
 XMd    out   nv    vss    vss     sg13_hv_nmos  w=8u     l=0.45u  $ beats Mp1 at 0.7 V, ss_cold
+* Mq's long channel couples nv to the rail: a rail falling in 10 ns pulled nv to
+* -0.90 V with out still at 2.7 V, 3.63 V across Md (110% of its rating, make
+* top-railfall, doc/support.rst, section 3.8). 1 pF on nv divides that edge.
+XCv    nv    vss    cap_cmim  w=26u  l=26u               $ 1.0 pF against Mq's 0.1 to 0.15 pF of channel
 
 .ends jab_lshift

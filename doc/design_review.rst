@@ -308,15 +308,20 @@ extracted core with every other block from its schematic.
      - ss_cold runs at 928 MHz in the lock; the match went from 75 to 70 nH.
      - Every ss_cold row; the 902 MHz runs of doc/rect.rst, section 3.7.
      - Fixed: startup_8x1 3.60 us at ss_cold and 928 MHz, 3.33 us at
-       902 MHz (signoff sim, doc/rect.rst, section 3.7).
+       902 MHz (signoff sim, doc/rect.rst, section 3.7). At the crossing
+       corner ff_pwcs it takes 5.35 us (startup_crossing in
+       signoff/pending, doc/crossings.rst, section 4.1).
    * - DR-25
      - The first probe decided on a hold that its tap had not reached.
      - high
      - First probe four strobes after reset (3.85 us); a project row
        probe_error bounds the hold and lag errors at 2%.
      - whole at every corner (probe_error); the controller's testbench.
-     - Met on the 75 nH match: 1.87, 1.87 and 0.75% (doc/support.rst,
-       section 3.7). The model's staircase is not built yet.
+     - Met at the three corners on the 70 nH match: 1.80, 1.91 and 0.67%
+       (doc/top.rst, section 4.9). At the crossing corners 1.86 and 1.58%
+       (ss_hot, ss_pbcs) and missed at ff_cold (2.23%) and ff_pwcs
+       (2.66%), listed as probe_error_crossing (doc/crossings.rst,
+       section 4.4). The model's staircase is not built yet.
    * - DR-26
      - The main configuration did not check the netlist that it called
        extracted.
@@ -331,15 +336,17 @@ extracted core with every other block from its schematic.
      - medium
      - Starts renewed for 928 MHz and 70 nH; sens15 runs to 9 us.
      - sens15 at every corner; the crossing records.
-     - Partly fixed: sens15 prints at tt and ss_cold, not at ff_hot
-       (stretch_sens_m15 in signoff/pending).
+     - Fixed: sens15 prints at every corner (0.456, 0.120 and 0.949 V,
+       the stretch row unmet), 1x8 at ff_hot started below its level
+       (doc/rect.rst, section 3.7); every crossing run printed a figure from
+       a start of its own except overhead at ff_cold (doc/crossings.rst).
    * - DR-28
      - The stress rows' worst case lies between the corners.
      - medium
      - None in the lock; the fast-and-cold run is a recorded crossing.
      - Stress at ff, 0 C, bcs, 928 MHz at both logic rails.
-     - 97.2% and 96.9% on the 75 nH match (doc/crossings.rst); not rerun
-       on 70 nH.
+     - Met: 97.3% and 96.7% on the 70 nH match (1.32 and 1.08 V rails,
+       doc/crossings.rst, section 3.3), 97.2% and 96.9% on 75 nH.
    * - DR-29
      - The model's Vout at ss_cold hangs on the tank's capacitance.
      - high
@@ -354,7 +361,9 @@ extracted core with every other block from its schematic.
      - make top-reset at ss_cold and ff_hot; the controller's testbench
        checks the order from every grouping.
      - Fixed: 94.6 and 95.9% of rating, the array back in 8x1. The logic
-       rail's collapse in 1x8 reached 109.5% and is listed as rail_collapse.
+       rail's collapse in 1x8 reached 109.5%; with 1 pF on the shifters'
+       default node it peaks at 99.0% (doc/support.rst, section 3.8), and
+       it stays listed as rail_collapse.
    * - DR-31
      - Staircase steps one back-off long test nothing.
      - medium

@@ -430,6 +430,24 @@ as the unsequenced reset at ss_cold. The rail falls in 10 ns in this run. A slow
 the point in time of Md's peak, have not been run or traced, so it is not known whether the
 overstress comes from the rail's edge coupling onto the default node or from the array.
 
+A traced copy of the rail-collapse run (the bench with prints of the class 1357 series shifter's
+default node nv and its line, ``signoff sim`` of a scratch copy at the same condition, 23 December
+2026) answered that. nv fell as low as -0.90 V while the series line was still at about 2.7 V, so
+Md saw up to 3.63 V from drain to gate, past 3.3 V from 4.806 us, 6 ns after the rail began to
+fall. Mq, the 200 um
+long PMOS whose gate is the rail, couples its channel onto nv, which otherwise carries only Md's
+gate. The first attempt put 1 pF from nv to vss (jab_lshift, Cv). Rerun at the same condition,
+nv stays between -0.10 and 0.23 V and Md's drain to gate peaks at 3.09 V (93.6% of 3.3 V). The run's peak
+is now 99.0%, on the core's x4 from drain to gate: with nv held down the shifters keep their lines
+on vboost, so the array stays in 1x8 after the rail falls (Vout 2.17 V, series lines at 3.04 V
+and vboost up to 3.08 V at the end, lo nodes down to -0.31 V), where the stress bench at this
+condition gives 97.3% with the rail up. The dc default releases the lines only once Mq has
+charged nv and Cv, which at its 50 nA takes some 15 us, beyond the run's 2.4 us after the edge,
+so that release, which drops every line together, was not run. coldstart (2.81, 2.88, 3.09 us;
+cold_start_8x1 0.044, 0.041, 0.045 V) and lshift (0.75, 0.85, 0.60 V) gave the same figures with
+Cv as without it at tt, ss_cold and ff_hot. The rail collapse stays listed as rail_collapse with
+this attempt and its 99.0% figure.
+
 
 4. Row benches
 ==============
@@ -737,6 +755,15 @@ Each failure met during the first cut is listed below with its cause and fix.
     several holds side by side on a ramp like the whole run's (schematic, 23 December 2026)
     gave the pedestal of each width against the first size, and 0.4u/0.3u, at about 0.5 to
     0.8 of it, was kept. Section 3.7 and section 4.2 give its figures.
+23. Shifter default node pulled below vss by the rail. With the logic rail falling in 10 ns in
+    1x8 at 0 dBm (ff, 0 C, bcs), Mq's 200 um channel coupled the edge onto nv, which fell to
+    -0.90 V under a line still at 2.7 V: 3.63 V across Md, 109.5% of its rating. Fixed in part
+    with 1 pF from nv to vss, which holds nv above -0.10 V (Md 3.09 V); the run's peak is then
+    99.0% on the core, with the array held in 1x8 after the edge (section 3.8).
+24. Operating point lost at ff, 0 C and a 1.32 V rail. The stress and reset decks stopped with
+    'timestep too small' after gmin and source stepping failed on the divider's nodes. A
+    1e14 ohm shunt on every node (``.option rshunt``) gives them an operating point; the same
+    decks converge without it at 27 C or on the 1.08 V rail (doc/crossings.rst, section 3.3).
 
 6. Open items
 =============
@@ -765,9 +792,10 @@ The following items are not closed by this cut.
 - The slow-ramp and field-loss benches take vboost and Vout as one node. In the array vboost sits
   above Vout, which makes the shifters' supply higher than these benches assume.
 - The reservoir assumes a 0.5 pF hold cap.
-- whole has not run at the crossing corners, and sens15 and overhead only at some
-  (doc/crossings.rst).
-- The logic rail collapsing in 1x8 at 0 dBm overstresses the class 1357 series shifter's Md
-  (109.5%) fast and cold, and leaves the array stuck at a Vout of about 0.6 V, as does an
-  unsequenced reset at ss_cold (section 3.7). A slower rail fall and the sequenced reset at the
-  fast and cold condition have not been run.
+- At the crossing corners ff_cold and ff_pwcs the whole run's hold error is 2.23% and 2.66%
+  against the 2% of probe_error (doc/crossings.rst, section 4.4).
+- With the 1 pF on the shifters' default node, the logic rail collapsing in 1x8 at 0 dBm fast
+  and cold leaves the array in 1x8 on vboost at a peak of 99.0% of rating, until the dc default
+  drops every line some 15 us later, which has not been run (section 3.8). An unsequenced reset
+  at ss_cold leaves the array stuck at a Vout of about 0.7 V. A slower rail fall and the
+  sequenced reset at the fast and cold condition have not been run.

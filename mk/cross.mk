@@ -7,7 +7,7 @@ CROSS_CORNERS := ss_hot,ff_cold,ss_pbcs,ff_pwcs
 comma         := ,
 
 .PHONY: cross cross-clamp cross-sens cross-start cross-lshift cross-trip cross-boost cross-limiter \
-        cross-eff cross-stress cross-sens15 cross-overhead
+        cross-eff cross-eff902 cross-stress cross-sens15 cross-overhead cross-whole
 
 cross: cross-clamp cross-sens cross-start cross-lshift cross-trip cross-boost cross-limiter
 
@@ -45,6 +45,18 @@ cross-limiter:
 	  $(CROSS_SIM) rect_limiter --corner $$corner --out build/signoff/cross.limiter.$$corner; \
 	done
 
+# the whole circuit at 0 dBm with the controller, one corner a run (about 20
+# minutes each)
+cross-whole:
+	for corner in $(subst $(comma), ,$(CROSS_CORNERS)); do \
+	  $(CROSS_SIM) whole --corner $$corner --out build/signoff/cross.whole.$$corner; \
+	done
+
+# -5 dBm into 47 kohm at the lower band edge, at the normal configuration's ends
+cross-eff902:
+	signoff sim signoff/jabrect.toml eff --corner ss_cold,ff_hot --at frf=902e6 -j 2 \
+	  --out build/signoff/cross.eff.902
+
 # -5 dBm into 47 kohm, four groupings a corner (about 15 minutes a run)
 cross-eff:
 	$(CROSS_SIM) cross_eff --corner ss_hot,ff_pwcs --at cix=0 --out build/signoff/cross.eff.wcs
@@ -59,17 +71,25 @@ cross-stress:
 	signoff sim signoff/jabrect.toml stress --corner ff_hot --at temp=0 --at vdd=1.32,1.08 -j 2 \
 	  --out build/signoff/cross.stress.ffcold
 
-# -15 dBm in 4x2 with a 9 us cap
+# -15 dBm in 4x2 with a 12 us cap, each corner from a start near its own level:
+# the level that the first runs projected, or settled at (doc/crossings.rst)
+SENS15_STARTS := ss_hot:0.46 ff_cold:0.50 ss_pbcs:0.08 ff_pwcs:0.81
+
 cross-sens15:
-	$(CROSS_SIM) cross_sens15 --corner ss_hot,ff_pwcs --at cix=0 --out build/signoff/cross.sens15.wcs
-	$(CROSS_SIM) cross_sens15 --corner ff_cold,ss_pbcs --at cix=2 --out build/signoff/cross.sens15.bcs
+	for start in $(SENS15_STARTS); do \
+	  IFS=: read corner vinit <<< "$$start"; \
+	  signoff sim $(CROSS_CFG) cross_sens15 --corner $$corner --at vinit=$$vinit -j 1 \
+	    --out build/signoff/cross.sens15.$$corner; \
+	done
 
 # 0 dBm in 8x1, each corner held at its own settled level until 0.8 us. From a
 # normal corner's level the clamp, whose knee moves with temperature, pulled
 # Vout far below it. The levels are the clamp's knee at 1 uA (doc/clamp.rst)
 # plus the margin that the normal corners settle above it, with vboost 0.40 to
-# 0.47 V higher, as at the normal corners.
-OVERHEAD_STARTS := ss_hot:2.10:2.55 ff_pwcs:1.75:2.15 ff_cold:2.12:2.54 ss_pbcs:2.455:2.92
+# 0.47 V higher, as at the normal corners. At ff_cold none of seven starts from
+# 1.95 to 2.50 V gave Vout a level that it held through the static window
+# (doc/crossings.rst, section 3.2), so that corner prints no figure; it runs last.
+OVERHEAD_STARTS := ss_hot:2.10:2.55 ff_pwcs:1.75:2.15 ss_pbcs:2.455:2.92 ff_cold:2.12:2.54
 
 cross-overhead:
 	for start in $(OVERHEAD_STARTS); do \

@@ -40,9 +40,11 @@ end
 * Vout and vboost must sit at their settled levels
 * Away from them the divider draws less, and a moving vboost charges or
 * discharges the high lines' gates through the shifters, which the static
-* window would count as draw.
+* window would count as draw. The floor catches a start that collapsed (0.61
+* to 0.72 V were seen from another corner's level) and lies below the clamp's
+* lowest knee, 1.72 V at ff_pwcs (doc/crossings.rst), where 0 dBm in 8x1 settles.
 let vout_off = abs(vout_mean - vsettled)
-if (vout_off > vband) or (vout_mean < 1.8)
+if (vout_off > vband) or (vout_mean < 1.5)
   echo "Vout not settled: $&vout_mean V over the static window against $&vsettled V"
   quit 1
 end

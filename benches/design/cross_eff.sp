@@ -10,15 +10,16 @@
 .param rail  = 1
 .param trf   = 0
 
-* starting Vout by grouping and corner (cix 0 ss_cold, 1 tt, 2 ff_hot)
+* starting Vout by grouping and corner (cix 0 ss_cold, 1 tt, 2 ff_hot): the
+* settled values of eff on the 70 nH match (benches/eff.sp)
 .param cix   = 'vdd < 1.14 ? 0 : vdd > 1.26 ? 2 : 1'
-.param v8x1  = 'cix == 0 ? 0.607 : cix == 2 ? 0.734 : 0.680'
-.param v4x2  = 'cix == 0 ? 1.120 : cix == 2 ? 1.337 : 1.242'
-.param v2x4  = 'cix == 0 ? 1.573 : cix == 2 ? 1.741 : 1.736'
-.param v1x8  = 'cix == 0 ? 1.405 : cix == 2 ? 1.682 : 1.564'
+.param v8x1  = 'cix == 0 ? 0.674 : cix == 2 ? 0.795 : 0.757'
+.param v4x2  = 'cix == 0 ? 1.198 : cix == 2 ? 1.396 : 1.309'
+.param v2x4  = 'cix == 0 ? 1.598 : cix == 2 ? 1.836 : 1.699'
+.param v1x8  = 'cix == 0 ? 1.388 : cix == 2 ? 1.591 : 1.461'
 .param vinit = 'grp == 0 ? v8x1 : grp == 1 ? v4x2 : grp == 2 ? v2x4 : v1x8'
 .param rload = 47k
-.param trun  = 5u
+.param trun  = 8u
 .csparam pavail_uw = {1e3*pow(10, pdbm/10)}
 
 .include benches/common/rf_forced.spice

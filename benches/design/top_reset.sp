@@ -78,6 +78,12 @@ Xbhd   hold   0      vdd  0  sg13g2_buf_1
 
 * trap with the stress bench's tolerances
 .option method=trap chgtol=3e-14 abstol=1e-10 vntol=1e-5
+* A 1e14 ohm shunt from every node to ground (23 fA at 2.3 V): at ff, 0 C, bcs
+* and a 1.32 V rail the operating point failed (gmin and source stepping both
+* failed on the divider's nodes, 23 December 2026) and ngspice then starts the
+* transient from no solution. With the shunt it converges; the divider draws
+* 230 nA, so the shunts are ten million times smaller than any path they join.
+.option rshunt=1e14
 .csparam t1 = {t1}
 .csparam t2 = {t2}
 .csparam t3 = {t3}

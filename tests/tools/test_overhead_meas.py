@@ -99,8 +99,15 @@ class OverheadMeasTest(unittest.TestCase):
         self.assertFails(text, v, "vboost not settled")
 
     def test_vout_below_floor_fails(self):
-        text, v = run(vo=1.75, vsettled=1.8, vbsettled=2.45)
+        text, v = run(vo=1.45, vsettled=1.5, vbsettled=2.15)
         self.assertFails(text, v, "Vout not settled")
+
+    def test_vout_at_lowest_clamp_knee_passes(self):
+        # 1.75 V, where 0 dBm in 8x1 settles at ff_pwcs, is above the floor
+        _, v = run(vo=1.75, vsettled=1.75, vbsettled=2.45)
+        static, _, _ = expected(vo=1.75)
+        self.assertAlmostEqual(v["vout_mean"], 1.75, delta=1e-4)
+        self.assertAlmostEqual(v["static_uw"], static * 1e6, delta=0.002)
 
     def test_missing_supply_fails(self):
         for name in ("Vib_sh", "Vid_st", "Vio_se", "Vvbst"):

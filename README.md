@@ -40,7 +40,7 @@ with their reasons in `signoff/pending`.
 |---|---|---|---|---|---|
 | sens_2x4, Vout at -10 dBm into 1 Mohm | at least 1.0 V | 1.582 V | 1.417 V | 1.855 V | met |
 | core_vout_2x4, drawn core alone (signoff/jab_core.toml) | at least 1.0 V | 1.535 V | 1.333 V | 1.845 V | met |
-| sens_m15, Vout at -15 dBm (stretch) | at least 1.0 V | 0.456 V | 0.120 V | none settled | unmet, gates nothing |
+| sens_m15, Vout at -15 dBm (stretch) | at least 1.0 V | 0.456 V | 0.120 V | 0.949 V | unmet, gates nothing |
 | eff_m5, efficiency at -5 dBm | at least 10% | 19.4% | 17.2% | 22.7% | met |
 | eff_m5_stretch | at least 20% | 19.4% | 17.2% | 22.7% | met at ff_hot only, gates nothing |
 | startup_8x1, time to 1.0 V | at most 5 us | 3.18 us | 3.60 us | 3.38 us | met |
@@ -65,7 +65,11 @@ simulates it from its extraction; the match lost its on-chip shunt, because the 
 capacitance fills the tank (doc/rect.rst, section 3.6). The model, logic and flow rows
 (power_ratio, model_2x4_m10, model_settled_0, overhead_logic, logic_bench, logic_reset,
 flow_violations, flow_setup and flow_hold) and the overhead goal are not built yet. The crossing
-corners are recorded in doc/crossings.rst.
+corners (ss_hot, ff_cold, ss_pbcs, ff_pwcs) and the lower band edge are recorded in
+doc/crossings.rst, from `signoff sim` runs of 23 December 2026 on the extracted core with the
+70 nH match: every row bench ran there, whole included. They miss startup_8x1 (5.35 us) and
+cold_start (5.07 us) at ff_pwcs, probe_error at ff_cold (2.23%) and ff_pwcs (2.66%), and
+overhead prints no figure at ff_cold; each is listed in `signoff/pending`.
 
 ## 3. Use
 
