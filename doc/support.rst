@@ -763,7 +763,10 @@ Each failure met during the first cut is listed below with its cause and fix.
 24. Operating point lost at ff, 0 C and a 1.32 V rail. The stress and reset decks stopped with
     'timestep too small' after gmin and source stepping failed on the divider's nodes. A
     1e14 ohm shunt on every node (``.option rshunt``) gives them an operating point; the same
-    decks converge without it at 27 C or on the 1.08 V rail (doc/crossings.rst, section 3.3).
+    decks converge without it at 27 C or on the 1.08 V rail (doc/crossings.rst, section 3.3). The
+    forced-grouping decks (benches/common/rf_forced.spice) took the same shunt after the CI run
+    of f6b79a8 noted that sens15 at ss_cold reached its operating point only through the
+    transient fallback (two of four groupings); with it all four converge.
 
 6. Open items
 =============

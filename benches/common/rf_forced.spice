@@ -21,6 +21,15 @@
 
 .param vemf = 'sqrt(8*50*1e-3*pow(10, pdbm/10))'
 
+* A 1e14 ohm shunt from every node to ground (23 fA at 2.3 V). In sens15 at
+* ss_cold the operating point of two groupings failed (gmin and source stepping
+* both failed) and only ngspice's transient fallback reached one, which can
+* leave the shifters' latches unsettled (tool traps, item 9). With the shunt
+* every grouping converges, to the same Vout within 1 uV (plain ngspice on the
+* deck that signoff wrote, 23 December 2026). The divider alone draws 40 nA
+* even at 0.4 V, ten million times more than a shunt at that voltage.
+.option rshunt=1e14
+
 .subckt jab_forced rfin vout vss vdd ser0 ser1 ser2 parh0 parh1 parh2 parl0 parl1 parl2
 * Class 1357's series lines keep the names s1357 and sb1357, which rise_1v saves.
 Xharv   rfin vout vboost vss
