@@ -336,7 +336,7 @@ extracted core with every other block from its schematic.
      - medium
      - Starts renewed for 928 MHz and 70 nH; sens15 runs to 9 us.
      - sens15 at every corner; the crossing records.
-     - Fixed: sens15 prints at every corner (0.456, 0.120 and 0.949 V,
+     - Fixed: sens15 prints at every corner (0.456, 0.118 and 0.949 V,
        the stretch row unmet), 1x8 at ff_hot started below its level
        (doc/rect.rst, section 3.7); every crossing run printed a figure from
        a start of its own except overhead at ff_cold (doc/crossings.rst).

@@ -766,7 +766,10 @@ Each failure met during the first cut is listed below with its cause and fix.
     decks converge without it at 27 C or on the 1.08 V rail (doc/crossings.rst, section 3.3). The
     forced-grouping decks (benches/common/rf_forced.spice) took the same shunt after the CI run
     of f6b79a8 noted that sens15 at ss_cold reached its operating point only through the
-    transient fallback (two of four groupings); with it all four converge.
+    transient fallback (two of four groupings); with it all four converge. The core's own bench
+    (benches/core/core_2x4.sp), whose .ic on Vout failed the same way at tt and ss_cold, needed
+    a 1e12 ohm shunt; core_vout_2x4 moved from 1.535, 1.333 and 1.845 V to 1.538, 1.340 and
+    1.845 V (``signoff sim signoff/jab_core.toml core_2x4 --corner tt,ss_cold,ff_hot``).
 
 6. Open items
 =============

@@ -748,3 +748,39 @@ whole, minutes      21           21           20
 The kept step comes at 6.25 us at every corner. stress at ff_hot (93.4%, 2.085 V) and the other
 rf rows are from the runs of doc/rect.rst, section 3.7. A clean-clone CI run of this landing was
 not made before its submission, so its wall time is not yet recorded.
+
+4.10 CI run of the crossing landing
+-----------------------------------
+
+``.ci/run`` on a clean clone of 51b1ac0 with an empty HOME (23 December 2026, 18:55 to 19:36
+UTC) took 41.3 minutes on 8 cores, returned 0, and ended SIGNOFF OPEN for jabrect, every failure
+listed in signoff/pending, and SIGNOFF PASS for jab_core. Its figures are those of the README's
+table. A run of f6b79a8 before it (18:03 to 18:46 UTC, 42.4 minutes) gave the same figures but
+stopped on the fault lshift_default_swapped, whose patch no longer applied to the shifter with
+its new default-node capacitor; the patch was renewed. The same run noted that sens15 at ss_cold
+reached its operating point only through ngspice's transient fallback; with the forced decks'
+node shunt (doc/support.rst, section 5, item 24) sens15 at ss_cold gives 0.118 V in 4x2 (0.120 V
+before). The minutes of each bench at each corner in that run, from its run folders' files, with
+seven runs at once beside the core's configuration on the eighth core, are given in the next
+table.
+
+=================== ============ ============ ============
+Bench               tt           ss_cold      ff_hot
+=================== ============ ============ ============
+whole               23.5         25.4         23.6
+stress              14.6         15.6         14.2
+sens15              12.1         14.0         12.0
+eff                 10.9         11.7         13.5
+overhead            6.0
+sens                2.4          2.5          4.0
+startup             3.1          3.7          3.1
+coldstart           2.5          3.0          2.9
+trip_up, 30 runs    3.0          3.5          4.0
+trip_pg, 30 runs    3.2          2.7          2.5
+lshift              0.3          0.2          0.2
+clamp               under 0.1    under 0.1    under 0.1
+=================== ============ ============ ============
+
+The spec section took 39.4 minutes, the faults 1.4 minutes. The core's configuration (DRC, LVS,
+extraction, core_2x4 at three corners and its planted fault) took about 25 minutes on its one
+core. The specification's 30-minute aim is missed (ci_time).

@@ -48,6 +48,12 @@ Rload  vout  0     {rload}
 
 .ic v(vout)={vinit}
 .option method=gear reltol=1e-4
+* A 1e12 ohm shunt from every node to ground (1.5 pA at 1.5 V, against the
+* load's 1.5 uA). Without it the operating point with .ic on Vout failed at tt
+* and ss_cold, and ngspice's transient fallback began the run with Vout at
+* 14 mV instead of vinit; a 1e14 ohm shunt was not enough (plain ngspice on the
+* deck that signoff wrote, 23 December 2026).
+.option rshunt=1e12
 .csparam frf={frf}
 
 .control

@@ -28,37 +28,37 @@ in `circuits/`, and the controller is `rtl/jab_ctrl.sv`.
 ## 2. Results
 
 The table below gives each row of the specification at the three corners (tt, and ss_cold and
-ff_hot, both at 928 MHz), from single-bench `signoff sim` runs of 23 December 2026 on the design
-as it lands (70 nH match, first probe at 3.85 us, staged reset). Every transistor figure is from
-the drawn rectifier core's extracted layout, with the other blocks from their schematics. The runs
-are named in doc/rect.rst, section 3.7 (rf rows), doc/support.rst, sections 3.7 and 3.8 (probes,
-trip_climb, reset) and doc/top.rst, section 4.9 (whole, stress, overhead). A clean-clone CI run
-of this landing was not made before its submission. Rows that are unmet or not built are listed
-with their reasons in `signoff/pending`.
+ff_hot, both at 928 MHz), from the clean-clone CI run of commit 51b1ac0 (`.ci/run` with an empty
+HOME, 23 December 2026, 41.3 minutes on 8 cores), on the design as it lands (70 nH match, first
+probe at 3.85 us, staged reset). Every transistor figure is from the drawn rectifier core's
+extracted layout, with the other blocks from their schematics; signoff labels the rows
+"schematic" because those blocks are. Rows that are unmet or not built are listed with their
+reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| sens_2x4, Vout at -10 dBm into 1 Mohm | at least 1.0 V | 1.582 V | 1.417 V | 1.855 V | met |
-| core_vout_2x4, drawn core alone (signoff/jab_core.toml) | at least 1.0 V | 1.535 V | 1.333 V | 1.845 V | met |
-| sens_m15, Vout at -15 dBm (stretch) | at least 1.0 V | 0.456 V | 0.120 V | 0.949 V | unmet, gates nothing |
-| eff_m5, efficiency at -5 dBm | at least 10% | 19.4% | 17.2% | 22.7% | met |
-| eff_m5_stretch | at least 20% | 19.4% | 17.2% | 22.7% | met at ff_hot only, gates nothing |
+| sens_2x4, Vout at -10 dBm into 1 Mohm | at least 1.0 V | 1.586 V | 1.413 V | 1.855 V | met |
+| core_vout_2x4, drawn core alone (signoff/jab_core.toml) | at least 1.0 V | 1.538 V | 1.340 V | 1.845 V | met |
+| sens_m15, Vout at -15 dBm (stretch) | at least 1.0 V | 0.456 V | 0.118 V | 0.949 V | unmet, gates nothing |
+| eff_m5, efficiency at -5 dBm | at least 10% | 19.5% | 17.2% | 22.7% | met |
+| eff_m5_stretch | at least 20% | 19.5% | 17.2% | 22.7% | met at ff_hot only, gates nothing |
 | startup_8x1, time to 1.0 V | at most 5 us | 3.18 us | 3.60 us | 3.38 us | met |
 | cold_start, time to 1.0 V | at most 5 us | 2.81 us | 2.88 us | 3.09 us | met |
-| cold_start_8x1 (project row), highest ser or parh line at 1.0 V | at most 0.3 V | 0.043 V | 0.041 V | 0.045 V | met |
+| cold_start_8x1 (project row), highest ser or parh line at 1.0 V | at most 0.3 V | 0.044 V | 0.041 V | 0.045 V | met |
 | vout_max | at most 3.0 V | 2.261 V | 2.165 V | 2.085 V | met |
 | device_stress | at most 100% | 92.8% | 91.2% | 93.4% | met |
 | lshift_hold | at most 1.0 V | 0.75 V | 0.85 V | 0.60 V | met |
 | clamp_stability | at least 45 deg | 69.7 deg | 69.8 deg | 72.8 deg | met |
 | trip_pgood, 3 sigma band of 30 samples | -30 to 30 mV | -2.1 to 10.1 mV | -0.4 to 10.1 mV | -3.4 to 10.2 mV | met |
 | trip_climb, 3 sigma band of 30 samples | -12 to 12 mV | -0.4 to 10.0 mV | 1.3 to 9.9 mV | -3.8 to 11.7 mV | met |
-| overhead_analog, at the settled 0 dBm state | at most 8 uW | 1.61 uW | | | met |
+| overhead_analog, at the settled 0 dBm state | at most 8 uW | 1.61 uW | | | met (typical corner only) |
 | main_pgood_tt and main_pgood, power good | at most 10 us | 7.05 us | 7.05 us | 6.25 us | met |
 | main_kept_tt and main_kept, kept steps | at least 1 | 1 | 1 | 1 | met |
 | probe_error (project row), worse of the hold and lag errors | at most 2% | 1.80% | 1.91% | 0.67% | met |
 
-lshift_hold, clamp_stability at tt and ff_hot, trip_pgood and core_vout_2x4 at tt and ff_hot do
-not depend on the match and were not rerun; they are from the CI run of 8588b50.
+The planted fault lshift_default_swapped_lines is caught by cold_start_8x1; the same patch aimed
+at cold_start is a listed miss (the patched array wakes as 1x8 and starts sooner). The CI run's
+bench minutes are in doc/top.rst, section 4.10.
 
 The drawn core passes DRC and LVS in `signoff/jab_core.toml`, the main configuration matches its merged extraction with the schematic (layout and extracted keys), and every configuration now
 simulates it from its extraction; the match lost its on-chip shunt, because the drawn core's own
