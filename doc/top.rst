@@ -784,3 +784,8 @@ clamp               under 0.1    under 0.1    under 0.1
 The spec section took 39.4 minutes, the faults 1.4 minutes. The core's configuration (DRC, LVS,
 extraction, core_2x4 at three corners and its planted fault) took about 25 minutes on its one
 core. The specification's 30-minute aim is missed (ci_time).
+
+A last clean-clone run of 84d2099 (20:03 to 20:45 UTC, 42.3 minutes, rc 0, SIGNOFF OPEN and
+SIGNOFF PASS), after the core bench gained its node shunt, printed the same jabrect figures and
+no transient-fallback note; core_vout_2x4 gave 1.538, 1.340 and 1.845 V. The commit after it
+changes only this record, the README and the closing texts.

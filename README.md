@@ -28,8 +28,9 @@ in `circuits/`, and the controller is `rtl/jab_ctrl.sv`.
 ## 2. Results
 
 The table below gives each row of the specification at the three corners (tt, and ss_cold and
-ff_hot, both at 928 MHz), from the clean-clone CI run of commit 51b1ac0 (`.ci/run` with an empty
-HOME, 23 December 2026, 41.3 minutes on 8 cores), on the design as it lands (70 nH match, first
+ff_hot, both at 928 MHz), from the clean-clone CI runs of commits 51b1ac0 and 84d2099 (`.ci/run`
+with an empty HOME, 23 December 2026, 41.3 and 42.3 minutes on 8 cores, the same figures except
+core_vout_2x4, whose bench gained a node shunt in 84d2099), on the design as it lands (70 nH match, first
 probe at 3.85 us, staged reset). Every transistor figure is from the drawn rectifier core's
 extracted layout, with the other blocks from their schematics; signoff labels the rows
 "schematic" because those blocks are. Rows that are unmet or not built are listed with their
