@@ -71,8 +71,9 @@ design as it now is: the extracted core with the 70 nH match, every other block 
 schematic (``make cross-sens``, ``make cross-eff`` and ``make cross-start``). The clamp, level
 shifter, comparator, boosted rail and limiter figures were not rerun: their benches hold the rf
 peak or Vout fixed, or have no rf at all, so the match does not enter them. They are from the runs
-of 22 and 23 December 2026 named below the table, the boosted rail and limiter on the schematic
-with the estimated wiring. The next table gives each block's figures at the four corners beside
+of 22 and 23 December 2026 named below the table: the clamp, shifter and comparator figures are
+from those blocks' schematics, and the boosted rail and limiter from the schematic with the
+estimated wiring. The next table gives each block's figures at the four corners beside
 the row's limit, or the design target where the block has no row.
 
 ============================= ============= ============== ============== ============== ===============
@@ -326,6 +327,10 @@ blocks that were not rerun took: lshift 0.2, trip_pg and trip_up 1.9 to 2.9 (30 
 6. Not run
 ==========
 
-The limiter's 0 dBm case has not been run from below the clamp's knee at the crossing corners,
+sens15 (the stretch row sens_m15, which the forced decks' node shunt moved at ss_cold from
+0.120 to 0.118 V and which now prints at ff_hot) and the core's own row core_vout_2x4 (1.333 to
+1.340 V at ss_cold with its bench's shunt) were not rerun at 902 MHz, the other band edge of
+ss_cold and ff_hot, after those changes: the last clean-clone CI run took the session's remaining
+time. The limiter's 0 dBm case has not been run from below the clamp's knee at the crossing corners,
 and the scratch run of section 4.3 is the only one made at ss_cold. The rail collapse of doc/support.rst, section
 3.8 ran at fast and cold only.
