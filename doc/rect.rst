@@ -523,7 +523,8 @@ below the 1.0 V stretch bar. At ff_hot it printed none: 1x8 rose from its 0.41 V
 
 1x8 at ff_hot rises by about 55 mV after its release and then falls toward 0.420 V with a time
 constant near 4 us. Scratch runs of 1x8 alone (a copy of the bench with one grouping, ``signoff
-sim`` at ff_hot with ``--at vinit``, 23 December 2026) from 0.415, 0.422 and 0.43 V still moved
+sim`` at ff_hot with ``--at vinit``, 23 December 2026, extracted core, other blocks from their
+schematics) from 0.415, 0.422 and 0.43 V still moved
 by 1.93, 2.06 and 2.21% at 9 us; from 0.365 and 0.374 V they settled at 5.0 and 4.5 us at 0.442
 and 0.446 V, on the crest of that rise, about 5% above the projected level. The deck now starts
 1x8 at ff_hot from 0.365 V, and the bench prints its figure at ff_hot: 0.949 V in 4x2 (``signoff

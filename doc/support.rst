@@ -432,7 +432,7 @@ overstress comes from the rail's edge coupling onto the default node or from the
 
 A traced copy of the rail-collapse run (the bench with prints of the class 1357 series shifter's
 default node nv and its line, ``signoff sim`` of a scratch copy at the same condition, 23 December
-2026) answered that. nv fell as low as -0.90 V while the series line was still at about 2.7 V, so
+2026, extracted core with the other blocks from their schematics) answered that. nv fell as low as -0.90 V while the series line was still at about 2.7 V, so
 Md saw up to 3.63 V from drain to gate, past 3.3 V from 4.806 us, 6 ns after the rail began to
 fall. Mq, the 200 um
 long PMOS whose gate is the rail, couples its channel onto nv, which otherwise carries only Md's
