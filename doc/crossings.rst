@@ -165,6 +165,7 @@ ff_cold and ff_pwcs (section 4.4). Power good and the kept step come by 8 us exc
 where Vout climbs slowest (1.055 V at the first probe) and power good rises at 9.45 us, within
 the 10 us limit.
 
+On the same design (extracted core, other blocks from their schematics, 23 December 2026),
 sens15 ran as ``benches/design/cross_sens15.sp`` on 4x2 alone with a 12 us cap (``make
 cross-sens15``), from a start near each corner's own level. The first starts at ss_hot (0.31 V)
 and ff_pwcs (0.90 V) had not settled at 12 us (1.70% and 1.18% over the last 2 us, projected
@@ -231,7 +232,8 @@ at the 1.08 V rail converged without it (plain ngspice on the deck that signoff 
 3.4 Lower band edge at the normal corners
 -----------------------------------------
 
-eff ran at 902 MHz at ss_cold and ff_hot (``make cross-eff902``): 16.8% and 21.5%, both in 2x4,
+eff ran at 902 MHz at ss_cold and ff_hot (``make cross-eff902``, 23 December 2026, extracted core
+with the other blocks from their schematics): 16.8% and 21.5%, both in 2x4,
 against 17.2% and 22.7% at 928 MHz. 11.8 and 12.3 minutes. The other rows at 902 MHz are in
 doc/rect.rst, section 3.7: startup_8x1 3.33 and 3.26 us, cold_start 2.75 and 3.00 us, sens_2x4
 1.318 and 1.705 V.
