@@ -23,7 +23,7 @@ all: build
 # The stress bench's device list is generated from the circuits, never committed.
 # The core's devices in it are those of its merged extraction, which the benches
 # simulate, so the core is drawn and extracted first.
-build: ctrl-vvp core-layout core-extract stress-pairs
+build: ctrl-vvp model-bin core-layout core-extract stress-pairs
 
 stress-pairs: core-extract
 	@mkdir -p build
