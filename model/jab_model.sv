@@ -523,21 +523,32 @@ module jab_model #(
         solve_groups(vout);
     endtask
 
+    // The match's rf peak for the array at a trial peak, less that trial peak.
+    real miss, slope, vp_new;
+
+    task automatic rf_miss(input real trial, output real result);
+        make_curves(trial);
+        solve_groups(vout);
+        admittance(trial);
+        result = rf_peak(emf) - trial;
+    endtask
+
     task automatic step(input real dt);
         grouping_from_lines();
         emf = $sqrt(8.0 * r_source * 1e-3 * $pow(10.0, p_dbm / 10.0));
 
-        // rf peak, damped toward the match's answer
-        make_curves(vp);
-        solve_groups(vout);
+        // rf peak: two Newton steps on the match's answer less the peak, each
+        // held to 10% of the peak
         for (int it = 0; it < 2; it++) begin
-            admittance(vp);
-            target = rf_peak(emf);
-            vp = 0.5 * (vp + target);
-            if (vp < grid_vp[0] * 0.1) vp = grid_vp[0] * 0.1;
-            make_curves(vp);
-            solve_groups(vout);
+            rf_miss(vp, miss);
+            rf_miss(vp * 1.001, slope);
+            slope = (slope - miss) / (vp * 0.001);
+            vp_new = (slope < 0.0) ? vp - miss / slope : vp + 0.5 * miss;
+            if (vp_new > 1.1 * vp) vp_new = 1.1 * vp;
+            if (vp_new < 0.9 * vp) vp_new = 0.9 * vp;
+            vp = (vp_new < grid_vp[0] * 0.1) ? grid_vp[0] * 0.1 : vp_new;
         end
+        make_curves(vp);
         solve_vout(dt);
         thevenin();
 

@@ -9,7 +9,7 @@ module jab_model_bench;
     // Run settings
     // ---------------------------------------------------------------------------
     string params_path, mode, trace_path;
-    real   pdbm, rload, tend_us, step_us, stair_lo, stair_hi, stair_step_db, off_pg, off_up, vinit;
+    real   pdbm, rload, tend_us, step_us, stair_lo, stair_hi, stair_step_db, off_pg, off_up;
     int    grp, dbn_pins;
 
     initial begin
@@ -27,7 +27,6 @@ module jab_model_bench;
         if (!$value$plusargs("off_pg=%f", off_pg))      off_pg = 0.0;
         if (!$value$plusargs("off_up=%f", off_up))      off_up = 0.0;
         if (!$value$plusargs("trace=%s", trace_path))   trace_path = "";
-        if (!$value$plusargs("vinit=%f", vinit))        vinit = 0.0;
     end
 
     // ---------------------------------------------------------------------------
@@ -141,7 +140,6 @@ module jab_model_bench;
         model.p_dbm  = pdbm;
         model.off_pg = off_pg;
         model.off_up = off_up;
-        model.vout   = vinit;
         dbn       = dbn_pins[1:0];
         force_en  = (mode == "forced");
         force_cfg = grp[1:0];

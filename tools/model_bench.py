@@ -439,8 +439,11 @@ def characterise(folder, header, netlist, say):
     def deck(name, groups=None, extra=""):
         return build_deck(f"benches/model/{name}.sp", header, netlist, groups, extra)
 
-    # stage 1 is the drawn bottom stage, stage 4 a raised one in the middle of the core
-    bottom, _ = drawn_stage(netlist, 1, "stage_bottom")
+    # Stage 4 of the drawn core stands for every stage, bottom or raised. Stage 1's
+    # mid carries 20.6 fF to vss against 10.3 to 13.1 fF on the others, and its
+    # table put the model 3.0% under the transistors at -10 dBm in 2x4 at ss_cold,
+    # against 0.2% with stage 4.
+    bottom, _ = drawn_stage(netlist, 4, "stage_bottom")
     raised, _ = drawn_stage(netlist, 4, "stage_raised")
     text = run_ngspice("stage", deck("stage", extra=bottom + raised), folder, 1800)
     if figure(text, "stage_failed") != 0:

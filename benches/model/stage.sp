@@ -15,9 +15,9 @@ stage  one Dickson stage tabulated for the real-number model
 
 * Mean of the eight mid-to-vss wiring capacitances in the merged extraction of the
 * drawn core (10.2 to 20.6 fF). The schematic stage has none of its own.
-* The stages are the drawn ones: tools/model_bench.py cuts stage 1 (stage_bottom,
-* lo on vss) and stage 4 (stage_raised) out of the core's extraction, with the
-* wiring on their mid nodes, and adds them to this deck. The schematic stage
+* The stages are the drawn ones: tools/model_bench.py cuts stage 4 out of the
+* core's extraction, with the wiring on its mid node, and adds it to this deck
+* as stage_bottom and stage_raised. The schematic stage
 * gave up to 1.45 times the current of the drawn core in 2x4 at a 1.3 V peak at
 * ss_cold, where the drawn devices carry their junctions and mid its wiring.
 
