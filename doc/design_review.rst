@@ -270,7 +270,10 @@ Figures are from the schematic and were made by hand with ``signoff sim`` on
      - high
      - Tabulate both.
      - model_2x4_m10, model_settled_0.
-     - Not built yet; the model comes with the next stage.
+     - Built: bottom and raised tables of the drawn stage 4
+       (doc/model.rst). model_2x4_m10 is met at ss_cold and ff_hot and
+       misses at tt (10.1%); model_settled_0 misses at every corner
+       (14.7 to 20.3%). Both are listed in signoff/pending.
    * - DR-22
      - A two-PMOS selector leaves the shifters unpowered near the logic rail.
      - medium
@@ -351,8 +354,10 @@ extracted core with every other block from its schematic.
      - The model's Vout at ss_cold hangs on the tank's capacitance.
      - high
      - An rf-node bench on the extracted core feeds the model.
-     - model_2x4_m10 at ss_cold.
-     - Not built yet; the model comes with its own issue.
+     - model_2x4_m10 at ss_cold; the printed rf peaks.
+     - Built: the rf-node bench on the extracted core; at ss_cold the model
+       prints an rf peak of 0.942 V beside the transistors' 0.962 V and
+       model_2x4_m10 is 0.23% (doc/model.rst, section 5).
    * - DR-30
      - A reset outside 8x1 was an unsequenced join.
      - high
@@ -369,10 +374,15 @@ extracted core with every other block from its schematic.
      - medium
      - Steps of three back-offs plus the probe time.
      - The staircase record.
-     - Not built yet; the staircase comes with the model.
+     - Built: make staircase, steps of 2858 us (three 819.2 us back-offs
+       and 400 us), probes counted each way; the record is in
+       doc/model.rst, section 7.
    * - DR-32
      - The CI budget and the model's forced runs.
      - medium
      - One measured table of bench minutes and a 60-minute ceiling.
-     - The recorded CI wall time.
-     - Open with the model; ci_time stays listed.
+     - The recorded CI wall time and bench minutes; the model bench's
+       start levels.
+     - Measured: the model bench took 17.8 to 19.9 minutes a corner with
+       six runs at once (doc/model.rst, section 8); the forced runs start
+       from their decks' own levels. ci_time stays listed.

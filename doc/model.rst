@@ -77,12 +77,302 @@ It writes no cache and shares nothing with other benches.
      - The forced transistor runs that the rows compare with, each started from
        a level of its own, never from the model's prediction.
 
-.. MODEL-RESULTS
+3. Block figures
+================
 
-7. Design failures
+The figures below are from the model bench's own block benches, run with
+``signoff sim benches/design/model.toml model`` at each corner on 24 December
+2026. The stage tables and the rf node are on the extracted core; the taps, the
+clamp, the switches and Vout are from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - Stage output current, most (bottom / raised)
+     - 1.77 / 1.73 mA
+     - 1.60 / 1.54 mA
+     - 1.42 / 1.35 mA
+   * - rf node, 2x4 at the -10 dBm Vout, 0.9 / 1.1 / 1.3 V peak (uS)
+     - 59.5 / 148 / 509
+     - 55.0 / 163 / 537
+     - 73.5 / 268 / 808
+   * - the same, capacitance (fF)
+     - 403 / 406 / 412
+     - 394 / 399 / 406
+     - 390 / 396 / 408
+   * - rf node, 1x8 at 1.7 V, 1.6 / 2.1 / 2.6 V peak (uS)
+     - 116 / 1732 / 3928
+     - 166 / 2066 / 4330
+     - 312 / 2695 / 4892
+   * - Outside the stages at 0.9 / 1.3 / 2.1 V peak (fF)
+     - 33.2 / 24.5 / -10.3
+     - 32.2 / 25.0 / -21.8
+     - 31.0 / 16.8 / -36.2
+   * - Tap lag, t40 / t22 / t20 (us)
+     - 0.887 / 1.200 / 1.208
+     - 0.664 / 0.885 / 0.891
+     - 0.436 / 0.574 / 0.578
+   * - Vout capacitance, divider resistance
+     - 7.13 pF, 14.6 Mohm
+     - 6.54 pF, 11.0 Mohm
+     - 5.98 pF, 7.19 Mohm
+   * - Parallel NMOS, parallel PMOS at 1.0 / 2.0 V
+     - 802 ohm, 3.50 k / 923 ohm
+     - 475 ohm, 2.60 k / 824 ohm
+     - 416 ohm, 2.11 k / 794 ohm
+
+The part of the rf node outside the stages is what the measurement leaves over
+the stage tables. At -10 dBm it is 17 to 33 fF, which is the limiter, the
+boosted rail's pump and the core's rf wiring. At peaks of 2 V and above it turns
+negative, because there the stage tables are off by more than the rest of the
+node (section 5). Its conductance swings either way by up to 0.3 mS for the same
+reason, so it is a correction at the measured points rather than a part of the
+circuit.
+
+4. Thevenin sources
+===================
+
+Each grouping's source and resistance at its settled operating point, from the
+same runs (model), are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Grouping and condition
+     - ss_cold
+     - tt
+     - ff_hot
+   * - 8x1, -10 dBm, 1 Mohm
+     - 3.49 V, 403 kohm
+     - 3.27 V, 344 kohm
+     - 3.18 V, 252 kohm
+   * - 4x2, -10 dBm, 1 Mohm
+     - 2.43 V, 167 kohm
+     - 2.55 V, 132 kohm
+     - 2.50 V, 87.8 kohm
+   * - 2x4, -10 dBm, 1 Mohm
+     - 1.59 V, 123 kohm
+     - 1.59 V, 102 kohm
+     - 2.04 V, 78.4 kohm
+   * - 1x8, -10 dBm, 1 Mohm
+     - 1.02 V, 82.8 kohm
+     - 1.01 V, 84.6 kohm
+     - 1.23 V, 71.3 kohm
+   * - 8x1, 0 dBm, 10 kohm
+     - 2.78 V, 68.1 kohm
+     - 2.54 V, 60.9 kohm
+     - 2.75 V, 64.9 kohm
+   * - 4x2, 0 dBm, 10 kohm
+     - 2.09 V, 22.2 kohm
+     - 2.03 V, 20.3 kohm
+     - 1.91 V, 17.6 kohm
+   * - 2x4, 0 dBm, 10 kohm
+     - 1.97 V, 4.03 kohm
+     - 2.07 V, 4.02 kohm
+     - 1.86 V, 4.27 kohm
+   * - 1x8, 0 dBm, 10 kohm
+     - 1.52 V, 1.40 kohm
+     - 1.52 V, 1.25 kohm
+     - 1.66 V, 1.48 kohm
+
+The 8x1 and 4x2 sources at 0 dBm carry the series switches, whose gates see
+only about 0.65 V of boost above a Vout of 0.4 to 0.7 V.
+
+5. Model against transistors
+============================
+
+The table below gives the rows at each corner from the same model bench runs
+(``signoff sim benches/design/model.toml model``, 24 December 2026). Model
+figures are from the model; transistor figures are from the forced runs on the
+extracted core with the other blocks from their schematics. Each transistor run
+starts from its own level (its deck's vinit), never from the model's answer.
+The transistors' rf peak is the fundamental's amplitude at the rf node, as the
+model's is; half the swing reads 1 to 4% lower.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - -10 dBm, 2x4, 1 Mohm: Vout, model / transistors (V)
+     - 1.406 / 1.409
+     - 1.428 / 1.589
+     - 1.850 / 1.851
+   * - the same, rf peak (V)
+     - 0.942 / 0.962
+     - 0.903 / 0.948
+     - 0.931 / 0.952
+   * - model_2x4_m10 (limit 8%)
+     - 0.23%
+     - 10.1%, unmet
+     - 0.07%
+   * - 0 dBm, 10 kohm: grouping the model's controller settles in
+     - 2x4
+     - 2x4
+     - 1x8
+   * - the same, Vout, model / transistors (V)
+     - 1.406 / 1.169
+     - 1.474 / 1.229
+     - 1.445 / 1.693
+   * - the same, rf peak (V)
+     - 1.339 / 1.323
+     - 1.308 / 1.296
+     - 1.556 / 1.714
+   * - model_settled_0 (limit 8%)
+     - 20.3%, unmet
+     - 19.9%, unmet
+     - 14.7%, unmet
+   * - Load power forced to that grouping / to 8x1 (uW)
+     - 136.6 / 16.6
+     - 151.1 / 17.6
+     - 286.7 / 18.3
+   * - power_ratio (at least 1.5)
+     - 8.24
+     - 8.59
+     - 15.7
+
+The transistors give the most power at 0 dBm into 10 kohm in 1x8 at every
+corner (259, 275 and 287 uW against 137, 151 and 149 uW in 2x4, forced runs of
+23 December 2026), so the ratio would be about 15.6 with the transistors' own
+best grouping. The model ranks 2x4 first at ss_cold and tt.
+
+At -10 dBm the model's rf peak falls 2 to 5% short of the transistors', and at
+tt that is enough to put Vout 10.1% low: the tank sits below resonance there,
+and 2.5% of its capacitance moves the peak by 7%. At 0 dBm the model's rf peak
+agrees within 1.3% at ss_cold and tt, so the miss is in the stages' dc output.
+The rf-node bench gives the check: with the peak and Vout held, the stage tables
+give 1.35 to 1.40 times the drawn array's current in 2x4 at 1.3 V and 0.48 to
+0.71 times in 1x8 at 1.6 V. The stage bench holds the stage's terminals, while
+in the array its lo and hi carry the ripple of the hold capacitors and switches
+around them. A stage bench that keeps that ripple has not been tried. Both
+model rows stay listed in ``signoff/pending`` with these records.
+
+6. Planted fault
+================
+
+The model's fault is ``tests/faults/match_r_decimal.patch``: the match's loss
+typed as 268 ohm instead of 26.8 ohm, which drops the tank's Q from 15 to about
+1.5. It is aimed at startup_8x1, whose run then never reaches 1.0 V. ``signoff
+run`` of a configuration holding only that row and the fault passed its faults
+check: the patched copy gave no crossing at any of the three corners (24
+December 2026). On a patched copy the model bench itself stops, since
+its forced transistor runs no longer settle, so its effect on the model was
+taken from the model bench's own parameter files with the match resistance the
+patched cell gives (model):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - -10 dBm, 2x4, 1 Mohm: Vout (V), product / fault
+     - 1.406 / 0.000
+     - 1.428 / 0.004
+     - 1.850 / 0.059
+   * - the same, rf peak (V)
+     - 0.942 / 0.263
+     - 0.903 / 0.262
+     - 0.931 / 0.260
+   * - 0 dBm, 10 kohm: settled grouping and Vout, fault
+     - 2x4, 0.110 V
+     - 2x4, 0.171 V
+     - 2x4, 0.244 V
+
+7. Staircase
+============
+
+``make staircase`` runs the model bench's block benches at tt, ss_cold and
+ff_hot, then steps the model from -10 to 0 dBm in 1 dB steps into 1 Mohm and into
+10 kohm, each with the divider, after 1 ms of start-up at -10 dBm that is not
+counted. Each step lasts 2858 us, three of the longest back-offs (819.2 us) and
+400 us. ``tools/staircase_record.py`` writes the table of each run and the plot
+below (model, make staircase of 24 December 2026).
+
+.. image:: model_staircase.png
+
+No step at any corner or load made the controller alternate between kept
+groupings, and no step kept a grouping at all after the start-up. Most steps are
+untested in the sense of the staircase, with fewer than two probes each way:
+
+* Into 10 kohm the model climbs to 1x8 during the start-up at every corner and
+  stays there. From 1x8 only probes down are possible (3 or 4 a step), and each
+  reverted. Vout rises from 0.18 to 0.28 V at -10 dBm to 1.33 to 1.44 V at
+  0 dBm.
+* Into 1 Mohm at tt and ff_hot the model holds 4x2, near the clamp at 2.09 to
+  2.15 V and 1.86 to 1.90 V. Probes go both ways, and the steps at -8, -6, -4
+  and -1 dBm have two each way and are tested. The step at -4 dBm ends inside a
+  probe, so its last grouping reads 8x1.
+* Into 1 Mohm at ss_cold the model stays in 8x1 at 2.29 to 2.31 V, just under
+  the clamp's knee, where no grouping can give a 10% rise, so only probes up
+  (3 or 4 a step) are made and each reverted.
+
+Note that these are the model's choices. At 0 dBm into 10 kohm the model ranks
+2x4 above 1x8 at ss_cold and tt when the controller starts there from reset
+(section 5), while on the staircase it is already in 1x8 when the input reaches
+0 dBm and no probe down keeps.
+
+8. Bench minutes
+================
+
+The model bench's parts took the wall minutes below in the runs of section 5,
+with six ngspice or model runs on the machine's eight cores at once. The model's
+own runs (eight forced groupings and 6.55 ms of the controller) took under a
+minute of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Part
+     - ss_cold
+     - tt
+     - ff_hot
+   * - stage tables
+     - 2.2
+     - 2.1
+     - 2.2
+   * - rf node
+     - 4.2
+     - 4.0
+     - 4.4
+   * - taps, clamp, switches, Vout
+     - 0.2
+     - 0.2
+     - 0.2
+   * - forced 2x4 at -10 dBm
+     - 2.7
+     - 2.4
+     - 4.0
+   * - forced 8x1 at 0 dBm
+     - 6.1
+     - 5.2
+     - 4.7
+   * - forced settled grouping at 0 dBm
+     - 3.5
+     - 3.2
+     - 3.7
+   * - whole bench
+     - 19.7
+     - 17.8
+     - 19.9
+
+
+9. Design failures
 ==================
 
-7.1 Linear tables
+9.1 Linear tables
 -----------------
 
 The first cut interpolated the stage tables linearly. Near the knee the stage
@@ -92,7 +382,7 @@ at 2.18 V against the transistors' 1.41 V at ss_cold (54%). The output and
 in-phase currents are now interpolated as logarithms, which gave 1.48 V (4.7%)
 with the same tables.
 
-7.2 Switches below 1 V
+9.2 Switches below 1 V
 ----------------------
 
 With the switch table starting at a Vout of 1.0 V, the model gave 0.98 V in
@@ -102,7 +392,7 @@ vboost only 0.62 V above Vout. The switch bench now starts at 0.4 V, where the
 series gate reaches 25 kohm at the top of the string and the parallel PMOS
 98 kohm, and the model gives 0.35 V.
 
-7.3 One linear step on Vout
+9.3 One linear step on Vout
 ---------------------------
 
 An exponential step on the linearised Vout node rang between 0 and 3.5 V in 1x8
@@ -110,7 +400,7 @@ at 0 dBm, because the Thevenin slope of eight parallel stages changes far within
 one step. Vout now takes a backward-Euler step solved by Newton's method inside a
 bracket.
 
-7.4 Schematic stages
+9.4 Schematic stages
 --------------------
 
 Tables of the schematic stage gave 119 uA where the drawn core delivered 82.5 uA
@@ -123,7 +413,7 @@ first used for the bottom table, but its mid node carries 20.6 fF to vss against
 10.3 to 13.1 fF on the others, and the model then sat 3.0% under the
 transistors at -10 dBm at ss_cold against 0.2% with stage 4.
 
-7.5 Icarus
+9.5 Icarus
 ----------
 
 vvp 13 crashed on an array element with an automatic index passed as a task's

@@ -9,7 +9,7 @@ module jab_model_bench;
     // Run settings
     // ---------------------------------------------------------------------------
     string params_path, mode, trace_path;
-    real   pdbm, rload, tend_us, step_us, stair_lo, stair_hi, stair_step_db, off_pg, off_up;
+    real   pdbm, rload, tend_us, step_us, stair_lo, stair_hi, stair_step_db, off_pg, off_up, lead_us;
     int    grp, dbn_pins;
 
     initial begin
@@ -23,6 +23,7 @@ module jab_model_bench;
         if (!$value$plusargs("lo=%f", stair_lo))        stair_lo = -10.0;
         if (!$value$plusargs("hi=%f", stair_hi))        stair_hi = 0.0;
         if (!$value$plusargs("db=%f", stair_step_db))   stair_step_db = 1.0;
+        if (!$value$plusargs("lead_us=%f", lead_us))    lead_us = 1000.0;
         if (!$value$plusargs("dbn=%d", dbn_pins))       dbn_pins = 0;
         if (!$value$plusargs("off_pg=%f", off_pg))      off_pg = 0.0;
         if (!$value$plusargs("off_up=%f", off_up))      off_up = 0.0;
@@ -131,7 +132,7 @@ module jab_model_bench;
     // Runs
     // ---------------------------------------------------------------------------
     int  trace_fd;
-    real v_a, v_b, vp_a, vp_b;
+    real v_a, v_b, vp_a, vp_b, v_scale;
 
     initial begin
         #0;
@@ -152,8 +153,10 @@ module jab_model_bench;
             #500;
             window_mean(1.0, v_b, vp_b);
             if (grouping() != grp) $fatal(1, "bench: forced run ended in grouping %0d", grouping());
-            $display("model_drift_pct = %.4f", 100.0 * (v_b - v_a) / v_b);
-            if (!(v_b > 0.0 && (v_b - v_a) / v_b <= 1e-3 && (v_a - v_b) / v_b <= 1e-3))
+            // drift against at least 1 mV, so that a dead array at 0 V settles
+            v_scale = (v_b > 1e-3) ? v_b : 1e-3;
+            $display("model_drift_pct = %.4f", 100.0 * (v_b - v_a) / v_scale);
+            if (!(v_b >= 0.0 && (v_b - v_a) / v_scale <= 1e-3 && (v_a - v_b) / v_scale <= 1e-3))
                 $fatal(1, "bench: Vout not settled within 0.1%% over the last 2 us");
             $display("model_vout_v = %.5f", v_b);
             $display("model_vp_v = %.5f", vp_b);
@@ -208,10 +211,15 @@ module jab_model_bench;
             trace_fd = $fopen(trace_path, "w");
             if (trace_fd == 0) $fatal(1, "bench: cannot write %s", trace_path);
         end
-        steps = int'((stair_hi - stair_lo) / stair_step_db + 0.5) + 1;
+        steps = $rtoi((stair_hi - stair_lo) / stair_step_db + 1e-6) + 1;
         total_alt = 0;
         $display("stair_steps = %0d", steps);
         $display("stair_step_us = %.1f", step_us);
+
+        // start-up at the first level, not counted
+        model.p_dbm = stair_lo;
+        #(lead_us * 1000.0);
+        $display("stair_lead_us = %.1f", lead_us);
         for (int s = 0; s < steps; s++) begin
             level = stair_lo + s * stair_step_db;
             model.p_dbm = level;

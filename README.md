@@ -56,16 +56,23 @@ reasons in `signoff/pending`.
 | main_pgood_tt and main_pgood, power good | at most 10 us | 7.05 us | 7.05 us | 6.25 us | met |
 | main_kept_tt and main_kept, kept steps | at least 1 | 1 | 1 | 1 | met |
 | probe_error (project row), worse of the hold and lag errors | at most 2% | 1.80% | 1.91% | 0.67% | met |
+| power_ratio, settled grouping over 8x1 at 0 dBm into 10 kohm (transistors) | at least 1.5 | 8.59 | 8.24 | 15.7 | met |
+| model_2x4_m10, model against transistors at -10 dBm in 2x4 | at most 8% | 10.1% | 0.23% | 0.07% | unmet at tt |
+| model_settled_0, the same at 0 dBm in the settled grouping | at most 8% | 19.9% | 20.3% | 14.7% | unmet |
 
 The planted fault lshift_default_swapped_lines is caught by cold_start_8x1; the same patch aimed
 at cold_start is a listed miss (the patched array wakes as 1x8 and starts sooner). The CI run's
 bench minutes are in doc/top.rst, section 4.10.
 
+The model rows are from `signoff sim benches/design/model.toml model` at each corner (24
+December 2026), on the same design; the model and its record are in doc/model.rst, and its
+planted fault match_r_decimal is caught by startup_8x1.
+
 The drawn core passes DRC and LVS in `signoff/jab_core.toml`, the main configuration matches its merged extraction with the schematic (layout and extracted keys), and every configuration now
 simulates it from its extraction; the match lost its on-chip shunt, because the drawn core's own
-capacitance fills the tank (doc/rect.rst, section 3.6). The model, logic and flow rows
-(power_ratio, model_2x4_m10, model_settled_0, overhead_logic, logic_bench, logic_reset,
-flow_violations, flow_setup and flow_hold) and the overhead goal are not built yet. The crossing
+capacitance fills the tank (doc/rect.rst, section 3.6). The logic and flow rows
+(overhead_logic, logic_bench, logic_reset, flow_violations, flow_setup and flow_hold) and the
+overhead goal are not built yet. The crossing
 corners (ss_hot, ff_cold, ss_pbcs, ff_pwcs) and the lower band edge are recorded in
 doc/crossings.rst, from `signoff sim` runs of 23 December 2026 on the extracted core with the
 70 nH match: every row bench ran there, whole included. They miss startup_8x1 (5.35 us) and
@@ -74,8 +81,8 @@ overhead prints no figure at ff_cold; each is listed in `signoff/pending`.
 
 ## 3. Use
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout, the IHP SG13G2
-kit under `PDK_ROOT`
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator (for the real-number
+model's bench), Magic, Netgen, KLayout, the IHP SG13G2 kit under `PDK_ROOT`
 and `signoff`, the sign-off command that judges the benches against the locked limits. Only
 `SIGNOFF PASS`, the last line of a `signoff run`, is signed off. `SIGNOFF OPEN` means that every
 failure is on the pending list, `signoff/pending`, which CI prints.
@@ -93,6 +100,11 @@ core's Magic script and its extraction, which every bench simulates, `signoff ru
 
 `.ci/run` installs what is missing and calls `make test`.
 
+The model's -10 to 0 dBm staircase at each corner (outside CI, about 25 minutes on three
+cores; its plot needs matplotlib, `pip install matplotlib`):
+
+    make staircase
+
 ## 4. Layout of the repository
 
 The table below lists where each part lives.
@@ -106,5 +118,6 @@ The table below lists where each part lives.
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the Icarus testbench, tool tests, planted faults and test cases |
 | `layout/` | the Magic script that draws the rectifier core |
-| `tools/` | the generator of the stress bench's device list |
+| `model/` | the real-number model and its bench around the controller |
+| `tools/` | the generator of the stress bench's device list, the model bench and the staircase record |
 | `doc/` | the design review and the design records |
