@@ -22,7 +22,8 @@ Every 20 ns the model solves the rf node, then Vout, then the taps:
    L and R, read from the ``jab_match`` cell of the netlist. The rf peak is the
    fundamental's amplitude at the rf node, emf |Z / (Rs + R + jwL + Z)|, where
    1/Z is the admittance of the array's stages plus the rf node outside them.
-   The peak moves halfway to that answer twice a step.
+   Two Newton steps a model step solve for the peak at which the match's answer
+   equals it, each held to 10% of the peak.
 2. Each stage's output current and its in-phase and quadrature rf currents are
    looked up in the stage tables at the rf peak and the stage's own voltage.
    Bottom stages (lo on vss) and raised stages have tables of their own. The
@@ -413,7 +414,18 @@ first used for the bottom table, but its mid node carries 20.6 fF to vss against
 10.3 to 13.1 fF on the others, and the model then sat 3.0% under the
 transistors at -10 dBm at ss_cold against 0.2% with stage 4.
 
-9.5 Icarus
+9.5 Damped rf peak
+------------------
+
+The rf peak first moved halfway to the match's answer twice a step. In 1x8 at
+0 dBm into 10 kohm at ss_cold that update has a loop gain below -1, because the
+stages' conductance rises steeply with the peak, and the model settled into a
+7.5 us relaxation cycle of Vout between 0.89 and 1.07 V. Its controller then
+kept 2x4 and 1x8 by turns, 44 keeps in 6.5 ms, which the staircase is there to
+catch but which came from the solver. Newton steps on the peak settle the same
+case at 1.33 V.
+
+9.6 Icarus
 ----------
 
 vvp 13 crashed on an array element with an automatic index passed as a task's
