@@ -384,5 +384,7 @@ extracted core with every other block from its schematic.
      - The recorded CI wall time and bench minutes; the model bench's
        start levels.
      - Measured: the model bench took 17.8 to 19.9 minutes a corner with
-       six runs at once (doc/model.rst, section 8); the forced runs start
-       from their decks' own levels. ci_time stays listed.
+       six runs at once (doc/model.rst, section 8) and 19.3 to 20.4
+       minutes in CI, which took 53 minutes on 8 cores (doc/top.rst,
+       section 4.11); the forced runs start from their decks' own levels.
+       ci_time stays listed.

@@ -194,7 +194,8 @@ figures are from the model; transistor figures are from the forced runs on the
 extracted core with the other blocks from their schematics. Each transistor run
 starts from its own level (its deck's vinit), never from the model's answer.
 The transistors' rf peak is the fundamental's amplitude at the rf node, as the
-model's is; half the swing reads 1 to 4% lower.
+model's is; half the swing reads 1 to 4% lower. The clean-clone CI run of
+26942a5 printed the same three rows' figures (doc/top.rst, section 4.11).
 
 .. list-table::
    :header-rows: 1

@@ -789,3 +789,37 @@ A last clean-clone run of 84d2099 (20:03 to 20:45 UTC, 42.3 minutes, rc 0, SIGNO
 SIGNOFF PASS), after the core bench gained its node shunt, printed the same jabrect figures and
 no transient-fallback note; core_vout_2x4 gave 1.538, 1.340 and 1.845 V. The commit after it
 changes only this record, the README and the closing texts.
+
+4.11 CI run of the model landing
+--------------------------------
+
+``.ci/run`` on a clean clone of 26942a5 with an empty HOME (24 December 2026, 00:45 to 01:39
+UTC) took 53 minutes on 8 cores, returned 0, and ended SIGNOFF OPEN for jabrect, every failure
+listed in signoff/pending, and SIGNOFF PASS for jab_core. Every row that section 4.10 gives
+printed the same figure. The model bench printed power_ratio 8.59, 8.24 and 15.7,
+model_2x4_m10 10.1, 0.23 and 0.07% and model_settled_0 19.9, 20.3 and 14.7% at tt, ss_cold
+and ff_hot, the figures of doc/model.rst, section 5. The planted fault match_r_decimal was caught
+by startup_8x1. The minutes of each bench at each corner, from the run folders' files, are given
+in the next table.
+
+=================== ============ ============ ============
+Bench               tt           ss_cold      ff_hot
+=================== ============ ============ ============
+whole               23.1         25.1         22.1
+model               19.3         20.4         20.4
+stress              13.7         14.6         13.9
+sens15              11.7         13.8         11.5
+eff                 10.6         11.5         12.9
+overhead            5.2
+sens                2.5          2.7          3.8
+startup             2.8          3.4          2.8
+coldstart           2.9          3.0          2.8
+trip_pg, 30 runs    2.7          2.7          2.4
+trip_up, 30 runs    1.0          0.8          0.8
+lshift              0.2          0.2          0.2
+clamp               under 0.1    under 0.1    under 0.1
+=================== ============ ============ ============
+
+The spec section took 44.6 minutes and the faults 7.6 minutes. The model bench adds about
+60 CPU-minutes and eleven minutes of wall time. The specification's 30-minute aim is missed
+(ci_time).

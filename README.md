@@ -64,8 +64,9 @@ The planted fault lshift_default_swapped_lines is caught by cold_start_8x1; the 
 at cold_start is a listed miss (the patched array wakes as 1x8 and starts sooner). The CI run's
 bench minutes are in doc/top.rst, section 4.10.
 
-The model rows are from `signoff sim benches/design/model.toml model` at each corner (24
-December 2026), on the same design; the model and its record are in doc/model.rst, and its
+The model rows are from the clean-clone CI run of 26942a5 (24 December 2026, 53 minutes on 8
+cores, rc 0, SIGNOFF OPEN for jabrect and PASS for jab_core, doc/top.rst, section 4.11), which
+printed the other rows' figures unchanged; the model and its record are in doc/model.rst, and its
 planted fault match_r_decimal is caught by startup_8x1.
 
 The drawn core passes DRC and LVS in `signoff/jab_core.toml`, the main configuration matches its merged extraction with the schematic (layout and extracted keys), and every configuration now
