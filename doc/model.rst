@@ -374,6 +374,11 @@ minute of each.
 9. Design failures
 ==================
 
+The figures of this section come from model runs on the parameter files of the
+model bench at ss_cold (tools/model_bench.py through signoff sim, 23 December
+2026), set against the forced transistor runs on the extracted core, unless
+a note names another run.
+
 9.1 Linear tables
 -----------------
 
