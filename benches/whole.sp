@@ -153,6 +153,7 @@ while k <= pg_falls
 end
 meas tran vout_end avg v(vout) from=9.5u to=10u
 echo "vout at 9.5 to 10 us $&vout_end V"
+wrdata whole_trace.txt v(vout) v(pgood) v(ser0)+v(ser1)+v(ser2)
 
 * strobes that jab_ctrl ignores and decides on, for the probe errors below
 let probe_skip_first = 1

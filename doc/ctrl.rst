@@ -1,41 +1,64 @@
 .. ------------------------------------------------------------------------------
-.. ctrl.rst  controller and its co-simulation, first cut
+.. ctrl.rst  controller, its benches and its co-simulation
 .. ------------------------------------------------------------------------------
 
-=========================================
-Jabrect controller (jab_ctrl), first cut
-=========================================
+=============================
+Jabrect controller (jab_ctrl)
+=============================
 
 1. Design
 =========
 
 Times in this section follow from the RTL's counters. The figures of section 3 come from the
-Icarus testbench (make rtl-test) and from the d_cosim smoke run on the schematic of the kit's
-buffers (make ctrl-smoke).
+Icarus testbench (make rtl-test), from the d_cosim smoke run on the schematic of the kit's
+buffers (make ctrl-smoke) and from the bench around the real-number model (make rtl-bench).
 
 jab_ctrl regroups the Dickson array by perturb and observe. A three-bit counter
 divides the 10 MHz clock by eight and its top bit is the comparator strobe, a
-1.25 MHz square wave. These three flip-flops, a two-stage reset synchroniser and
-the reset stages of section 1.4 are the only ones on the free-running clock.
-Everything else runs from a gated clock made by a latch-based clock gate
-(``jab_ctrl_clock_gate``, enable latched while clk is low, ANDed with clk). The
-gate passes one clk edge in eight, the edge out of counter phase 7, which is the
-state clock's tick. During a split or join sequence the gate passes every clk
-edge, so the dead time between two lines of a class is two 10 MHz cycles
-(200 ns) and not two strobe periods. A sequence lasts five clk edges and never
-spans a tick.
+1.25 MHz square wave. These three flip-flops are the only ones on the
+free-running clock. Every other register sits behind a latch-based clock gate
+(``jab_ctrl_clock_gate``, enable latched while its clock is low, ANDed with
+it), as given in the next table.
+
+=============== =============== ================================ ==================================
+Clock           Gated from      Enabled                          Registers
+=============== =============== ================================ ==================================
+reset_clk       clk             until every reset stage holds 1  reset synchroniser and stages
+gated_clk       clk             on the tick, and in a sequence   counter bits 0 to 4
+step_clk        gated_clk       outside START and WAIT, on a     state, sequence, probe, output and
+                                kept pulse, with force_en, and   line registers, climb run length
+                                on the last count of a wait
+pg_clk          gated_clk       when a power-good register       pgood and its run length
+                                is about to change
+count_clk       gated_clk       when counter bits 5 to 10 are    counter bits 5 to 10
+                                about to change
+=============== =============== ================================ ==================================
+
+The tick is the clk edge out of counter phase 7, one edge in eight. During a
+split or join sequence gated_clk passes every clk edge, so the dead time between
+two lines of a class is two 10 MHz cycles (200 ns) and not two strobe periods. A
+sequence lasts five clk edges and never spans a tick. In the steady state
+(section 1.3) only the counter's low bits take every tick, and step_clk runs
+for about 33 edges a probe cycle. The gating moves no output: the clock-gated
+RTL and the RTL before it (commit f34c381) were run side by side in Icarus on
+random comparator decisions, forced steps, debounce depths and reset pulses,
+with six seeds of 10 ms and four of 20 ms of simulated time (24 December 2026,
+a scratch testbench that is not kept in the project). Their outputs agreed at
+every nanosecond.
 
 The strobe rises on the clk edge into phase 4. The comparator outputs are
 sampled on the fourth rising clk edge after that (400 ns later, the edge out of
 phase 7, where the strobe falls), which leaves the StrongARM and its latch four
 clk cycles.
 
-Both comparators pass through 16-bit shift registers that shift on every tick.
-dbn[1:0] selects how many of the newest samples count (00 = 2, 01 = 4, 10 = 8,
-11 = 16). pgood rises after that many consecutive high samples, falls after as
-many lows, and is reported in every mode, forced included. The climb register
-is cleared when a probe starts and during its settle wait, so only samples
-taken after the step can form a rise.
+Each comparator is debounced by a run length. pg_run counts the samples before
+the present one that equal the last sample, and up_run the rises before the
+present one, both saturating at 15. dbn[1:0] selects the depth (00 = 2, 01 = 4,
+10 = 8, 11 = 16). pgood rises once the present sample and depth - 1 before it
+are high, falls after as many lows, and is reported in every mode, forced
+included. The climb run is cleared when a probe starts and during its settle
+wait, so only samples taken after the step can form a rise. The run lengths
+replace the 16-bit shift registers of the first cut with the same decisions.
 
 1.1 Ports
 ---------
@@ -150,9 +173,11 @@ class up and back down. The overhead bench can take its switching rate from this
 rst_n clears the switch lines in the join order, whatever grouping they hold, so
 that a reset from 4x2, 2x4 or 1x8 never releases a lo node under an open series
 gate. Each group of line registers has its own asynchronous reset, as in the next
-table. The stages are a chain of clk flip-flops behind a first flip-flop that
+table. The stages are a chain of flip-flops behind a first flip-flop that
 rst_n clears at once, so even a pulse shorter than a clock cycle runs the whole
-sequence.
+sequence. Their clock, reset_clk, passes every clk edge until the chain holds
+ones again and then stops. The first flip-flop's clear reopens the gate before
+the next clk edge, so the chain sees the same edges as on a free clock.
 
 =============== ============================== =====================================
 Registers       Cleared                        After rst_n falls
@@ -413,6 +438,156 @@ against 0.06 uV once they were cleared, so d_cosim hands those bits to the
 bridge as low, not as unknown. The whole-circuit run's out_undef = 0 therefore
 changes nothing there today, and keeps a mid-rail level off the parl buffers if
 a later version of d_cosim passes the unknown on.
+
+3.3 Bench around the model
+--------------------------
+
+benches/rtl/jab_ctrl_model_tb.sv runs the unchanged jab_ctrl against the
+real-number model (model/jab_model.sv), and every pg_raw and up_raw decision
+comes from the model's comparators. The model reads
+tests/cases/model/params_tt.txt, the parameter file that tools/model_bench.py
+wrote at tt on the extracted core. benches/rtl/jab_ctrl_reset_tb.sv is the
+reset test around the same pair. Both share benches/rtl/jab_ctrl_model_env.svh,
+with clk rising at 0.05 + k 0.1 us as in the whole-circuit run.
+
+The bench's model instance steps every 100 ns instead of 20 ns. The taps' lags
+(0.66, 0.89 and 0.89 us at tt, and no less than 0.59 us at the lock's corners in
+the tap-tracking runs of the support blocks) stay resolved about six times over,
+every step falls 50 ns away from a clk edge, and the run needs a fifth of the
+model steps. The model lets the rf peak grow by at most 21% a step, so at 100 ns
+Vout passes 10 mV 1.35 us after the rf starts instead of 0.37 us. A scratch run
+of the first 100 us at both steps (24 December 2026) gave the same probe, keep
+and revert times. At the first probe the held 0.22 tap stood for 1.226 V at 100
+ns and 1.423 V at 20 ns, against a Vout of 1.459 V and 1.502 V.
+
+Every run starts from a discharged array at -5 dBm into 100 kohm, with rst_n
+released 0.5 us after the rf. The model's Vout carries only its own 6.5 pF
+(reservoir, clamp and wiring) and no output capacitor, so at 0 dBm into 100 kohm
+it reaches the clamp within 2 us, before the first probe at 3.85 us. At -5 dBm
+Vout settles at 1.507 V in 8x1 and 2.107 V in 4x2. Each depth run ends by
+draining Vout through 10 kohm with the rf off. The model's offsets off_pg and
+off_up are set to -2 V for chosen strobes where a check needs a low decision.
+
+The monitors below run over the whole bench. Each read of the outputs is made
+1 ns after a rising clk edge, and a tick is the edge on which the strobe falls.
+
+====================== ===========================================================================
+Monitor                Rule
+====================== ===========================================================================
+Power good             At each tick pgood equals the rule applied to the model's pg_raw samples:
+                       set after a full depth of highs, cleared after a full depth of lows,
+                       otherwise held. Each rise must find Vout above vref / 0.40 (1.5 V), each
+                       fall below it.
+Climb decisions        From each probe's first tick, the settle wait (1 strobe for the first
+                       probe after reset, 16 later) takes no decision. In the window of depth + 4
+                       samples, kept must pulse on the first tick at which the model's up_raw has
+                       been high for a full depth, and the revert must start on the next clk edge
+                       after the last sample otherwise.
+Direction              Each probe goes on after a keep and turns after a revert (always up from
+                       8x1 and down from 1x8).
+Line sequences         For each class, a split raises parl, ser and parh, a join lowers parh, ser
+                       and parl, each line exactly 200 ns after the one before.
+Lines                  ser never high over a low parl, parh never high over a low ser, and the
+                       settled lines hold a grouping reached one step at a time.
+First probe from rest  Starts at least three of the longest tap lags after the rf starts, and
+                       with Vout at most 85% of the clamp's level.
+====================== ===========================================================================
+
+The clamp's level is the Vout at which its measured curve in the parameter file
+first reaches 10 uA, interpolated linearly: 2.120 V at tt. The curve rises from
+48 nA at 2.10 V to 24.5 uA at 2.15 V, so any level from 1 uA to 1 mA lies
+between 2.10 and 2.20 V. The limit is taken on the first probe after each start
+from rest. A later probe from a settled grouping at the clamp is the
+controller's normal steady state, and it reverts.
+
+The scenarios and the checks that they add are the following.
+
+====================== ===========================================================================
+Scenario               Drives, and checks
+====================== ===========================================================================
+Power-up               rst_n low from time zero. After five clk edges every output is known, the
+                       lines are 8x1, cfg is 0, the hold tracks and strobe, kept and pgood are low.
+Kept climb             Forced to 8x1 for 10 us until Vout (1.507 V) and the taps settle, then
+                       released. The probe after 32 strobes holds the settled tap (within 2% of
+                       Vout) and the model's rise in 4x2 keeps it.
+Revert and back-off    The probe on up to 2x4 finds Vout at the clamp, sees no rise and reverts
+                       at the end of its window. After 32 strobes of back-off the next probe goes
+                       down to 8x1 and reverts, and after 64 strobes the next goes up again.
+Depths                 For dbn 00 to 11 (2, 4, 8 and 16 strobes), a start from rest whose first
+                       probe is kept after a full depth of rises, power good set after a full
+                       depth of highs, held through depth - 1 forced lows, and cleared after a
+                       full depth of lows once the rf is off. A second start per depth forces one
+                       low decision at window sample depth, and the probe must not be kept on the
+                       depth - 1 rises before it. At depth 2 the first probe must open the hold
+                       3.35 us after rst_n rises, and power good and the keep must both come
+                       within 8 us of the rf.
+Force                  From every grouping to every grouping (16 pairs, one route through all),
+                       in single steps one strobe apart, cfg following each step, no probe.
+Reset order            rst_n asserted from 8x1, 4x2, 2x4 and 1x8 at four clk phases, in a join
+                       between parh and ser, in a split between ser and parh, and as a 30 ns
+                       pulse from 1x8. parh falls at once, ser 200 to 300 ns later and parl
+                       200 ns after ser, never a lo released under an open series gate, ending
+                       in 8x1.
+====================== ===========================================================================
+
+The reset test counts unknown output bits (strobe, hold, ser, parh, parl,
+pgood, cfg, kept) 1 ns after every clk edge and on every output or rst_n
+change, from the fifth clk edge of the power-up reset on. It asserts rst_n from
+4x2 with a probe open, from each grouping, as a 30 ns pulse, for 5 us, in a
+split between parl and ser and between ser and parh, in a join between parh and
+ser and between ser and parl, and again 250 ns after a reset ends. Each reset
+must leave 8x1 with cfg 0, the hold tracking and kept and pgood low 650 ns after
+rst_n falls.
+
+tools/rtl_bench.py compiles both benches with iverilog -g2012 into $SIGNOFF_DIR
+(build/rtl_bench when run by hand, as ``make rtl-bench``), runs them at once with
+vvp, echoes their logs and prints ``failures`` (failed checks of both) and
+``reset_unknowns``. It exits non-zero when a simulation crashes, stops on a
+$fatal (each bench has a time-out of 3000 or 1000 us of simulated time) or lacks
+its summary line, so that no figure is printed then.
+
+The results below were made by ``make rtl-bench`` (Icarus Verilog 13.0) on
+24 December 2026. They come from the model with the tt parameter file.
+
+========================================== ==============================================================
+Figure                                     Value
+========================================== ==============================================================
+failures                                   0 (58 checks in the bench, 16 in the reset test)
+reset_unknowns                             0 in 2114 looks at the outputs
+Probe decisions against the climb rule     11 (7 kept, 4 reverted)
+Power-good samples against the rule        500
+Splits and joins, class bits 0, 1, 2       17 and 4, 10 and 5, 5 and 3
+First probes from rest                     8, each 3.853 us after the rf (2.500 us after Vout passed
+                                           10 mV), Vout at most 1.465 V against 1.802 V
+Kept climb from a settled 8x1              Vout 1.507 V, held tap 1.507 V as Vout, kept after 2 rises
+Power good and first keep, depth 2         6.25 us and 6.25 us after the rf
+Simulated time                             427 us in the bench, 89 us in the reset test
+CPU time                                   168 s for both (2.8 minutes), about 2 min 20 s on two cores
+========================================== ==============================================================
+
+Measured from the model's own 10 mV crossing, the first probe comes 2.50 us
+after Vout starts to rise, less than three lags (2.67 us). At the model's 20 ns
+step the crossing comes 0.37 us after the rf, which leaves 3.48 us. The check is
+therefore taken from the rf's start, where Vout starts in the circuit.
+
+Note that in the bench the first probe from rest holds a tap that stands for
+1.251 V, so the climb comparator reports a rise from any Vout above 1.377 V, and
+8x1 alone settles at 1.507 V. Those keeps therefore do not show that the step
+paid. The kept-climb check does, from a settled 8x1. In the scratch comparison
+at the 20 ns step the held tap stood for 1.423 V, which needs 1.565 V, above the
+8x1 level.
+
+The planted fault tests/faults/ctrl_ser_early.patch makes line_middle decode
+step 1 of the line sequence instead of step 2, so ser follows the first line of
+its class by 100 ns and the last line follows ser by 300 ns. The output gating
+leaves it visible only as the shorter dead time.
+
+On a copy of the tree with the patch applied, ``python3 tools/rtl_bench.py``
+printed failures = 3 and reset_unknowns = 0 (24 December 2026). The three
+failed checks are the line sequences of class bits 0, 1 and 2. A scratch
+configuration with only the bench rtl and this fault gave, with
+``signoff run --only faults``, PASS for faults (1 of 1 items, 261 s): logic_bench
+was 3 against at most 0 on the patched copy, and 0 on the clean one.
 
 4. Design failures met
 ======================

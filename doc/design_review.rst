@@ -12,9 +12,10 @@ Jabrect design review
 The plan was reviewed before design work, and each finding below was fixed in
 the architecture before the first circuits were drawn. The table gives the
 failing case, its severity, the fix, the test or run that covers it, and its
-status after the first cut. Figures are from the schematic. Row figures come
-from the clean-clone CI run of 22 December 2026, and the others from the make
-target named beside them.
+status. Row figures come from the clean-clone CI runs of 51b1ac0, 84d2099 and
+26942a5 (23 and 24 December 2026, doc/top.rst, sections 4.10 and 4.11), on the
+extracted core with every other block from its schematic. Other figures come
+from the make target named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -32,9 +33,11 @@ target named beside them.
      - high
      - Match designed for voltage, rf peak at least 0.95 V at ss_cold.
      - make rect-stage, make rect-match, sens at every corner.
-     - Partly covered. The stage gives 0.55 V at 0.82 V rf peak at ss_cold; the
-       match bench ran on the first match, before the boost stages and the
-       retune to 102 nH. sens meets its row at every corner.
+     - Met: sens_2x4 gives 1.586, 1.413 and 1.855 V (tt, ss_cold, ff_hot)
+       with the 70 nH match. The match bench itself was last run on the
+       first match and was not rerun; the model bench prints the
+       transistors' rf fundamental at -10 dBm in 2x4, 0.962 V at ss_cold
+       against the 0.95 V target (doc/model.rst, section 5).
    * - DR-2
      - In 2x4 a series gate has one stage voltage of drive and passes a few nA
        at ss_cold.
@@ -65,8 +68,9 @@ target named beside them.
      - Separate series and parallel lines with 200 ns of dead time, both low at
        power-up.
      - stress and whole, printing Vout at each step.
-     - Lines built and sequenced. stress shows Vout dipping to 0.56 V on the
-       join from 4x2 to 8x1 at tt, which is open.
+     - Lines built and sequenced; vout_max and device_stress are met at every
+       corner. Vout dips by up to 0.46 V on a join in the stress run, which
+       is listed as stress_dip.
    * - DR-6
      - With no logic rail the shifter has no power-up state, and cold start
        fails.
@@ -74,16 +78,16 @@ target named beside them.
      - Default capacitors on out and outb, and a dc default that holds out low
        while the logic rail is absent.
      - coldstart, make top-coldlines (mismatch, lines at 0.7, 1.0 and 1.5 V).
-     - The default holds: no wrong line at Vout of 0.7 V in 5 mismatch samples
-       at -5 dBm. The check at 1.0 and 1.5 V at 0 dBm outran 30 minutes a
-       sample and has no result yet. The cold_start row is unmet for the slow
-       start-up.
+     - Met: cold_start takes 2.81, 2.88 and 3.09 us, and the project row
+       cold_start_8x1 reads every line at most 0.045 V when Vout reaches
+       1.0 V. After a field loss from 1x8 the default no longer holds on the
+       present shifters (DR-33, section 5).
    * - DR-7
      - A join stacks the charged hold capacitors and heads Vout toward 5 V.
      - high
      - Reservoir of 40 hold capacitors, the clamp, one grouping per step.
      - stress, rows vout_max and device_stress.
-     - vout_max met at every corner, at most 2.06 V (tt).
+     - Met: vout_max at most 2.261 V (tt).
    * - DR-8
      - In 1x8 each rectifier PMOS sees Vout plus a diode drop, 111% of its
        rating at a 2.9 V clamp.
@@ -91,32 +95,35 @@ target named beside them.
      - The limiter bounds the rf swing, and the clamp is set near 2.5 V at
        ss_cold.
      - stress, row device_stress.
-     - device_stress met at every corner, at most 94.1% (ss_cold). The limiter
-       still misses its own swing target, which is listed.
+     - Met: device_stress at most 93.4% (ff_hot), and 97.3% at the crossing
+       corner ff, 0 C, bcs (DR-28). The limiter's own 0 dBm swing target is
+       not shown, which is listed as limiter_targets.
    * - DR-9
      - The flow's power report charges gated flip-flops at 10 MHz.
      - high
      - The flow script declares the gated clock as clk divided by eight.
-     - The flow bench of the next stage, row overhead_logic.
-     - Not built yet. The flow bench comes with the next stage and is listed in
-       signoff/pending.
+     - The flow bench, which prints clock_power_uw beside power_uw; row
+       overhead_logic.
+     - Fixed: the flow declares the gated clock divided by eight and states
+       every gated tree's rate. The controller reads 5.76 uW with 0.76 uW in
+       its clock trees (make flow, 24 December 2026, doc/flow.rst, section 4),
+       after clock gating took it from 22.9 uW (section 5 of that record).
    * - DR-10
      - The CPU caps filled the CI budget before layout and flow.
      - medium
      - Settled starting points, short trip samples, a per-bench CPU table.
      - The CI wall time recorded in the whole-array design record.
-     - It held. Each bench's time and the CI wall time are in section 3.3 of
-       the whole-array design record. CI took 2 h 24 min, then 82.5 minutes
-       (commit b64dbfc) against its aim of 30 minutes, which is listed as ci_time.
+     - Superseded by DR-23 and DR-32. CI took 53 minutes on 8 cores for
+       26942a5 against the 30-minute aim, which is listed as ci_time.
    * - DR-11
      - The 10 us run has a narrow window for its kept step.
      - high
      - The first probe starts 0.25 us after reset, later probes wait for a
        settled hold.
      - whole, printing the held value and the time of each decision.
-     - It held at tt and ss_cold. whole lists one probe from 0.45 us, kept
-       at 2.75 us (3.55 us at ff_hot). Power good rises at 9.15 us (tt) and
-       9.95 us (ss_cold), and not within 10 us at ff_hot, which is listed.
+     - Met: main_kept gives one kept step and main_pgood 7.05, 7.05 and
+       6.25 us at tt, ss_cold and ff_hot. The first probe now starts at
+       3.85 us (DR-25).
 
 2. Cases of the second review
 =============================
@@ -255,8 +262,9 @@ Figures are from the schematic and were made by hand with ``signoff sim`` on
      - Releasing lo before hi puts 3.6 V across the open gate's PMOS.
      - high
      - Split parl, ser, parh and join parh, ser, parl.
-     - The controller's testbench; stress.
-     - Fixed. The testbench checks the order of every split and join.
+     - The controller's testbench; the rtl bench (logic_bench); stress.
+     - Fixed. Both benches check the order and dead times of every split and
+       join, and logic_bench catches the planted fault ctrl_ser_early.
    * - DR-20
      - The clamp's two targets exclude each other.
      - medium
@@ -363,8 +371,9 @@ extracted core with every other block from its schematic.
      - high
      - Staged resets in the controller clear parh, then ser, then parl;
        at the outputs ser needs parl and parh needs ser.
-     - make top-reset at ss_cold and ff_hot; the controller's testbench
-       checks the order from every grouping.
+     - make top-reset at ss_cold and ff_hot; the controller's testbench and
+       the rtl bench around the model check the order from every grouping
+       (logic_bench).
      - Fixed: 94.6 and 95.9% of rating, the array back in 8x1. The logic
        rail's collapse in 1x8 reached 109.5%; with 1 pF on the shifters'
        default node it peaks at 99.0% (doc/support.rst, section 3.8), and
@@ -388,3 +397,69 @@ extracted core with every other block from its schematic.
        minutes in CI, which took 53 minutes on 8 cores (doc/top.rst,
        section 4.11); the forced runs start from their decks' own levels.
        ci_time stays listed.
+
+5. Findings of the review of the model and the repairs
+======================================================
+
+The third stage's repairs and its first model were read as netlists, model and records, and the
+revised model plan was worked through by hand. The table gives each finding with its planned
+cover and its status on 24 December 2026. None of these covers is built yet, and each finding is
+listed in signoff/pending under its own key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 28 20 16
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-33
+     - The 1 pF on the shifters' detector node, added against the rail
+       collapse, leaves class 1357's series line high after a field loss
+       from 1x8 with the logic rail gone (support_fieldloss at tt,
+       default_ok 0).
+     - high
+     - A detector that holds both the field-loss default and the rail
+       collapse at every corner.
+     - A field-loss project row at every corner; the rail collapse run on
+       to the default's release.
+     - Open, listed as dr33_fieldloss_default and rail_collapse.
+   * - DR-34
+     - Straight segments between held levels put the model's Vout 5 to 6%
+       high near open circuit (estimate by hand).
+     - high
+     - Curves of the whole array, interpolated as the logarithm of the
+       current, levels at most 0.1 V apart near open circuit.
+     - model_2x4_m10; midway points in the model record.
+     - Open: the model still uses stage tables; listed as
+       dr34_model_curves.
+   * - DR-35
+     - The model decides every probe on settled values.
+     - high
+     - Each grouping's effective output capacitance and join dip from a
+       release bench.
+     - Step responses and the whole-run comparison in the model record.
+     - Open, listed as dr35_model_dynamics.
+   * - DR-36
+     - At low Vout the climb comparator's error exceeds the 10% step.
+     - high
+     - Staircase under the measured comparator and hold errors; any
+       alternation fixed in the design.
+     - The staircase record under error.
+     - Open, listed as dr36_low_vout_climb.
+   * - DR-37
+     - The model's planted fault no longer moves a figure of the model.
+     - medium
+     - The model bench prints its own figures first; a patched-copy run
+       records how far they move.
+     - The fault's record from a patched copy.
+     - Open, listed as dr37_model_fault_record.
+   * - DR-38
+     - The curve bench's cost.
+     - medium
+     - CI takes only the curves that the rows read, timed at ss_cold first.
+     - The recorded bench minutes and CI wall time.
+     - Open with the curve bench, listed as dr38_curve_bench_cost.

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# ctrl.mk  controller build, Icarus testbench and d_cosim smoke run
+# ctrl.mk  controller build, Icarus benches and d_cosim smoke run
 # ------------------------------------------------------------------------------
 CTRL_RTL     := rtl/jab_ctrl.sv rtl/jab_ctrl_cosim.sv
 CTRL_TB      := tests/rtl/jab_ctrl_tb.sv
@@ -9,7 +9,7 @@ CTRL_SMOKE   := build/signoff/ctrl.sim.ctrl_smoke/spec/ctrl_smoke/tt/run.log
 # so they are checked here and never copied into the project.
 NGSPICE_LIBDIR ?= $(abspath $(dir $(shell command -v ngspice))../lib/ngspice)
 
-.PHONY: ctrl-vvp rtl-test ctrl-smoke
+.PHONY: ctrl-vvp rtl-test rtl-bench ctrl-smoke
 
 ctrl-vvp: build/jab_ctrl.vvp
 
@@ -27,6 +27,11 @@ build/jab_ctrl_tb.vvp: $(CTRL_TB) rtl/jab_ctrl.sv
 rtl-test: build/jab_ctrl_tb.vvp
 	vvp -n build/jab_ctrl_tb.vvp | tee build/jab_ctrl_tb.log
 	tail -n 1 build/jab_ctrl_tb.log | grep -Eq '^[0-9]+ passed, 0 failed$$'
+
+# The bench around the model and the reset test, as signoff's bench rtl runs
+# them (output in build/rtl_bench)
+rtl-bench:
+	python3 tools/rtl_bench.py
 
 # The smoke run's own figures are checked, since it has no locked row.
 ctrl-smoke: build/jab_ctrl.vvp

@@ -146,6 +146,16 @@ module jab_model #(
             $fatal(1);
         end
 
+        // leading comment lines
+        forever begin
+            count = $fgetc(fd);
+            if (count != "#") begin
+                if (count != -1) count = $ungetc(count, fd);
+                break;
+            end
+            while (count != "\n" && count != -1) count = $fgetc(fd);
+        end
+
         // match, output and sensing
         read_scalar("frf", frf);
         read_scalar("l_match", l_match);

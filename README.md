@@ -27,7 +27,9 @@ in `circuits/`, and the controller is `rtl/jab_ctrl.sv`.
 
 ## 2. Results
 
-The table below gives each row of the specification at the three corners (tt, and ss_cold and
+The datasheet, doc/datasheet.rst, gives every row at every corner with its margin, its source
+(model, schematic or extracted) and its run, the crossings' worst figures, the main curves and the
+unmet rows. The table below gives each row of the specification at the three corners (tt, and ss_cold and
 ff_hot, both at 928 MHz), from the clean-clone CI runs of commits 51b1ac0 and 84d2099 (`.ci/run`
 with an empty HOME, 23 December 2026, 41.3 and 42.3 minutes on 8 cores, the same figures except
 core_vout_2x4, whose bench gained a node shunt in 84d2099), on the design as it lands (70 nH match, first
@@ -59,6 +61,11 @@ reasons in `signoff/pending`.
 | power_ratio, settled grouping over 8x1 at 0 dBm into 10 kohm (transistors) | at least 1.5 | 8.59 | 8.24 | 15.7 | met |
 | model_2x4_m10, model against transistors at -10 dBm in 2x4 | at most 8% | 10.1% | 0.23% | 0.07% | unmet at tt |
 | model_settled_0, the same at 0 dBm in the settled grouping | at most 8% | 19.9% | 20.3% | 14.7% | unmet |
+| overhead_logic, controller power from the flow's report | at most 8 uW | 5.76 uW | | | met (typical corner only) |
+| overhead_uw (goal), overhead_analog plus overhead_logic | at most 8 uW | 7.37 uW | | | met |
+| flow_violations, DRC violations after routing | 0 | 0 | | | met |
+| flow_setup and flow_hold, worse slack at slow and fast, 5% derate | at least 0 ns | 76.33 and 0.143 ns | | | met |
+| logic_bench and logic_reset, failures and unknown outputs after reset | 0 | 0 and 0 | | | met |
 
 The planted fault lshift_default_swapped_lines is caught by cold_start_8x1; the same patch aimed
 at cold_start is a listed miss (the patched array wakes as 1x8 and starts sooner). The CI run's
@@ -71,9 +78,14 @@ planted fault match_r_decimal is caught by startup_8x1.
 
 The drawn core passes DRC and LVS in `signoff/jab_core.toml`, the main configuration matches its merged extraction with the schematic (layout and extracted keys), and every configuration now
 simulates it from its extraction; the match lost its on-chip shunt, because the drawn core's own
-capacitance fills the tank (doc/rect.rst, section 3.6). The logic and flow rows
-(overhead_logic, logic_bench, logic_reset, flow_violations, flow_setup and flow_hold) and the
-overhead goal are not built yet. The crossing
+capacitance fills the tank (doc/rect.rst, section 3.6). The controller's rows come from
+`make rtl-bench` (the controller around the real-number model in Icarus, and its reset test) and
+`make flow` (the kit's stock OpenROAD flow on one core), both on 24 December 2026 on the
+clock-gated controller (doc/ctrl.rst, section 3.3, and doc/flow.rst, section 4); the flow's
+figures are from the routed netlist with its extracted parasitics. Clock gating of the reset
+stages and of every register that waits took the controller from 22.9 to 5.76 uW (doc/flow.rst,
+section 5). The planted logic fault ctrl_ser_early, which moves the series line one clock edge
+early, is caught by logic_bench. The crossing
 corners (ss_hot, ff_cold, ss_pbcs, ff_pwcs) and the lower band edge are recorded in
 doc/crossings.rst, from `signoff sim` runs of 23 December 2026 on the extracted core with the
 70 nH match: every row bench ran there, whole included. They miss startup_8x1 (5.35 us) and
@@ -83,8 +95,8 @@ overhead prints no figure at ff_cold; each is listed in `signoff/pending`.
 ## 3. Use
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator (for the real-number
-model's bench), Magic, Netgen, KLayout, the IHP SG13G2 kit under `PDK_ROOT`
-and `signoff`, the sign-off command that judges the benches against the locked limits. Only
+model's bench), Magic, Netgen, KLayout, Yosys and OpenROAD with the stock flow scripts under
+`FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT` and `signoff`, the sign-off command that judges the benches against the locked limits. Only
 `SIGNOFF PASS`, the last line of a `signoff run`, is signed off. `SIGNOFF OPEN` means that every
 failure is on the pending list, `signoff/pending`, which CI prints.
 
@@ -94,8 +106,10 @@ minutes on one core):
     make whole
 
 The tests (the controller's Icarus testbench, the tests of the project's measurements, the drawn
-core's Magic script and its extraction, which every bench simulates, `signoff run signoff/jabrect.toml` with every bench at every corner, and
-`signoff run signoff/jab_core.toml` with the core's DRC, LVS, extraction and row):
+core's Magic script and its extraction, which every bench simulates, `signoff run
+signoff/jabrect.toml` with every bench at every corner, the controller's bench around the model
+and its flow included, and `signoff run signoff/jab_core.toml` with the core's DRC, LVS,
+extraction and row):
 
     make test
 
@@ -106,6 +120,14 @@ cores; its plot needs matplotlib, `pip install matplotlib`):
 
     make staircase
 
+The controller's bench around the model and its reset test (about 3 minutes), the kit's flow on
+the controller (about 3 minutes on one core, into `build/flow`), and the datasheet's plots (from
+`make whole` and the model bench's tt parameter file, with matplotlib):
+
+    make rtl-bench
+    make flow
+    make datasheet-plots
+
 ## 4. Layout of the repository
 
 The table below lists where each part lives.
@@ -114,11 +136,12 @@ The table below lists where each part lives.
 |---|---|
 | `circuits/` | one subcircuit a file, leaf blocks and the levels above them |
 | `rtl/` | the controller and its d_cosim wrapper |
-| `benches/` | the row benches, with shared parts in `benches/common/` |
+| `flow/` | the controller's configuration, constraints and scripts for the kit's OpenROAD flow |
+| `benches/` | the row benches, with shared parts in `benches/common/` and the controller's benches in `benches/rtl/` |
 | `benches/design/` | design benches without a locked row, run by make targets |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the Icarus testbench, tool tests, planted faults and test cases |
 | `layout/` | the Magic script that draws the rectifier core |
 | `model/` | the real-number model and its bench around the controller |
-| `tools/` | the generator of the stress bench's device list, the model bench and the staircase record |
-| `doc/` | the design review and the design records |
+| `tools/` | the generator of the stress bench's device list, the model, rtl and flow benches, the staircase record and the datasheet's plots |
+| `doc/` | the datasheet, the design review and the design records |
