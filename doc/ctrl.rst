@@ -540,14 +540,16 @@ must leave 8x1 with cfg 0, the hold tracking and kept and pgood low 650 ns after
 rst_n falls.
 
 tools/rtl_bench.py compiles both benches with iverilog -g2012 into $SIGNOFF_DIR
-(build/rtl_bench when run by hand, as ``make rtl-bench``), runs them at once with
-vvp, echoes their logs and prints ``failures`` (failed checks of both) and
+(build/rtl_bench when run by hand, as ``make rtl-bench``), runs them one after
+the other with vvp, because signoff gives the bench one worker, echoes their logs and prints ``failures`` (failed checks of both) and
 ``reset_unknowns``. It exits non-zero when a simulation crashes, stops on a
 $fatal (each bench has a time-out of 3000 or 1000 us of simulated time) or lacks
 its summary line, so that no figure is printed then.
 
 The results below were made by ``make rtl-bench`` (Icarus Verilog 13.0) on
-24 December 2026. They come from the model with the tt parameter file.
+24 December 2026, on the clock-gated controller of section 1, and the bench and
+the planted fault gave the same figures on the controller before its clock
+gating. They come from the model with the tt parameter file.
 
 ========================================== ==============================================================
 Figure                                     Value
@@ -562,7 +564,7 @@ First probes from rest                     8, each 3.853 us after the rf (2.500 
 Kept climb from a settled 8x1              Vout 1.507 V, held tap 1.507 V as Vout, kept after 2 rises
 Power good and first keep, depth 2         6.25 us and 6.25 us after the rf
 Simulated time                             427 us in the bench, 89 us in the reset test
-CPU time                                   168 s for both (2.8 minutes), about 2 min 20 s on two cores
+CPU time                                   171 s for both (2.85 minutes), run one after the other
 ========================================== ==============================================================
 
 Measured from the model's own 10 mV crossing, the first probe comes 2.50 us
