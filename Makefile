@@ -6,7 +6,7 @@ SHELL       := /bin/bash
 
 CONFIG      := signoff/jabrect.toml
 CORE_CONFIG := signoff/jab_core.toml
-MAIN_CORES  := $(shell n=$$(nproc); [ $$n -gt 1 ] && echo $$((n - 1)) || echo 1)
+MAIN_CORES  := $(shell nproc)
 LEAVES := jab_dickson jab_substrate jab_swnet jab_match jab_limiter jab_boost jab_clamp jab_reservoir \
           jab_divider jab_hold jab_comp jab_lshift
 TOP_NETS := rfin vout 0 vdd vref strobe hold ser0 ser1 ser2 parh0 parh1 parh2 parl0 parl1 parl2 pg_raw up_raw
@@ -36,11 +36,11 @@ tool-tests:
 
 test: build tool-tests rtl-test signoff
 
-# The core's configuration runs on the one core that the main run leaves free.
-# With a worker on every core as well, CI took 59 minutes instead of about 54,
-# because every run slowed by a third (doc/top.rst, section 4.12). Its log is
-# printed when both are done. Both run even when one fails, and the pending
-# list is printed after them.
+# The core's configuration runs as one more worker beside the main run's, one
+# a core. Clean-clone CI took 59.1 minutes so and 61.9 minutes with the main
+# run on all cores but one (doc/top.rst, section 4.12). Its log is printed
+# when both are done. Both run even when one fails, and the pending list is
+# printed after them.
 signoff:
 	@mkdir -p build
 	status=0; \

@@ -372,7 +372,9 @@ the row is met. A trip row's margin is that of the band's nearer end. Stretch ro
 The overhead, logic and flow rows are judged at tt only. The overhead budget is set at typical, the
 logic runs in Icarus, where no process corner applies, and the flow times the routed controller at
 the kit's slow and fast corners itself and prints the worse slack. The logic and flow figures come
-from ``make rtl-bench`` and ``make flow`` and have not yet been judged in a CI run. CI 51b1ac0
+from ``make rtl-bench`` and ``make flow``, and the clean-clone CI runs of 7341586 and 31f3f67
+(24 December 2026, Jabrect whole array, section 4.12) printed the same figures for them and for
+every other row of this table. CI 51b1ac0
 printed the same figure as CI 26942a5 for every row except the three model rows, which it did not
 have yet.
 
@@ -552,4 +554,4 @@ list. The main ones are:
 * the planted fault lshift_default_swapped is not caught by cold_start, because the patched array
   starts sooner, and its twin is caught by cold_start_8x1
 * the model bench has not run at the other band edge
-* CI takes 53 minutes against its 30-minute aim
+* CI takes 59 to 62 minutes against its 30-minute aim

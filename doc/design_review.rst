@@ -396,7 +396,9 @@ extracted core with every other block from its schematic.
        six runs at once (doc/model.rst, section 8) and 19.3 to 20.4
        minutes in CI, which took 53 minutes on 8 cores (doc/top.rst,
        section 4.11); the forced runs start from their decks' own levels.
-       ci_time stays listed.
+       With the controller's bench and flow, clean-clone CI took 59.1 and
+       61.9 minutes and 395.8 and 370.6 CPU-minutes (doc/top.rst, section
+       4.12). ci_time stays listed.
 
 5. Findings of the review of the model and the repairs
 ======================================================

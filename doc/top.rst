@@ -230,7 +230,7 @@ settled Vout and drifted past the 1% test at the 5 us cap; the eff deck now star
 extracted core's values (section 4.8).
 
 2.13 Logic rail lost in 1x8
---------------------------
+---------------------------
 
 With the logic rail falling in 10 ns while rf is present in 1x8 at 0 dBm (ff, 0 C, passives at
 bcs, 928 MHz, 1.32 V rail), the parl lines dropped with the rail while the shifters kept their
@@ -823,3 +823,59 @@ clamp               under 0.1    under 0.1    under 0.1
 The spec section took 44.6 minutes and the faults 7.6 minutes. The model bench adds about
 60 CPU-minutes and eleven minutes of wall time. The specification's 30-minute aim is missed
 (ci_time).
+
+4.12 CI runs of the controller's checks
+---------------------------------------
+
+``.ci/run`` ran twice on clean clones with an empty HOME and a copy of the shared folder beside
+them on 24 December 2026, once on 7341586 (06:42 to 07:41 UTC, the main signoff run with a worker
+on every core) and once on 31f3f67 (07:49 to 08:51 UTC, a worker on every core but one, the
+project's earlier setting). Both returned 0 and ended SIGNOFF OPEN for jabrect, every failure
+listed in signoff/pending, and SIGNOFF PASS for jab_core. Both printed the same figure for every
+row: the rows of section 4.10 and the model rows of section 4.11 unchanged, and the controller's
+new rows overhead_logic 5.7592 uW, flow_violations 0, flow_setup 76.334 ns, flow_hold 0.1427 ns,
+logic_bench 0 and logic_reset 0, with the goal overhead_uw at 7.369 uW. The planted fault
+ctrl_ser_early was caught by logic_bench, and faults stayed at 3 of 4, the miss being the listed
+lshift_default_swapped. The times of the two runs are given in the next table.
+
+=========================== ============== ==============
+Item                        7341586        31f3f67
+=========================== ============== ==============
+Main run's workers          8              7
+Wall time                   59.1 min       61.9 min
+CPU time (user)             395.8 min      370.6 min
+Spec section                49.7 min       48.7 min
+Faults                      8.0 min        12.1 min
+jab_core's spec             30.6 min       24.9 min
+=========================== ============== ==============
+
+With eight workers and the core's configuration beside them, every run slowed by about a third
+(whole 31.8 to 34.6 minutes against 24.6 to 26.8), so the two settings end within the spread of
+the fault stage. The minutes of each bench at each corner in the run of 31f3f67, from the run
+folders' files, are given in the next table. The run of 7341586 is given in brackets.
+
+=================== ================== ================== ==================
+Bench               tt                 ss_cold            ff_hot
+=================== ================== ================== ==================
+whole               24.6 (32.4)        26.8 (34.6)        24.7 (31.8)
+model               21.8 (22.8)        23.6 (23.9)        23.9 (24.1)
+stress              15.8 (16.8)        17.0 (18.1)        15.8 (16.3)
+sens15              13.0 (16.1)        13.3 (17.5)        11.2 (13.8)
+eff                 11.7 (15.0)        12.5 (15.6)        14.4 (17.7)
+overhead            5.7 (6.5)
+flow                3.0 (3.1)
+rtl                 3.0 (2.8)
+sens                2.4 (2.9)          2.4 (3.0)          3.9 (4.7)
+startup             2.8 (3.3)          3.1 (4.0)          2.6 (3.4)
+coldstart           2.5 (3.1)          2.8 (3.3)          2.6 (3.1)
+trip_pg, 30 runs    3.6 (3.0)          3.4 (2.8)          3.3 (2.8)
+trip_up, 30 runs    3.6 (3.3)          3.8 (3.4)          4.0 (3.9)
+lshift              0.1 (0.2)          0.1 (0.2)          0.1 (0.2)
+clamp               under 0.1          under 0.1          under 0.1
+=================== ================== ================== ==================
+
+The model benches start only at 25 minutes, after the rows that the locked order puts ahead of
+them, and end at 50 minutes, so they and the fault stage set the wall time. The flow and the
+rtl bench add about 6 CPU-minutes, and the fault ctrl_ser_early about 3. The project keeps the
+setting of the faster run, 7341586. The 60-minute ceiling is met by that run alone and the
+specification's 30-minute aim by neither (ci_time).

@@ -71,6 +71,10 @@ The planted fault lshift_default_swapped_lines is caught by cold_start_8x1; the 
 at cold_start is a listed miss (the patched array wakes as 1x8 and starts sooner). The CI run's
 bench minutes are in doc/top.rst, section 4.10.
 
+The clean-clone CI runs of 7341586 and 31f3f67 (24 December 2026, 59.1 and 61.9 minutes on 8
+cores, 395.8 and 370.6 CPU-minutes, rc 0, SIGNOFF OPEN for jabrect and PASS for jab_core,
+doc/top.rst, section 4.12) printed every figure of this table, the controller's rows included.
+
 The model rows are from the clean-clone CI run of 26942a5 (24 December 2026, 53 minutes on 8
 cores, rc 0, SIGNOFF OPEN for jabrect and PASS for jab_core, doc/top.rst, section 4.11), which
 printed the other rows' figures unchanged; the model and its record are in doc/model.rst, and its
