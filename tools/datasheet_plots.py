@@ -201,6 +201,18 @@ def save(fig, path, caption):
         raise DatasheetError(f"{path} is {size} bytes, over 150 kB")
 
 
+def power_axes(fig, ax, powers, ylabel, limit):
+    """Axes against input power, with the row's limit dashed."""
+    ax.axhline(limit, color="grey", lw=0.6, ls="--")
+    ax.set_xlabel("available input power (dBm)", fontsize=8)
+    ax.set_ylabel(ylabel, fontsize=8)
+    ax.set_xlim(min(powers) - 0.5, max(powers) + 0.5)
+    ax.tick_params(labelsize=7)
+    ax.grid(lw=0.3)
+    ax.legend(fontsize=6, loc="upper left", ncol=2)
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
+
+
 def plot_vout(curves, powers, path, params):
     plt = pyplot()
     fig, ax = plt.subplots(figsize=(6.0, 3.6))
@@ -213,15 +225,8 @@ def plot_vout(curves, powers, path, params):
     for label, pdbm, grp, vout in VOUT_POINTS:
         ax.scatter([pdbm], [vout], facecolors="none", edgecolors=COLOURS[grp], marker=markers[label],
                    s=40, zorder=4, label=f"{label} (extracted core)")
-    ax.axhline(1.0, color="grey", lw=0.6, ls="--")
-    ax.set_xlabel("available input power (dBm)", fontsize=8)
-    ax.set_ylabel("Vout (V), 1 Mohm and divider", fontsize=8)
-    ax.set_xlim(min(powers) - 0.5, max(powers) + 0.5)
+    power_axes(fig, ax, powers, "Vout (V), 1 Mohm and divider", 1.0)
     ax.set_ylim(0, 3.0)
-    ax.tick_params(labelsize=7)
-    ax.grid(lw=0.3)
-    ax.legend(fontsize=6, loc="upper left", ncol=2)
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
     save(fig, path, f"Lines: model at tt ({params}). Markers: transistors at tt on the extracted core "
                     f"with schematic blocks ({CI_RUN}; groupings from {SENS15_RUN}).")
     plt.close(fig)
@@ -236,15 +241,8 @@ def plot_efficiency(curves, powers, path, params):
     for (corner, pct), marker in zip(EFF_POINTS, ("o", "v", "^")):
         ax.scatter([-5.0], [pct], facecolors="none", edgecolors=COLOURS[2], marker=marker, s=40,
                    zorder=4, label=f"eff_m5, 2x4, {corner} (extracted core)")
-    ax.axhline(10.0, color="grey", lw=0.6, ls="--")
-    ax.set_xlabel("available input power (dBm)", fontsize=8)
-    ax.set_ylabel("efficiency into 47 kohm (%)", fontsize=8)
-    ax.set_xlim(min(powers) - 0.5, max(powers) + 0.5)
+    power_axes(fig, ax, powers, "efficiency into 47 kohm (%)", 10.0)
     ax.set_ylim(bottom=0)
-    ax.tick_params(labelsize=7)
-    ax.grid(lw=0.3)
-    ax.legend(fontsize=6, loc="upper left", ncol=2)
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
     save(fig, path, f"Lines: model at tt ({params}). Markers: eff_m5 on the extracted core with "
                     f"schematic blocks ({CI_RUN}).")
     plt.close(fig)

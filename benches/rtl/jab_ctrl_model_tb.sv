@@ -336,16 +336,21 @@ module jab_ctrl_model_tb;
     // Runs
     // ---------------------------------------------------------------------------
     // Vout from rest at the run's power and load, rst_n released 0.5 us after
-    // the rf starts.
-    task automatic start_from_rest(input logic [1:0] depth_code);
+    // the rf starts, free or forced to 8x1.
+    task automatic start_run(input logic forced, input logic [1:0] depth_code);
         watch_lines(1'b0);
-        hold_reset(1'b0, 2'd0, depth_code);
+        hold_reset(forced, 2'd0, depth_code);
         plant_discharged(LOAD_OHM);
-        from_rest = 1'b1;
+        from_rest = !forced;
         rf_on(POWER_DBM);
         release_reset_after(500.0);
-        release_time = $realtime;
+        if (!forced)
+            release_time = $realtime;
         watch_lines(1'b1);
+    endtask
+
+    task automatic start_from_rest(input logic [1:0] depth_code);
+        start_run(1'b0, depth_code);
     endtask
 
     // Offsets that force the comparators' next decisions, applied after a tick.
@@ -493,13 +498,7 @@ module jab_ctrl_model_tb;
         // ---- kept climb, revert, back-off and direction ------------------------
         // Forced to 8x1 until Vout and the taps have settled, so that the probe
         // holds a tap that has caught up with Vout.
-        watch_lines(1'b0);
-        hold_reset(1'b1, 2'd0, 2'b00);
-        plant_discharged(LOAD_OHM);
-        from_rest = 1'b0;
-        rf_on(POWER_DBM);
-        release_reset_after(500.0);
-        watch_lines(1'b1);
+        start_run(1'b1, 2'b00);
         #(FORCED_8X1_US * 1000.0);
         force_en = 1'b0;
         first    = n_probes;
@@ -577,13 +576,7 @@ module jab_ctrl_model_tb;
         // ---- forced from every grouping to every grouping ------------------------
         // The route passes every ordered pair once, the pairs to itself included.
         route = '{0, 0, 1, 1, 2, 2, 3, 3, 0, 2, 0, 3, 1, 3, 2, 1, 0};
-        watch_lines(1'b0);
-        hold_reset(1'b1, 2'd0, 2'b00);
-        plant_discharged(LOAD_OHM);
-        from_rest = 1'b0;
-        rf_on(POWER_DBM);
-        release_reset_after(500.0);
-        watch_lines(1'b1);
+        start_run(1'b1, 2'b00);
         #(3 * STROBE);
         for (int i = 0; i < 16; i++)
             forced_pair(route[i], route[i + 1]);
